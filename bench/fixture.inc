@@ -1,0 +1,24 @@
+* Hayslew testbench fixture
+
+.include ../circuit/hayslew.spice
+
+* defaults for a run by hand; the corner sets vdd
+.param vdd=1.2 vcm_in=0.3 rvocm=2k
+
+* circuit under test
+XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew
+
+* mixer output resistance, noiseless so noise is referred to the source
+RSP srcp inp 100 noisy=0
+RSN srcn inn 100 noisy=0
+
+* ADC sampling capacitors
+CLP outp 0 2p
+CLN outn 0 2p
+
+* ADC common-mode reference at its highest source resistance
+VOCM vocm_ref 0 0.5
+RVOCM vocm_ref vocm {rvocm}
+
+* bias current into the diode
+IREF 0 iref 20u

@@ -1,0 +1,66 @@
+* Hayslew common-mode feedback
+
+* chain ten 20 kohm units
+.subckt cmfb_string10 a b vss
+XR1 a n1 vss rhigh w=1u l=13.4u
+XR2 n1 n2 vss rhigh w=1u l=13.4u
+XR3 n2 n3 vss rhigh w=1u l=13.4u
+XR4 n3 n4 vss rhigh w=1u l=13.4u
+XR5 n4 n5 vss rhigh w=1u l=13.4u
+XR6 n5 n6 vss rhigh w=1u l=13.4u
+XR7 n6 n7 vss rhigh w=1u l=13.4u
+XR8 n7 n8 vss rhigh w=1u l=13.4u
+XR9 n8 n9 vss rhigh w=1u l=13.4u
+XR10 n9 b vss rhigh w=1u l=13.4u
+.ends cmfb_string10
+
+.subckt cmfb outp outn vocm cmc vbn vdd vss
+
+* divide the outputs a third of the way to vdd
+XRP1 outp gp vss rhigh w=1u l=13.4u
+XRP2 gp rp vss rhigh w=1u l=13.4u
+XRP3 rp vdd vss rhigh w=1u l=13.4u
+XRN1 outn gn vss rhigh w=1u l=13.4u
+XRN2 gn rn vss rhigh w=1u l=13.4u
+XRN3 rn vdd vss rhigh w=1u l=13.4u
+
+* Divide vocm with ten times the resistance of the output dividers, from the
+* same units so the ratio still matches, to keep the pin current near 2 uA.
+XRA1 vocm ga vss cmfb_string10
+XRA2 ga ra vss cmfb_string10
+XRA3 ra vdd vss cmfb_string10
+XRB1 vocm gb vss cmfb_string10
+XRB2 gb rb vss cmfb_string10
+XRB3 rb vdd vss cmfb_string10
+
+* compare the outputs with vocm
+XMCT1 tail1 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
+XMCT2 tail2 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC1 dn gp tail1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2 dp ga tail1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC3 dn gn tail2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC4 dp gb tail2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* load the pairs with diodes high enough to keep them saturated
+XMCL1 dn dn vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u
+XMCL2 dp dp vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u
+
+* mirror to cmc so rising outputs raise it
+XMCL3 cmc dn vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u
+XMCL4 nm dp vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u
+XMCN1 nm nm vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCN2 cmc nm vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* compensate across the controlled sinks, common mode only
+XCXP outp cmc cap_cmim w=31.6u l=31.6u ; 1.5 pF
+XCXN outn cmc cap_cmim w=31.6u l=31.6u
+
+* add estimated wire loads
+XWGP gp vss cparasitic c=5f
+XWGN gn vss cparasitic c=5f
+XWDN dn vss cparasitic c=5f
+XWDP dp vss cparasitic c=5f
+XWNM nm vss cparasitic c=5f
+XWT1 tail1 vss cparasitic c=5f
+XWT2 tail2 vss cparasitic c=5f
+.ends cmfb

@@ -1,0 +1,71 @@
+* Hayslew gain network
+
+* one rsil string of 30 equal units, input to output
+.subckt gain_string in t6 t10 t15 out vss
+XR1 in n1 vss rsil w=2u l=37.2u ; 133 ohm unit, 4.0 kohm string, 2 um wide for matching
+XR2 n1 n2 vss rsil w=2u l=37.2u
+XR3 n2 n3 vss rsil w=2u l=37.2u
+XR4 n3 n4 vss rsil w=2u l=37.2u
+XR5 n4 n5 vss rsil w=2u l=37.2u
+XR6 n5 t6 vss rsil w=2u l=37.2u
+XR7 t6 n7 vss rsil w=2u l=37.2u
+XR8 n7 n8 vss rsil w=2u l=37.2u
+XR9 n8 n9 vss rsil w=2u l=37.2u
+XR10 n9 t10 vss rsil w=2u l=37.2u
+XR11 t10 n11 vss rsil w=2u l=37.2u
+XR12 n11 n12 vss rsil w=2u l=37.2u
+XR13 n12 n13 vss rsil w=2u l=37.2u
+XR14 n13 n14 vss rsil w=2u l=37.2u
+XR15 n14 t15 vss rsil w=2u l=37.2u
+XR16 t15 n16 vss rsil w=2u l=37.2u
+XR17 n16 n17 vss rsil w=2u l=37.2u
+XR18 n17 n18 vss rsil w=2u l=37.2u
+XR19 n18 n19 vss rsil w=2u l=37.2u
+XR20 n19 n20 vss rsil w=2u l=37.2u
+XR21 n20 n21 vss rsil w=2u l=37.2u
+XR22 n21 n22 vss rsil w=2u l=37.2u
+XR23 n22 n23 vss rsil w=2u l=37.2u
+XR24 n23 n24 vss rsil w=2u l=37.2u
+XR25 n24 n25 vss rsil w=2u l=37.2u
+XR26 n25 n26 vss rsil w=2u l=37.2u
+XR27 n26 n27 vss rsil w=2u l=37.2u
+XR28 n27 n28 vss rsil w=2u l=37.2u
+XR29 n28 n29 vss rsil w=2u l=37.2u
+XR30 n29 out vss rsil w=2u l=37.2u
+
+* tap wiring to the switches
+XW6 t6 vss cparasitic c=15f
+XW10 t10 vss cparasitic c=15f
+XW15 t15 vss cparasitic c=15f
+.ends gain_string
+
+.subckt gain_network inp inn outp outn vgp vgn sel0 sel6 sel12 vss
+
+* strings, crossed so the loop closes through the opposite output
+XSP inp tp6 tp10 tp15 outn vss gain_string
+XSN inn tn6 tn10 tn15 outp vss gain_string
+
+* tap switches, exactly one pair on
+XMS12P tp6 sel12 vgp vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u ; 12 dB, 56 ohm at ss_hot for the noise budget
+XMS12N tn6 sel12 vgn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u
+XMS6P tp10 sel6 vgp vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u ; same size as the others for equal gate loading
+XMS6N tn10 sel6 vgn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u
+XMS0P tp15 sel0 vgp vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u ; 0 dB, 39 ohm at ss_cold with 0.68 V of gate drive
+XMS0N tn15 sel0 vgn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u
+
+* Pull the summing node down by 80 mV at code 00 and 67 mV at code 01, so the
+* stage-1 tail keeps its headroom at 1.08 V. The shunts are strings like the
+* gain strings, so the shift tracks rsil over corners, and they are off at 12 dB.
+XSH0P tp15 sh0pa sh0pb sh0pc sh0p vss gain_string ; 4.0 kohm, summing node from 0.40 to 0.32 V
+XSH0N tn15 sh0na sh0nb sh0nc sh0n vss gain_string
+XMSH0P sh0p sel0 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u ; under 100 ohm, 2 % of the shunt
+XMSH0N sh0n sel0 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
+XSH6P tp10 sh6pa sh6pb sh6pc sh6p vss gain_string ; 4.0 kohm, summing node from 0.37 to 0.30 V
+XSH6N tn10 sh6na sh6nb sh6nc sh6n vss gain_string
+XMSH6P sh6p sel6 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
+XMSH6N sh6n sel6 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
+
+* virtual-ground wiring to the OTA
+XWP vgp vss cparasitic c=30f
+XWN vgn vss cparasitic c=30f
+.ends gain_network

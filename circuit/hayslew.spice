@@ -1,0 +1,17 @@
+* Hayslew top level
+
+.include bias.spice
+.include gain_decode.spice
+.include gain_network.spice
+.include cmfb.spice
+.include ota.spice
+
+.subckt hayslew inp inn outp outn vocm iref gain1 gain0 vdd vss
+XBIAS iref vbp vbn vdd vss bias
+XDECODE gain1 gain0 sel0 sel6 sel12 vdd vss gain_decode
+XNETWORK inp inn outp outn vgp vgn sel0 sel6 sel12 vss gain_network
+XCMFB outp outn vocm cmc vbn vdd vss cmfb
+
+* stage-3 drains tied to the outputs here, kept apart on the OTA for loop probes
+XOTA vgp vgn outp outn outp outn cmc vbp vbn vdd vss ota
+.ends hayslew

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of Hayslew was reviewed before design work by reviewers who had no
+part in it. They worked concrete cases through it (headroom, range, stability
+and start-up at the worst corner, with real loads and parasitics) and reported
+only faults they could show. A second review of the plan against the
+specification added four cases (S1 to S4). The table keeps each finding, the
+fix and the run that covers it. Figures are from the schematic, from the
+sign-off run named in the README, at the five corners (tt, ss_cold, ss_hot,
+ff_cold, ff_hot) unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 1
+     - Common-mode positive feedback through Cm1: with mirrored currents the
+       Cm1 path gains about 1.5 for common mode, and a trial build with
+       54 and 100 kohm midpoint pairs oscillated in common mode at 15.6 MHz.
+     - high
+     - Midpoint pairs of 2 x 10 kohm. Stage 2 is a tailed NMOS pair, which
+       passes no common mode, so the Cm1 path is removed at its cause
+       (see S1). The CMFB acts on part of the stage-3 sinks.
+     - Stability testbench: ``pm_cmfb_deg`` (the lower of the margins at the
+       outputs and at the CMFB output), ``cm_miller_net`` and the
+       common-mode kick. Met: 72 to 102 degrees, net Miller gain 0.02 to
+       0.11, kick decays to 0.02 to 0.03 of its first peak.
+   * - 2
+     - The CMFB pairs cannot sense the low half of the output swing: an
+       output at 0.3 V leaves an NMOS sense device -150 mV of headroom at
+       ss_cold.
+     - high
+     - rhigh dividers take all four DDA inputs a third of the way to vdd;
+       the pairs are not degenerated.
+     - Function testbench: ``vocm_error_mv`` at 0.8 Vppd (at most 7.1 mV)
+       and ``vocm_swing_mv``, the worst output common-mode shift of a DC sweep
+       over the 0.8 Vppd output range at 0 dB (at most 12.6 mV, at ss_cold).
+   * - 3
+     - Stage-1 tail headroom at ss_cold, 1.08 V and code 00: gate 0.40 V plus
+       VSG plus the tail leaves no margin.
+     - medium
+     - Wide tail, pair with its well at the source, and the virtual ground
+       lowered at codes 00 and 01 by switched 4 kohm rsil shunts at the
+       summing nodes (0.32 V and 0.30 V).
+     - Function testbench: ``tail_margin_mv`` at code 00. Met: 70 mV at
+       ss_cold and 57 mV at ss_hot against 50 mV. The first cut without the
+       shunts gave -4 and -15 mV.
+   * - 4
+     - The input-pair pole at the virtual ground costs the 0 dB phase margin
+       (a trial build gave 47.6 degrees).
+     - high
+     - OTA input capacitance held near 2 pF, stage 2 near 120 uA, Cm2
+       1.2 pF; the shunts at code 00 also lower the loop's crossover.
+     - Stability testbench at code 00: ``pm_main_deg`` 66 to 71 degrees,
+       ``cin_ota_pf`` 1.9 to 2.1 pF.
+   * - 5
+     - Gain measured from the source misses the gain rows by up to 1 dB.
+     - medium
+     - Gain is taken at the pins; the loss from the source is a datasheet
+       figure.
+     - Function testbench: ``gain_error_db`` at the pins (at most 0.16 dB),
+       and ``gain_source_db_*`` reported.
+   * - 6
+     - Noise budgeted with nominal rsil at 85 C.
+     - high
+     - Loads of 2 um at gm/Id 5.6, gm1 2.4 mS, noise judged at ss_hot.
+     - Noise testbench with ``vn_network_nv``, ``vn_switch_nv`` and
+       ``vn_ota_nv``. Met: 11.74 nV/rtHz at ss_hot (network 7.4, switch 1.7,
+       OTA 8.9). The 9 nV/rtHz stretch row is missed and listed.
+   * - 7
+     - The 0 dB switch barely turns on at ss_cold.
+     - medium
+     - Switches of 100 um by 0.5 um.
+     - Stability testbench: ``ron_sw0_ohm`` 14 to 42 ohm.
+   * - 8
+     - Differential polarity drawn two ways.
+     - low
+     - Connection table by net name; inp's string ends at outn.
+     - Function testbench: the signed gain (a wrong sign adds 100 dB to
+       ``gain_error_db``) and ``polarity_vod_mv``, the output of a 10 mV
+       differential operating point (+9.3 to +9.6 mV).
+   * - 9
+     - The network's DC current was left out.
+     - low
+     - Budgeted in stage 3; the input pins' current is a datasheet figure.
+     - Function testbench: ``i_inp_ua`` at code 00 (8 to 16 uA out of each
+       pin).
+   * - 10
+     - A loop-gain method can pass a failing amplifier: a plain voltage break
+       read 61 degrees where the true margin was 47.6.
+     - high
+     - Tian's double injection with zero-valued probes: differential at the
+       OTA gates, common mode at the outputs and at the CMFB output, and a
+       common-mode current kick.
+     - Stability testbench, with its arithmetic checked on ideal blocks with
+       hand answers (tests/test_loop_gain.py). ``kick_decay`` at most 0.032.
+   * - 11
+     - The CMFB has too little DC gain for the 20 mV row.
+     - medium
+     - The CMFB drives the gates of part of the stage-3 sinks from a
+       compensated high-impedance output (see S2).
+     - Stability testbench: ``dc_cm_db`` 42.3 to 43.6 dB; function
+       testbench ``vocm_error_mv`` at most 7.1 mV.
+   * - S1
+     - The budgeted stages break the common-mode rule: the two Miller paths
+       net 0.89 to 1.17 against 0.5, and a larger Cm2 costs the main margin.
+     - high
+     - A capacitor from each output to the stage-1 midpoint cancelled Cm1
+       only below the midpoint pole and left a +13.5 dB common-mode
+       resonance near 20 MHz, so stage 2 became a tailed pair instead.
+     - Stability testbench: ``cm_miller_net``, the peak positive
+       common-mode loop gain with the CMFB held, 0.02 to 0.11 against 0.5.
+   * - S2
+     - The CMFB cannot reach 40 dB through the stage-2 load midpoint, because
+       each output is loaded by its 4 kohm string.
+     - medium
+     - The CMFB drives part of the stage-3 sinks (about half their current)
+       from a high-impedance output compensated by 1.5 pF from each output.
+     - Stability testbench: ``dc_cm_db``, as for finding 11.
+   * - S3
+     - The common-mode margin depends on where the loop is opened.
+     - medium
+     - Both probes are measured, and ``pm_cmfb_deg`` is the lower; a kick
+       that does not decay sets it to 0.
+     - Stability testbench: ``pm_cm_out_deg`` and ``pm_cm_cmc_deg``, and
+       tests of both orders and of a growing kick.
+   * - S4
+     - The vocm pin must sink the divider current, which the port table
+       omitted and the testbenches hid.
+     - medium
+     - The vocm dividers have ten times the resistance of the output
+       dividers, from the same rhigh units, so the pin sinks 2.3 uA. The
+       port table gives the current and a 2 kohm source limit, and every
+       testbench drives vocm through 2 kohm.
+     - Every testbench; ``output_common_mode`` at most 7.1 mV with the
+       2 kohm source.

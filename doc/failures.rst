@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and its fix.
+Figures are from the schematic at the typical corner unless a corner is named.
+
+Circuit
+-------
+
+CMFB pairs in triode
+   A plain mirror load put the CMFB output at 0.45 V while the pair gates sat at
+   0.73 V, so the pairs ran in triode. The CMFB gain was about 3 and the output
+   common mode sat 12 mV low. The pairs now have diode loads set high enough to
+   keep them saturated, and the output is taken through mirrors, so ``cmc`` can
+   sit at the gate voltage of the controlled sinks.
+
+Mirror ratios off by up to 27 %
+   The stage-3 sinks and the stage-1 tail drew 19 to 27 % more than their ratios
+   (253 uA for 200 uA, 475 uA for 400 uA). A 4 um single-finger diode drove
+   10 um fingers whose drains also sat higher on 1 um channels. Every NMOS
+   mirror now uses equal finger widths, with the ratio set by the finger count.
+
+Common-mode positive feedback through Cm1
+   With a common-source stage 2, Cm1 closed a positive common-mode loop once the
+   stage-1 loads stopped acting as diodes above the midpoint pole (about
+   12 MHz). A small capacitor from each output to the stage-1 midpoint cancelled
+   it only below that pole, and the loop opened at ``cmc`` then showed a
+   +13.5 dB resonance near 20 MHz with three 0 dB crossings. Stage 2 is now a
+   tailed NMOS pair, which passes no common mode, so the Cm1 path is gone. The
+   net positive common-mode gain with the CMFB held is 0.02 (stability bench,
+   ``cm_miller_net``).
+
+Common-mode loop gain under 40 dB
+   With the CMFB acting on the stage-2 load midpoint, each output sees its
+   4.1 kohm gain string, and the loop gain stayed near 20 dB by hand. The CMFB
+   now drives the gates of part of the stage-3 sinks from a compensated
+   high-impedance output. A first split of 200 uA fixed and 133 uA controlled
+   gave 38.2 to 40.1 dB, so more of the sink current was moved to the
+   controlled part (165 uA fixed, 176 uA controlled), giving 41.7 to 42.8 dB.
+
+Main-loop phase margin of 53 degrees
+   Cm1 of 11 pF with Cm2 of 1.8 pF left 53 degrees at 0 dB. Cm1 of 12 pF and Cm2
+   of 1.2 pF give 60 degrees, and node 1 still slews at about 34 V/us.
+
+Wider input pair lost the margin at ff_hot
+   An input pair of 360 um, tried for stage-1 headroom, raised gm1 and gave
+   46.7 degrees at ff_hot. The pair is back at 240 um.
+
+Stage-1 tail headroom at code 00
+   At the slow corners and 1.08 V the tail had no margin at code 00, where the
+   virtual ground sat at 0.40 V: VSD - VDsat was -4 mV at ss_cold and -15 mV at
+   ss_hot, against 50 mV. A wider tail gained about 30 mV, and a wider or
+   shorter pair cost phase margin. The gain network now pulls each summing node
+   down with a switched 4.0 kohm rsil string at codes 00 and 01, so the virtual
+   ground sits at 0.32 V and 0.30 V. The margin at code 00 is now 71 mV at
+   ss_cold and 58 mV at ss_hot (function testbench, ``tail_margin_mv``).
+
+Testbenches
+-----------
+
+Vectors lost between analyses
+   In ngspice a vector made with ``let`` belongs to the plot of the analysis
+   that was current, so the worst gain error kept across three transient runs
+   was not found. The function testbench now keeps running values in shell
+   variables (``set`` with ``$&``).
+
+No measure on a noise plot
+   ngspice refuses ``meas`` on the plots of a noise analysis. The noise
+   testbench runs one point at 1 MHz and prints the spectra directly.
+
+Start-up figure below zero
+   The outputs settled before the 1 us supply ramp ended, so the settling time
+   came out negative, which a maximum-only limit must not accept. The figure is
+   now the time from the end of the ramp, and 0 when the outputs were already
+   settled.
+
+List variable taken for a vector index
+   In an ngspice ``foreach`` loop, ``$name[0]`` is read as a list variable, which
+   silently zeroed every phase margin of the stability testbench. The loop
+   vector is copied to a plain name first.
+
+Wrapped phase hid a negative margin
+   A margin of -10.8 degrees read as +10.8 once the phase wrapped. The stability
+   testbench follows the phase continuously from DC and takes a reading above
+   180 degrees as a phase advance.

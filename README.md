@@ -1,0 +1,92 @@
+# Hayslew
+
+Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C.
+
+The amplifier is a three-stage nested-Miller OTA whose stage currents are set by the lower-bound slew-rate method ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Sections II and III), applied by `design/slew_bound.py` to the circuit's own operating point at each corner.
+
+```
+        100 R
+ inp o--/\/\--+--[ inp string: 30 rsil units, taps for 12, 6, 0 dB ]--> outn
+                        |sw12 |sw6 |sw0      (exactly one switch on)
+                        +-----+----+------ vgp --------+
+ inn o--/\/\--+--[ inn string, the same ]-------------|--> outp
+                        +-----+----+------ vgn ----+   |
+ gain[1:0] o--[gain_decode]-- sel0, sel6, sel12    |   |
+                                        +----------v---v----------+
+ iref o--[bias]-- vbp, vbn ------------>| ota  stage 1 PMOS pair  |--o outp  2 pF
+ vocm o--[cmfb]-- cmc ----------------->|      stage 2 NMOS pair x|--o outn  2 pF
+                                        |      stage 3 PMOS CS    |
+                                        +-------------------------+
+```
+
+## Results
+
+<!-- results: written by doc/update_results.py -->
+
+From the development run of signoff on 2026-12-25 (not yet CI). Every figure comes from the schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 5.9712 | MHz | ss_hot | 5.9712 | 11.006 | met on the schematic |
+| phase margin of the differential loop at 0 dB | at least 55 | 66.027 | deg | ff_hot | 66.027 | 70.795 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 50 | 71.935 | deg | ff_cold | 71.935 | 102.11 | met on the schematic |
+| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 40.807 | V/us | ss_hot | 40.807 | 85.557 | met on the schematic |
+| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 11.741 | nV/rtHz | ss_hot | 7.653 | 11.741 | met on the schematic |
+| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 11.741 | nV/rtHz | ss_hot | 7.653 | 11.741 | missed on the schematic (stretch) |
+| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -82.355 | dBc | ff_hot | -94.593 | -82.355 | met on the schematic |
+| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -82.355 | dBc | ff_hot | -94.593 | -82.355 | met on the schematic (stretch) |
+| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 1.0711 | mV | tt, sigma of 30 samples | 1.0711 | 1.0711 | met on the schematic |
+| power from the supply at the typical corner | at most 2.4 | 1.9231 | mW | tt | 1.9231 | 1.9231 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.083423 | dB | tt | 0.083423 | 0.083423 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.16352 | dB | ff_hot | 0.047083 | 0.16352 | met on the schematic |
+| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 7.1116 | mV | ff_hot | 1.8357 | 7.1116 | met on the schematic |
+| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.088515 | us | ss_hot | 0 | 0.088515 | met on the schematic |
+| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.8109 |  | ff_hot | 0.3853 | 0.8109 | met on the schematic |
+| the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 1 |  | tt | 1 | 3 | measured on the schematic (stretch) |
+| the model's slew rate against the transistors' at the same corner | at most 15 |  | % |  |  |  | not measured |
+| failures of the self-checking bench and of the reset test, where an unknown output counts | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| routing and antenna violations of the gain decoder's layout | at most 0 |  |  |  |  |  | not measured |
+
+<!-- end of results -->
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, and ground |
+| inp, inn | input | differential input at 0.3 V common mode, driven through 100 ohm per side |
+| outp, outn | output | 0.5 V common mode, 2 pF per side, outp - outn = +G (inp - inn), G at the pins |
+| vocm | input | output common-mode reference, 0.5 V; it sinks 2.3 uA from the CMFB dividers, so drive it from at most 2 kohm |
+| iref | input | 20 uA, sunk into a diode-connected NMOS |
+| gain1, gain0 | input | static gain code, CMOS levels: 00 is 0 dB, 01 is 6 dB, 10 and 11 are 12 dB |
+
+The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: about 0.47, 0.62 and 1.08 dB at 0, 6 and 12 dB at the typical corner. At code 10 each input pin carries about 50 uA of DC current out of the amplifier into the mixer; at codes 00 and 01, where the summing nodes are pulled down for headroom, it is about 11 uA and 0 uA.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| ota | circuit/ota.spice | PMOS input pair with self-biased NMOS loads, tailed NMOS second stage with self-biased PMOS loads and crossed outputs, class-A PMOS output stage with fixed and CMFB-controlled sinks, cap_cmim Miller capacitors |
+| cmfb | circuit/cmfb.spice | differential-difference amplifier with rhigh input dividers, driving the controlled stage-3 sinks |
+| bias | circuit/bias.spice | NMOS and PMOS gate lines from iref |
+| gain_network | circuit/gain_network.spice | one 30-unit rsil string a side with NMOS tap switches, and switched shunt strings that lower the summing node at 0 and 6 dB |
+| gain_decode | circuit/gain_decode.spice | kit standard cells, gain1 and gain0 to one-hot sel0, sel6, sel12 |
+| hayslew | circuit/hayslew.spice | top level |
+
+Every block is a hand-written SPICE subcircuit with the reason for each size beside the device and estimated wire loads (the kit's `cparasitic`). The testbenches are plain ngspice decks under `bench/`.
+
+## Use
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the sign-off command `signoff`, which the project uses to run every testbench at every corner and to judge the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+On a fresh machine, run the whole circuit's function testbench at the typical corner (the three gains at the pins and the output common mode):
+
+    make function
+
+and the tests and the sign-off run, as CI does:
+
+    bash .ci/run
+
+`make test` runs the same without installing anything. `make slew-currents` prints the stage currents that the design script asks for at 25 V/us, from the operating points of the last sign-off run.

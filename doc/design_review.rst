@@ -65,7 +65,8 @@ ff_cold, ff_hot) unless a corner is named.
      - Gain is taken at the pins; the loss from the source is a datasheet
        figure.
      - Function testbench: ``gain_error_db`` at the pins (at most 0.16 dB),
-       and ``gain_source_db_*`` reported.
+       and ``gain_source_db_*`` reported. The measurement has known-answer
+       tests on an ideal stand-in (tests/test_benches.py).
    * - 6
      - Noise budgeted with nominal rsil at 85 C.
      - high

@@ -1,0 +1,116 @@
+"""Measurements of the testbenches, on an ideal stand-in with known answers"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench"
+STANDIN = ROOT / "tests" / "cases" / "bench_standin.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+DEFAULTS = {"g00": 1, "g01": 2, "g10": 4, "cubic": 0, "offset": 0, "cmoff": 0, "rise": 1e12, "fall": 1e12,
+            "pole": 1e12, "idd": 1e-3, "settle": 1e-9}
+
+# the stand-in's pins end in 1 kohm, behind the testbench's 100 ohm
+DIVIDER = 1000 / 1100
+
+
+def run(folder, bench, **values):
+    """Run a testbench's own lines on the stand-in and return its figures."""
+    print(f"running bench/{bench}.sp on the stand-in with {values}")
+    fixture = (BENCH / "fixture.inc").read_text().replace(".include ../circuit/hayslew.spice", f".include {STANDIN}")
+    lines = (BENCH / f"{bench}.sp").read_text().split("\n")[1:]
+    body = "\n".join(fixture if line.strip() == ".include fixture.inc" else line for line in lines)
+    params = DEFAULTS | values
+    deck = [f"* {bench} on the stand-in", f".lib {KIT}/models/cornerMOSlv.lib mos_tt", ".temp 27",
+            *(f".param {name}={value}" for name, value in params.items()), body]
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    init = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi")))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    errors = re.findall(r"(?mi)^\s*(?:error\b.*|.*failed!.*)$", done.stdout + done.stderr)
+    assert not errors, errors
+    return {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout)
+            if re.fullmatch(r"[-+0-9.eE]+", value)}
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+@pytest.mark.parametrize("gains, worst", [((1.1, 2, 4), 0), ((1, 2, 4.4), 2)])
+def test_function_gain_and_worst_code(tmp_path, gains, worst):
+    # worst code first, then last, so the largest error is found wherever it stands
+    found = run(tmp_path, "function", g00=gains[0], g01=gains[1], g10=gains[2], cmoff=0.003)
+    errors = [abs(db(gain) - target) for gain, target in zip(gains, (0, 6, 12))]
+    assert errors.index(max(errors)) == worst
+    assert found["gain_error_db"] == pytest.approx(max(errors), abs=0.005)
+    for code, gain in zip(("00", "01", "10"), gains):
+        assert found[f"gain_db_{code}"] == pytest.approx(db(gain), abs=0.005)
+        assert found[f"gain_source_db_{code}"] == pytest.approx(db(gain * DIVIDER), abs=0.005)
+        assert found[f"vocm_out_mv_{code}"] == pytest.approx(3, abs=0.05)
+    assert found["vocm_error_mv"] == pytest.approx(3, abs=0.05)
+    assert found["vocm_swing_mv"] == pytest.approx(3, abs=0.05)
+    assert found["i_inp_ua"] == pytest.approx(0.1 / 1100 * 1e6, rel=1e-3)
+    assert found["polarity_vod_mv"] == pytest.approx(10 * gains[0] * DIVIDER, rel=1e-3)
+
+
+def test_function_wrong_sign_is_an_error(tmp_path):
+    found = run(tmp_path, "function", g01=-2)
+    assert found["gain_sign_01"] == -1
+    assert found["gain_error_db"] > 100
+
+
+def test_closed_loop_bandwidth(tmp_path):
+    found = run(tmp_path, "closed_loop", pole=7e6)
+    assert found["bw_12db_mhz"] == pytest.approx(7, rel=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(50e6, 30e6), (30e6, 50e6)])
+def test_slew_lesser_edge(tmp_path, rise, fall):
+    found = run(tmp_path, "slew", rise=rise, fall=fall)
+    assert found["sr_rise_vus"] == pytest.approx(rise / 1e6, rel=0.01)
+    assert found["sr_fall_vus"] == pytest.approx(fall / 1e6, rel=0.01)
+    assert found["sr_vus"] == pytest.approx(30, rel=0.01)
+    assert found["sr_mean_rise_vus"] == pytest.approx(rise / 1e6, rel=0.02)
+
+
+@pytest.mark.parametrize("cubic", [0.1, -0.02])
+def test_distortion_hd3(tmp_path, cubic):
+    # y = x + c x^3 with x = A sin: the fundamental is A + 3cA^3/4, the third c A^3/4
+    found = run(tmp_path, "distortion", cubic=cubic)
+    amplitude = 4 * 2 * 0.05625 * DIVIDER
+    expected = db(cubic * amplitude ** 3 / 4 / (amplitude + 3 * cubic * amplitude ** 3 / 4))
+    assert found["hd3_dbc"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("offset", [0.005, -0.003])
+def test_offset_referred_to_the_source(tmp_path, offset):
+    found = run(tmp_path, "offset", offset=offset)
+    assert found["vos_mv"] == pytest.approx(offset * 1e3 / DIVIDER, rel=1e-3)
+
+
+def test_power(tmp_path):
+    found = run(tmp_path, "power", idd=1.25e-3)
+    assert found["power_mw"] == pytest.approx(1.2 * 1.25, rel=1e-3)
+
+
+def test_startup_settling(tmp_path):
+    # the stand-in starts when the ramp passes 1.19 V, then settles with 1 us
+    found = run(tmp_path, "startup", settle=1e-6)
+    expected = 1.19 / 1.2 - 1 + math.log(0.5 / 0.01)
+    assert found["settle_us"] == pytest.approx(expected, abs=0.01)
+
+
+def test_noise_of_the_pin_terminations(tmp_path):
+    # Each 1 kohm termination is divided 100:1100 onto its pin and referred to
+    # the source by the same divider, so each gives 0.1 of its 4kTR.
+    found = run(tmp_path, "noise")
+    boltzmann, kelvin = 1.380649e-23, 300.15
+    expected = math.sqrt(2) * 0.1 * math.sqrt(4 * boltzmann * kelvin * 1e3) * 1e9
+    assert found["vn_1mhz_nv"] == pytest.approx(expected, rel=0.01)

@@ -228,12 +228,14 @@ let pm_cmfb_deg = pm_cm_out_deg
 if pm_cm_cmc_deg < pm_cmfb_deg
   let pm_cmfb_deg = pm_cm_cmc_deg
 end
+let cm_growth = 0
 if kick_decay >= 1
   let pm_cmfb_deg = 0
+  let cm_growth = 1
 end
 
 print pm_main_deg fc_main_mhz dc_main_db
 print pm_cmfb_deg pm_cm_out_deg pm_cm_cmc_deg fc_cm_out_mhz fc_cm_cmc_mhz dc_cm_db
-print kick_decay kick_early_mv cm_miller_net cin_ota_pf ron_sw0_ohm
+print kick_decay kick_early_mv cm_growth cm_miller_net cin_ota_pf ron_sw0_ohm
 .endc
 .end

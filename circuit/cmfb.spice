@@ -17,7 +17,7 @@ XR10 n9 b vss rhigh w=1u l=13.4u
 .subckt cmfb outp outn vocm cmc vbn vdd vss
 
 * divide the outputs a third of the way to vdd
-XRP1 outp gp vss rhigh w=1u l=13.4u
+XRP1 outp gp vss rhigh w=1u l=13.4u ; 20 kohm, 12 uA of output current at 0.5 V
 XRP2 gp rp vss rhigh w=1u l=13.4u
 XRP3 rp vdd vss rhigh w=1u l=13.4u
 XRN1 outn gn vss rhigh w=1u l=13.4u
@@ -36,23 +36,23 @@ XRB3 rb vdd vss cmfb_string10
 * compare the outputs with vocm
 XMCT1 tail1 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
 XMCT2 tail2 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC1 dn gp tail1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC1 dn gp tail1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 um for matching, no degeneration for headroom at ss_cold
 XMC2 dp ga tail1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC3 dn gn tail2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC4 dp gb tail2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * load the pairs with diodes high enough to keep them saturated
-XMCL1 dn dn vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u
+XMCL1 dn dn vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u ; low VSG keeps the pairs saturated
 XMCL2 dp dp vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u
 
 * mirror to cmc so rising outputs raise it
-XMCL3 cmc dn vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u
+XMCL3 cmc dn vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u ; 4 um for the loop's 40 dB at cmc
 XMCL4 nm dp vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u
-XMCN1 nm nm vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCN1 nm nm vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 um, matched to XMCN2
 XMCN2 cmc nm vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * compensate across the controlled sinks, common mode only
-XCXP outp cmc cap_cmim w=31.6u l=31.6u ; 1.5 pF
+XCXP outp cmc cap_cmim w=31.6u l=31.6u ; 1.5 pF, common-mode crossover near 6 MHz
 XCXN outn cmc cap_cmim w=31.6u l=31.6u
 
 * add estimated wire loads

@@ -3,7 +3,7 @@
 .subckt ota vgp vgn outp outn o3p o3n cmc vbp vbn vdd vss
 
 * amplify at the input pair
-XMPT tail vbp vdd vdd sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u ; 400 uA, ten times the bias diode, wide for headroom
+XMPT tail vbp vdd vdd sg13_lv_pmos w=880u l=0.5u ng=44 as=173.2p ad=167.2p ps=937.3u pd=896.7u ; 480 uA, eleven times the bias diode, for the node-1 slew rate; W/L of 1760 for headroom
 XMP1 x1p vgp tail tail sg13_lv_pmos w=240u l=1u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u ; gm/Id 12 at 200 uA for noise
 XMP2 x1n vgn tail tail sg13_lv_pmos w=240u l=1u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u
 
@@ -17,19 +17,19 @@ XR1N x1n m1 vss rhigh w=1u l=6.65u
 XMNT2 tail2 vbn vss vss sg13_lv_nmos w=52u l=1u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u ; 240 uA at its low drain voltage
 XMN3 x2p x1p tail2 vss sg13_lv_nmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u ; gm/Id 12 leaves the tail 0.2 V
 XMN4 x2n x1n tail2 vss sg13_lv_nmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
-XMP3L x2p m2 vdd vdd sg13_lv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u
+XMP3L x2p m2 vdd vdd sg13_lv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u ; 117 uA from the stage 2 tail, gate at the midpoint
 XMP4L x2n m2 vdd vdd sg13_lv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u
 XR2P x2p m2 vss rhigh w=1u l=6.65u ; 10 kohm a side
 XR2N x2n m2 vss rhigh w=1u l=6.65u
 
 * drive the outputs, crossed, mirrored from the stage 2 loads
-XMP5 o3n x2p vdd vdd sg13_lv_pmos w=96u l=0.5u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u ; 3.7 times the stage 2 load, 430 uA for the node-3 slew bound at ss_cold
+XMP5 o3n x2p vdd vdd sg13_lv_pmos w=96u l=0.5u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u ; 3.7 times the stage 2 load, 420 uA for the node-3 slew bound at ss_cold
 XMP6 o3p x2n vdd vdd sg13_lv_pmos w=96u l=0.5u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u
 
 * sink stage 3, fixed part and common-mode controlled part
 XMN5 o3n vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 160 uA, eight times the bias diode
 XMN6 o3p vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XMN7 o3n cmc vss vss sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; about 180 uA, gm sets the common-mode loop gain
+XMN7 o3n cmc vss vss sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; 160 to 200 uA with the code, gm sets the common-mode loop gain
 XMN8 o3p cmc vss vss sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 
 * compensate, nested Miller

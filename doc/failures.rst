@@ -3,6 +3,10 @@ Design failures
 
 Each failure met while the first cut was built, with its cause and its fix.
 Figures are from the schematic at the typical corner unless a corner is named.
+Those of a failure that is fixed come from development decks that were run
+while the block was designed and were not kept. Those of the fixes come from
+the sign-off run named in the README, or from ``signoff sim`` of the named
+testbench during the design.
 
 Circuit
 -------
@@ -55,6 +59,32 @@ Stage-1 tail headroom at code 00
    ground sits at 0.32 V and 0.30 V. The margin at code 00 is now 71 mV at
    ss_cold and 58 mV at ss_hot (function testbench, ``tail_margin_mv``).
 
+Common-mode loop gain lost to the shunts
+   The shunts of the gain network load each output with 3.4 kohm instead of
+   4.1 kohm at code 00, and the common-mode loop gain fell to 38.8 dB at
+   ff_cold. The CMFB's load and mirror devices were lengthened from 2 um to
+   4 um at the same W/L, which raises the gain at the high-impedance output
+   without moving the loop's crossover much: 42.3 to 43.6 dB, with the
+   common-mode margin at 72 degrees or more.
+
+Node-3 slew bound under 25 V/us at ss_cold
+   With the shunts, more of the stage-3 current goes into the network while
+   the outputs slew, and the design script put node 3 at 23.0 V/us at
+   ss_cold, under the 25 V/us row. Run on that corner's operating point with a
+   25 V/us target, the script asked for 360 uA a side where stage 3 had 341 uA.
+   The stage-3 devices were widened from 84 um to 96 um, which gives 420 uA a
+   side at tt, and the bound is now at least 26.6 V/us at every corner.
+
+Mean slew rate at the limit at ss_hot
+   The slew row takes the peak dV/dt, 40.8 V/us at ss_hot, but part of that
+   peak is the recovery from the step that the network feeds straight through
+   to the outputs. The mean rate from 20 to 80 % of the edge was 24.7 V/us
+   there. The tail was raised by a tenth (440 um), which lowered the tail
+   margin at ss_hot to 48 mV, so the tail's W/L was doubled instead (880 um by
+   0.5 um, with the bias diode doubled to keep the ratio). The tail now carries
+   480 uA at tt, the mean rate is at least 27.5 V/us, and the tail margin is
+   64 mV at ss_hot.
+
 Testbenches
 -----------
 
@@ -73,6 +103,14 @@ Start-up figure below zero
    came out negative, which a maximum-only limit must not accept. The figure is
    now the time from the end of the ramp, and 0 when the outputs were already
    settled.
+
+Network resistance read from the pin current
+   The operating-point deck of the design script took each output's resistance
+   into the network from the current at the input pins. Once the shunts held
+   the summing nodes, that current fell to about 11 uA and the resistance came
+   out several times too high, which hid the network's share of the stage-3
+   current. The deck now holds the outputs of two spare networks 0.1 V apart
+   and takes the incremental resistance, 3.4 kohm at tt.
 
 List variable taken for a vector index
    In an ngspice ``foreach`` loop, ``$name[0]`` is read as a list variable, which

@@ -76,6 +76,7 @@ def test_growing_kick_gives_no_margin(tmp_path):
     assert found["pm_cm_out_deg"] == pytest.approx(-10.83, abs=0.3)
     assert found["fc_cm_out_mhz"] == pytest.approx(12.14, rel=0.01)
     assert found["kick_decay"] > 1
+    assert found["cm_growth"] == 1
     assert found["pm_cmfb_deg"] == 0
 
 

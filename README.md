@@ -51,6 +51,8 @@ From the development run of signoff on 2026-12-25 (not yet CI). Every figure com
 
 <!-- end of results -->
 
+Every row is judged on the schematic, with estimated wire loads. The OTA's layout and its extraction, the Verilog-A model, the decoder's RTL and flow, the planted faults and the datasheet are not built yet; they and the missed stretch row are listed in `signoff/pending`, which CI prints.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -76,6 +78,12 @@ The gain is defined at the pins. From a source with 100 ohm per side it is lower
 | hayslew | circuit/hayslew.spice | top level |
 
 Every block is a hand-written SPICE subcircuit with the reason for each size beside the device and estimated wire loads (the kit's `cparasitic`). The testbenches are plain ngspice decks under `bench/`.
+
+## Slew-rate design
+
+`bench/slew_bound.sh` writes the whole circuit's operating point at code 00 for each corner, and `design/slew_bound.py` takes from it each node's least available current and its equivalent shunt, feedback and nested capacitance ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Section II, equations 3 to 11). It prints the three node rates, the lower bound and the slowest node, and with `--target` the stage currents that reach a target rate. The tail and stage-3 currents are held to the script's figures for 25 V/us at every corner (`make slew-currents`, on the operating points of the run named under Results, schematic): at ss_hot the tail needs 343 uA and carries 441 uA, and at ss_cold stage 3 needs 360 uA a side and carries 381 uA. Stage 2 is set by the main loop's phase margin, far above the 23 uA that its node needs. The bound stays below the transient slew rate at every corner, as the row `slew_bound_ratio` requires.
+
+The slew row takes the peak of d(outp - outn)/dt. Part of that peak is the recovery from the step that the gain network feeds straight through to the outputs, so the slew testbench also prints the mean rate from 20 to 80 % of each edge, which is at least 27.5 V/us (ss_hot, same run, schematic).
 
 ## Use
 

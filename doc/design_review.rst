@@ -28,9 +28,9 @@ ff_cold, ff_hot) unless a corner is named.
        passes no common mode, so the Cm1 path is removed at its cause
        (see S1). The CMFB acts on part of the stage-3 sinks.
      - Stability testbench: ``pm_cmfb_deg`` (the lower of the margins at the
-       outputs and at the CMFB output), ``cm_miller_net`` and the
-       common-mode kick. Met: 72 to 102 degrees, net Miller gain 0.02 to
-       0.11, kick decays to 0.02 to 0.03 of its first peak.
+       outputs and at the CMFB output), ``cm_miller_net``, the common-mode
+       kick and ``cm_growth``. Met: 71 to 97 degrees, net Miller gain 0.02 to
+       0.05, the kick decays to 0.02 to 0.03 of its first peak, no growth.
    * - 2
      - The CMFB pairs cannot sense the low half of the output swing: an
        output at 0.3 V leaves an NMOS sense device -150 mV of headroom at
@@ -38,18 +38,18 @@ ff_cold, ff_hot) unless a corner is named.
      - high
      - rhigh dividers take all four DDA inputs a third of the way to vdd;
        the pairs are not degenerated.
-     - Function testbench: ``vocm_error_mv`` at 0.8 Vppd (at most 7.1 mV)
+     - Function testbench: ``vocm_error_mv`` at 0.8 Vppd (at most 7.2 mV)
        and ``vocm_swing_mv``, the worst output common-mode shift of a DC sweep
-       over the 0.8 Vppd output range at 0 dB (at most 12.6 mV, at ss_cold).
+       over the 0.8 Vppd output range at 0 dB (at most 12.3 mV, at ss_cold).
    * - 3
      - Stage-1 tail headroom at ss_cold, 1.08 V and code 00: gate 0.40 V plus
        VSG plus the tail leaves no margin.
      - medium
-     - Wide tail, pair with its well at the source, and the virtual ground
+     - Tail of 880 um by 0.5 um, pair with its well at the source, and the virtual ground
        lowered at codes 00 and 01 by switched 4 kohm rsil shunts at the
        summing nodes (0.32 V and 0.30 V).
-     - Function testbench: ``tail_margin_mv`` at code 00. Met: 70 mV at
-       ss_cold and 57 mV at ss_hot against 50 mV. The first cut without the
+     - Function testbench: ``tail_margin_mv`` at code 00. Met: 78 mV at
+       ss_cold and 64 mV at ss_hot against 50 mV. The first cut without the
        shunts gave -4 and -15 mV.
    * - 4
      - The input-pair pole at the virtual ground costs the 0 dB phase margin
@@ -57,14 +57,14 @@ ff_cold, ff_hot) unless a corner is named.
      - high
      - OTA input capacitance held near 2 pF, stage 2 near 120 uA, Cm2
        1.2 pF; the shunts at code 00 also lower the loop's crossover.
-     - Stability testbench at code 00: ``pm_main_deg`` 66 to 71 degrees,
-       ``cin_ota_pf`` 1.9 to 2.1 pF.
+     - Stability testbench at code 00: ``pm_main_deg`` 65 to 70 degrees,
+       ``cin_ota_pf`` 1.9 to 2.2 pF.
    * - 5
      - Gain measured from the source misses the gain rows by up to 1 dB.
      - medium
      - Gain is taken at the pins; the loss from the source is a datasheet
        figure.
-     - Function testbench: ``gain_error_db`` at the pins (at most 0.16 dB),
+     - Function testbench: ``gain_error_db`` at the pins (at most 0.21 dB, ff_hot),
        and ``gain_source_db_*`` reported. The measurement has known-answer
        tests on an ideal stand-in (tests/test_benches.py).
    * - 6
@@ -72,8 +72,8 @@ ff_cold, ff_hot) unless a corner is named.
      - high
      - Loads of 2 um at gm/Id 5.6, gm1 2.4 mS, noise judged at ss_hot.
      - Noise testbench with ``vn_network_nv``, ``vn_switch_nv`` and
-       ``vn_ota_nv``. Met: 11.74 nV/rtHz at ss_hot (network 7.4, switch 1.7,
-       OTA 8.9). The 9 nV/rtHz stretch row is missed and listed.
+       ``vn_ota_nv``. Met: 11.62 nV/rtHz at ss_hot (network 7.4, switch 1.7,
+       OTA 8.8). The 9 nV/rtHz stretch row is missed and listed.
    * - 7
      - The 0 dB switch barely turns on at ss_cold.
      - medium
@@ -100,14 +100,14 @@ ff_cold, ff_hot) unless a corner is named.
        OTA gates, common mode at the outputs and at the CMFB output, and a
        common-mode current kick.
      - Stability testbench, with its arithmetic checked on ideal blocks with
-       hand answers (tests/test_loop_gain.py). ``kick_decay`` at most 0.032.
+       hand answers (tests/test_loop_gain.py). ``kick_decay`` at most 0.034.
    * - 11
      - The CMFB has too little DC gain for the 20 mV row.
      - medium
      - The CMFB drives the gates of part of the stage-3 sinks from a
        compensated high-impedance output (see S2).
-     - Stability testbench: ``dc_cm_db`` 42.3 to 43.6 dB; function
-       testbench ``vocm_error_mv`` at most 7.1 mV.
+     - Stability testbench: ``dc_cm_db`` 42.4 to 43.8 dB; function
+       testbench ``vocm_error_mv`` at most 7.2 mV.
    * - S1
      - The budgeted stages break the common-mode rule: the two Miller paths
        net 0.89 to 1.17 against 0.5, and a larger Cm2 costs the main margin.
@@ -116,7 +116,7 @@ ff_cold, ff_hot) unless a corner is named.
        only below the midpoint pole and left a +13.5 dB common-mode
        resonance near 20 MHz, so stage 2 became a tailed pair instead.
      - Stability testbench: ``cm_miller_net``, the peak positive
-       common-mode loop gain with the CMFB held, 0.02 to 0.11 against 0.5.
+       common-mode loop gain with the CMFB held, 0.02 to 0.05 against 0.5.
    * - S2
      - The CMFB cannot reach 40 dB through the stage-2 load midpoint, because
        each output is loaded by its 4 kohm string.
@@ -139,5 +139,5 @@ ff_cold, ff_hot) unless a corner is named.
        dividers, from the same rhigh units, so the pin sinks 2.3 uA. The
        port table gives the current and a 2 kohm source limit, and every
        testbench drives vocm through 2 kohm.
-     - Every testbench; ``output_common_mode`` at most 7.1 mV with the
+     - Every testbench; ``output_common_mode`` at most 7.2 mV with the
        2 kohm source.

@@ -31,8 +31,8 @@ Common-mode positive feedback through Cm1
    it only below that pole, and the loop opened at ``cmc`` then showed a
    +13.5 dB resonance near 20 MHz with three 0 dB crossings. Stage 2 is now a
    tailed NMOS pair, which passes no common mode, so the Cm1 path is gone. The
-   net positive common-mode gain with the CMFB held is 0.02 (stability bench,
-   ``cm_miller_net``).
+   net positive common-mode gain with the CMFB held is 0.02 to 0.05 (stability
+   testbench, ``cm_miller_net``).
 
 Common-mode loop gain under 40 dB
    With the CMFB acting on the stage-2 load midpoint, each output sees its
@@ -56,16 +56,17 @@ Stage-1 tail headroom at code 00
    ss_hot, against 50 mV. A wider tail gained about 30 mV, and a wider or
    shorter pair cost phase margin. The gain network now pulls each summing node
    down with a switched 4.0 kohm rsil string at codes 00 and 01, so the virtual
-   ground sits at 0.32 V and 0.30 V. The margin at code 00 is now 71 mV at
-   ss_cold and 58 mV at ss_hot (function testbench, ``tail_margin_mv``).
+   ground sits at 0.32 V and 0.30 V. With the shunts the margin at code 00 was 71 mV at ss_cold and 58 mV at
+   ss_hot (function testbench, ``tail_margin_mv``), and 78 and 64 mV once the
+   tail was widened (see below).
 
 Common-mode loop gain lost to the shunts
    The shunts of the gain network load each output with 3.4 kohm instead of
    4.1 kohm at code 00, and the common-mode loop gain fell to 38.8 dB at
    ff_cold. The CMFB's load and mirror devices were lengthened from 2 um to
    4 um at the same W/L, which raises the gain at the high-impedance output
-   without moving the loop's crossover much: 42.3 to 43.6 dB, with the
-   common-mode margin at 72 degrees or more.
+   without moving the loop's crossover much: 42.4 to 43.8 dB, with the
+   common-mode margin at 71 degrees or more.
 
 Node-3 slew bound under 25 V/us at ss_cold
    With the shunts, more of the stage-3 current goes into the network while

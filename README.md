@@ -23,26 +23,26 @@ The amplifier is a three-stage nested-Miller OTA whose stage currents are set by
 
 <!-- results: written by doc/update_results.py -->
 
-From the development run of signoff on 2026-12-25 (not yet CI). Every figure comes from the schematic.
+From the run of .ci/run on a fresh clone of commit e9b4d99 (2026-12-25), whose sign-off ended SIGNOFF OPEN. Every figure comes from the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 5.9712 | MHz | ss_hot | 5.9712 | 11.006 | met on the schematic |
-| phase margin of the differential loop at 0 dB | at least 55 | 66.027 | deg | ff_hot | 66.027 | 70.795 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 50 | 71.935 | deg | ff_cold | 71.935 | 102.11 | met on the schematic |
-| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 40.807 | V/us | ss_hot | 40.807 | 85.557 | met on the schematic |
-| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 11.741 | nV/rtHz | ss_hot | 7.653 | 11.741 | met on the schematic |
-| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 11.741 | nV/rtHz | ss_hot | 7.653 | 11.741 | missed on the schematic (stretch) |
-| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -82.355 | dBc | ff_hot | -94.593 | -82.355 | met on the schematic |
-| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -82.355 | dBc | ff_hot | -94.593 | -82.355 | met on the schematic (stretch) |
-| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 1.0711 | mV | tt, sigma of 30 samples | 1.0711 | 1.0711 | met on the schematic |
-| power from the supply at the typical corner | at most 2.4 | 1.9231 | mW | tt | 1.9231 | 1.9231 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.083423 | dB | tt | 0.083423 | 0.083423 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.16352 | dB | ff_hot | 0.047083 | 0.16352 | met on the schematic |
-| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 7.1116 | mV | ff_hot | 1.8357 | 7.1116 | met on the schematic |
-| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.088515 | us | ss_hot | 0 | 0.088515 | met on the schematic |
-| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.8109 |  | ff_hot | 0.3853 | 0.8109 | met on the schematic |
-| the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 1 |  | tt | 1 | 3 | measured on the schematic (stretch) |
+| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 6.5119 | MHz | ss_hot | 6.5119 | 11.958 | met on the schematic |
+| phase margin of the differential loop at 0 dB | at least 55 | 64.849 | deg | ff_hot | 64.849 | 69.521 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 50 | 70.667 | deg | ff_cold | 70.667 | 97.243 | met on the schematic |
+| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 40.008 | V/us | ss_hot | 40.008 | 89.908 | met on the schematic |
+| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 11.617 | nV/rtHz | ss_hot | 7.5573 | 11.617 | met on the schematic |
+| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 11.617 | nV/rtHz | ss_hot | 7.5573 | 11.617 | missed on the schematic (stretch) |
+| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -79.861 | dBc | ff_hot | -92.229 | -79.861 | met on the schematic |
+| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -79.861 | dBc | ff_hot | -92.229 | -79.861 | met on the schematic (stretch) |
+| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 1.1317 | mV | tt, sigma of 30 samples | 1.1317 | 1.1317 | met on the schematic |
+| power from the supply at the typical corner | at most 2.4 | 2.0004 | mW | tt | 2.0004 | 2.0004 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.072718 | dB | tt | 0.072718 | 0.072718 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.20628 | dB | ff_hot | 0.040788 | 0.20628 | met on the schematic |
+| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 7.2037 | mV | ff_hot | 1.6855 | 7.2037 | met on the schematic |
+| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.091284 | us | ss_hot | 0 | 0.091284 | met on the schematic |
+| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.8471 |  | ff_hot | 0.3733 | 0.8471 | met on the schematic |
+| the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 3 |  | tt | 1 | 3 | measured on the schematic (stretch) |
 | the model's slew rate against the transistors' at the same corner | at most 15 |  | % |  |  |  | not measured |
 | failures of the self-checking bench and of the reset test, where an unknown output counts | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |

@@ -48,7 +48,8 @@ ff_cold, ff_hot) unless a corner is named.
      - Tail of 880 um by 0.5 um, pair with its well at the source, and the virtual ground
        lowered at codes 00 and 01 by switched 4 kohm rsil shunts at the
        summing nodes (0.32 V and 0.30 V).
-     - Function testbench: ``tail_margin_mv`` at code 00. Met: 78 mV at
+     - Function testbench: ``tail_margin_mv`` at code 00, held by the
+       project's row ``tail_headroom`` (at least 50 mV). Met: 78 mV at
        ss_cold and 64 mV at ss_hot against 50 mV. The first cut without the
        shunts gave -4 and -15 mV.
    * - 4
@@ -78,7 +79,9 @@ ff_cold, ff_hot) unless a corner is named.
      - The 0 dB switch barely turns on at ss_cold.
      - medium
      - Switches of 100 um by 0.5 um.
-     - Stability testbench: ``ron_sw0_ohm`` 14 to 42 ohm.
+     - Stability testbench: ``ron_sw0_ohm`` 14 to 42 ohm, held by the
+       project's row ``switch_resistance`` (at most 60 ohm, the noise
+       budget's figure).
    * - 8
      - Differential polarity drawn two ways.
      - low
@@ -116,28 +119,32 @@ ff_cold, ff_hot) unless a corner is named.
        only below the midpoint pole and left a +13.5 dB common-mode
        resonance near 20 MHz, so stage 2 became a tailed pair instead.
      - Stability testbench: ``cm_miller_net``, the peak positive
-       common-mode loop gain with the CMFB held, 0.02 to 0.05 against 0.5.
+       common-mode loop gain with the CMFB held, 0.02 to 0.05, held by the
+       project's row ``cm_miller_rule`` (at most 0.5).
    * - S2
      - The CMFB cannot reach 40 dB through the stage-2 load midpoint, because
        each output is loaded by its 4 kohm string.
      - medium
      - The CMFB drives part of the stage-3 sinks (about half their current)
        from a high-impedance output compensated by 1.5 pF from each output.
-     - Stability testbench: ``dc_cm_db``, as for finding 11.
+     - Stability testbench: ``dc_cm_db``, as for finding 11, held by the
+       project's row ``cm_loop_dc_gain`` (at least 40 dB).
    * - S3
      - The common-mode margin depends on where the loop is opened.
      - medium
      - Both probes are measured, and ``pm_cmfb_deg`` is the lower; a kick
        that does not decay sets it to 0.
      - Stability testbench: ``pm_cm_out_deg`` and ``pm_cm_cmc_deg``, and
-       tests of both orders and of a growing kick.
+       tests of both orders and of a growing kick; the project's row
+       ``cm_kick_growth`` fails on a kick that does not die away.
    * - S4
      - The vocm pin must sink the divider current, which the port table
        omitted and the testbenches hid.
      - medium
      - The vocm dividers have ten times the resistance of the output
-       dividers, from the same rhigh units, so the pin sinks 2.3 uA. The
-       port table gives the current and a 2 kohm source limit, and every
-       testbench drives vocm through 2 kohm.
+       dividers, from the same rhigh units, so the pin sinks 1.3 to 4.1 uA.
+       The port table gives the current and a 2 kohm source limit, and
+       every testbench drives vocm through 2 kohm.
      - Every testbench; ``output_common_mode`` at most 7.2 mV with the
-       2 kohm source.
+       2 kohm source, and the project's row ``vocm_pin_current`` (at most
+       5 uA) on the function testbench's ``i_vocm_ua``.

@@ -60,7 +60,7 @@ Every row is judged on the schematic, with estimated wire loads. The OTA's layou
 | vdd, vss | supply | 1.08 to 1.32 V, and ground |
 | inp, inn | input | differential input at 0.3 V common mode, driven through 100 ohm per side |
 | outp, outn | output | 0.5 V common mode, 2 pF per side, outp - outn = +G (inp - inn), G at the pins |
-| vocm | input | output common-mode reference, 0.5 V; it sinks the CMFB dividers' current, 2 (vdd - vocm) / 600 kohm or about 2.3 uA at 1.2 V, so drive it from at most 2 kohm (4.6 mV of shift) |
+| vocm | input | output common-mode reference, 0.5 V; it sinks the CMFB dividers' current, at most 5 uA (1.3 to 4.1 uA over the corners), so drive it from at most 2 kohm, which moves the output common mode by up to 8 mV |
 | iref | input | 20 uA, sunk into a diode-connected NMOS |
 | gain1, gain0 | input | static gain code, CMOS levels: 00 is 0 dB, 01 is 6 dB, 10 and 11 are 12 dB |
 

@@ -23,7 +23,7 @@ The amplifier is a three-stage nested-Miller OTA whose stage currents are set by
 
 <!-- results: written by doc/update_results.py -->
 
-From the run of .ci/run on a fresh clone of commit e9b4d99 (2026-12-25), whose sign-off ended SIGNOFF OPEN. Every figure comes from the schematic.
+From the run of .ci/run on a fresh clone of commit 39fff08 (2026-12-25), whose sign-off ended SIGNOFF OPEN. Every figure comes from the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,6 +48,12 @@ From the run of .ci/run on a fresh clone of commit e9b4d99 (2026-12-25), whose s
 | worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | routing and antenna violations of the gain decoder's layout | at most 0 |  |  |  |  |  | not measured |
+| stage-1 tail VSD - VDsat at code 00 | at least 50 | 64.243 | mV | ss_hot | 64.243 | 388.62 | met on the schematic |
+| current that the vocm pin sinks from the CMFB dividers | at most 5 | 4.1249 | uA | ff_hot | 1.3274 | 4.1249 | met on the schematic |
+| on-resistance of the 0 dB switch | at most 60 | 41.924 | ohm | ss_hot | 13.988 | 41.924 | met on the schematic |
+| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.044966 |  | ss_cold | 0.020043 | 0.044966 | met on the schematic |
+| DC gain of the common-mode loop | at least 40 | 42.437 | dB | ff_cold | 42.437 | 43.784 | met on the schematic |
+| 1 where a common-mode current kick does not die away | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 <!-- end of results -->
 

@@ -66,11 +66,11 @@ Every row is judged on the schematic, with estimated wire loads. The OTA's layou
 | vdd, vss | supply | 1.08 to 1.32 V, and ground |
 | inp, inn | input | differential input at 0.3 V common mode, driven through 100 ohm per side |
 | outp, outn | output | 0.5 V common mode, 2 pF per side, outp - outn = +G (inp - inn), G at the pins |
-| vocm | input | output common-mode reference, 0.5 V; it sinks the CMFB dividers' current, at most 5 uA (1.3 to 4.1 uA over the corners), so drive it from at most 2 kohm, which moves the output common mode by up to 8 mV |
+| vocm | input | output common-mode reference, 0.5 V; it sinks the CMFB dividers' current, at most 5 uA (1.3 to 4.1 uA over the corners in the run named under Results, schematic), so drive it from at most 2 kohm, which moves the output common mode by about 8 mV at most |
 | iref | input | 20 uA, sunk into a diode-connected NMOS |
 | gain1, gain0 | input | static gain code, CMOS levels: 00 is 0 dB, 01 is 6 dB, 10 and 11 are 12 dB |
 
-The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: about 0.47, 0.62 and 1.08 dB at 0, 6 and 12 dB at the typical corner. At code 10 each input pin carries about 50 uA of DC current out of the amplifier into the mixer; at codes 00 and 01, where the summing nodes are pulled down for headroom, it is about 11 uA and 0 uA.
+The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: by 0.42, 0.62 and 1.01 dB at 0, 6 and 12 dB at the typical corner (function testbench, `gain_source_db_*`, in the run named under Results, schematic). At code 00 each input pin carries about 11 uA of DC current out of the amplifier into the mixer (`i_inp_ua`, same run). At code 10 it is about 50 uA, the string's 0.2 V over 4 kohm, and at code 01 near zero, because the shunt there holds the summing node at the input common mode.
 
 ## Blocks
 

@@ -1,17 +1,16 @@
 """Measurements of the testbenches, on an ideal stand-in with known answers"""
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import typical_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
 STANDIN = ROOT / "tests" / "cases" / "bench_standin.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 DEFAULTS = {"g00": 1, "g01": 2, "g10": 4, "cubic": 0, "offset": 0, "cmoff": 0, "rise": 1e12, "fall": 1e12,
             "pole": 1e12, "idd": 1e-3, "settle": 1e-9}
@@ -27,12 +26,8 @@ def run(folder, bench, **values):
     lines = (BENCH / f"{bench}.sp").read_text().split("\n")[1:]
     body = "\n".join(fixture if line.strip() == ".include fixture.inc" else line for line in lines)
     params = DEFAULTS | values
-    deck = [f"* {bench} on the stand-in", f".lib {KIT}/models/cornerMOSlv.lib mos_tt", ".temp 27",
-            *(f".param {name}={value}" for name, value in params.items()), body]
-    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-    init = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi")))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    lines = [*(f".param {name}={value}" for name, value in params.items()), body]
+    done = typical_deck.run(folder, f"{bench} on the stand-in", lines, 300)
     errors = re.findall(r"(?mi)^\s*(?:error\b.*|.*failed!.*)$", done.stdout + done.stderr)
     assert not errors, errors
     return {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout)

@@ -1,16 +1,15 @@
 """Loop-gain arithmetic of the stability testbench"""
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import typical_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench" / "stability.sp"
 CASES = ROOT / "tests" / "cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
 def run(folder, blocks, name):
@@ -18,13 +17,7 @@ def run(folder, blocks, name):
     print(f"running the stability bench on {name}")
     lines = BENCH.read_text().split("\n")[1:]
     body = [line for line in lines if not line.startswith(".include ../circuit/")]
-    models = KIT / "libs.tech" / "ngspice"
-    deck = [f"* stability bench on {name}", f".lib {models}/models/cornerMOSlv.lib mos_tt", ".temp 27",
-            ".options method=gear reltol=1e-4", blocks, *body]
-    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-    init = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in sorted((models / "osdi").glob("*.osdi")))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = typical_deck.run(folder, f"stability bench on {name}", [".options method=gear reltol=1e-4", blocks, *body], 120)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     errors = re.findall(r"(?mi)^\s*error\b.*$", done.stdout + done.stderr)
     return figures, errors

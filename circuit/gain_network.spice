@@ -39,6 +39,20 @@ XW10 t10 vss cparasitic c=15f
 XW15 t15 vss cparasitic c=15f
 .ends gain_string
 
+* ten rsil units of the strings' width in series
+.subckt shunt_string a b vss unit=178u
+XR1 a n1 vss rsil w=2u l={unit}
+XR2 n1 n2 vss rsil w=2u l={unit}
+XR3 n2 n3 vss rsil w=2u l={unit}
+XR4 n3 n4 vss rsil w=2u l={unit}
+XR5 n4 n5 vss rsil w=2u l={unit}
+XR6 n5 n6 vss rsil w=2u l={unit}
+XR7 n6 n7 vss rsil w=2u l={unit}
+XR8 n7 n8 vss rsil w=2u l={unit}
+XR9 n8 n9 vss rsil w=2u l={unit}
+XR10 n9 b vss rsil w=2u l={unit}
+.ends shunt_string
+
 .subckt gain_network inp inn outp outn vgp vgn sel0 sel6 sel12 vss
 
 * strings, crossed so the loop closes through the opposite output
@@ -53,15 +67,16 @@ XMS6N tn10 sel6 vgn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u p
 XMS0P tp15 sel0 vgp vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u ; 0 dB, 39 ohm at ss_cold with 0.68 V of gate drive
 XMS0N tn15 sel0 vgn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u
 
-* Pull the summing node down by 80 mV at code 00 and 67 mV at code 01, so the
-* stage-1 tail keeps its headroom at 1.08 V. The shunts are strings like the
-* gain strings, so the shift tracks rsil over corners, and they are off at 12 dB.
-XSH0P tp15 sh0pa sh0pb sh0pc sh0p vss gain_string ; 4.0 kohm, summing node from 0.40 to 0.32 V
-XSH0N tn15 sh0na sh0nb sh0nc sh0n vss gain_string
+* Pull the summing node at codes 00 and 01 down to the 12 dB level, 0.34 V,
+* so the stage-1 tail and the input pair share the headroom alike at every
+* code. The shunts are rsil units of the strings' width, so the shift tracks
+* the strings over corners, and they are off at 12 dB.
+XSH0P tp15 sh0p vss shunt_string unit=178u ; 6.3 kohm, summing node from 0.40 to 0.34 V
+XSH0N tn15 sh0n vss shunt_string unit=178u
 XMSH0P sh0p sel0 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u ; under 100 ohm, 2 % of the shunt
 XMSH0N sh0n sel0 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
-XSH6P tp10 sh6pa sh6pb sh6pc sh6p vss gain_string ; 4.0 kohm, summing node from 0.37 to 0.30 V
-XSH6N tn10 sh6na sh6nb sh6nc sh6n vss gain_string
+XSH6P tp10 sh6p vss shunt_string unit=402u ; 14.1 kohm, summing node from 0.37 to 0.34 V
+XSH6N tn10 sh6n vss shunt_string unit=402u
 XMSH6P sh6p sel6 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
 XMSH6N sh6n sel6 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
 

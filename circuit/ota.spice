@@ -3,20 +3,22 @@
 .subckt ota vgp vgn outp outn o3p o3n cmc vbp vbn vdd vss
 
 * amplify at the input pair
-XMPT tail vbp vdd vdd sg13_lv_pmos w=880u l=0.5u ng=44 as=173.2p ad=167.2p ps=937.3u pd=896.7u ; 480 uA, eleven times the bias diode, for the node-1 slew rate; W/L of 1760 for headroom
-XMP1 x1p vgp tail tail sg13_lv_pmos w=240u l=1u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u ; gm/Id 12 at 200 uA for noise
-XMP2 x1n vgn tail tail sg13_lv_pmos w=240u l=1u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u
+* Keep PMOS fingers at 20 um or less: in the kit's models 40 um fingers raise
+* the threshold by about 0.14 V, which the tail's headroom cannot take.
+XMPT tail vbp vdd vdd sg13_lv_pmos w=960u l=0.5u ng=48 as=188.4p ad=182.4p ps=1018.8u pd=978.24u ; 520 uA, twelve times the bias diode, for a 10-90 % slew rate near 29 V/us at ss_hot
+XMP1 x1p vgp tail tail sg13_lv_pmos w=360u l=1u ng=18 as=74.4p ad=68.4p ps=407.44u pd=366.84u ; gm/Id 11.5 at ss_hot for noise
+XMP2 x1n vgn tail tail sg13_lv_pmos w=360u l=1u ng=18 as=74.4p ad=68.4p ps=407.44u pd=366.84u
 
 * load stage 1, diodes for common mode only
-XMN1L x1p m1 vss vss sg13_lv_nmos w=20u l=2u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u ; gm/Id 5.6 keeps load noise low
-XMN2L x1n m1 vss vss sg13_lv_nmos w=20u l=2u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+XMN1L x1p m1 vss vss sg13_lv_nmos w=30u l=2u ng=5 as=6.6p ad=6.6p ps=38.2u pd=38.2u ; gm/Id 5.4, x1 low enough for the pair's VSD
+XMN2L x1n m1 vss vss sg13_lv_nmos w=30u l=2u ng=5 as=6.6p ad=6.6p ps=38.2u pd=38.2u
 XR1P x1p m1 vss rhigh w=1u l=6.65u ; 10 kohm a side
 XR1N x1n m1 vss rhigh w=1u l=6.65u
 
 * drive stage 3 from a tailed pair, which passes no common mode from Cm1
 XMNT2 tail2 vbn vss vss sg13_lv_nmos w=52u l=1u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u ; 240 uA at its low drain voltage
-XMN3 x2p x1p tail2 vss sg13_lv_nmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u ; gm/Id 12 leaves the tail 0.2 V
-XMN4 x2n x1n tail2 vss sg13_lv_nmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
+XMN3 x2p x1p tail2 vss sg13_lv_nmos w=144u l=1u ng=12 as=30.96p ad=27.36p ps=173.16u pd=148.56u ; near weak inversion, low VGS leaves the tail its headroom
+XMN4 x2n x1n tail2 vss sg13_lv_nmos w=144u l=1u ng=12 as=30.96p ad=27.36p ps=173.16u pd=148.56u
 XMP3L x2p m2 vdd vdd sg13_lv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u ; 117 uA from the stage 2 tail, gate at the midpoint
 XMP4L x2n m2 vdd vdd sg13_lv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u
 XR2P x2p m2 vss rhigh w=1u l=6.65u ; 10 kohm a side
@@ -33,10 +35,14 @@ XMN7 o3n cmc vss vss sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd
 XMN8 o3p cmc vss vss sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 
 * compensate, nested Miller
-XCM1P outp x1p cap_cmim w=89.4u l=89.4u ; 12 pF, node-1 slew 34 V/us
-XCM1N outn x1n cap_cmim w=89.4u l=89.4u
-XCM2P outn x2p cap_cmim w=28.3u l=28.3u ; 1.2 pF
-XCM2N outp x2n cap_cmim w=28.3u l=28.3u
+XCM1PA outp x1p cap_cmim w=67.1u l=67.1u ; 13.5 pF a side in two halves
+XCM1PB outp x1p cap_cmim w=67.1u l=67.1u
+XCM1NA outn x1n cap_cmim w=67.1u l=67.1u
+XCM1NB outn x1n cap_cmim w=67.1u l=67.1u
+XCM2PA outn x2p cap_cmim w=14.1u l=14.1u ; 0.6 pF a side, more costs the 0 dB phase margin
+XCM2PB outn x2p cap_cmim w=14.1u l=14.1u
+XCM2NA outp x2n cap_cmim w=14.1u l=14.1u
+XCM2NB outp x2n cap_cmim w=14.1u l=14.1u
 
 * add estimated wire loads
 XWT tail vss cparasitic c=20f

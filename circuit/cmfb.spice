@@ -36,10 +36,10 @@ XRB3 rb vdd vss cmfb_string10
 * compare the outputs with vocm
 XMCT1 tail1 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
 XMCT2 tail2 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC1 dn gp tail1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 um for matching, no degeneration for headroom at ss_cold
-XMC2 dp ga tail1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC3 dn gn tail2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC4 dp gb tail2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC1 dn gp tail1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8 by 2 um for the output common mode over mismatch, no degeneration for headroom at ss_cold
+XMC2 dp ga tail1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMC3 dn gn tail2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMC4 dp gb tail2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * load the pairs with diodes high enough to keep them saturated
 XMCL1 dn dn vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u ; low VSG keeps the pairs saturated
@@ -55,12 +55,4 @@ XMCN2 cmc nm vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XCXP outp cmc cap_cmim w=31.6u l=31.6u ; 1.5 pF, common-mode crossover near 6 MHz
 XCXN outn cmc cap_cmim w=31.6u l=31.6u
 
-* add estimated wire loads
-XWGP gp vss cparasitic c=5f
-XWGN gn vss cparasitic c=5f
-XWDN dn vss cparasitic c=5f
-XWDP dp vss cparasitic c=5f
-XWNM nm vss cparasitic c=5f
-XWT1 tail1 vss cparasitic c=5f
-XWT2 tail2 vss cparasitic c=5f
 .ends cmfb

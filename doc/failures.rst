@@ -86,6 +86,49 @@ Mean slew rate at the limit at ss_hot
    480 uA at tt, the mean rate is at least 27.5 V/us, and the tail margin is
    64 mV at ss_hot.
 
+Input pair at the edge of saturation
+   The pair's VSD - VDsat was 21.8 mV at ss_hot and code 00, and 0.3 mV at
+   code 01, where the summing node sat lowest (0.30 V). The stage-1 loads ran
+   at gm/Id 4.5 and held x1p and x1n at 0.65 V, and the pair's VDsat was
+   0.19 V. The loads were widened to 30 um (gm/Id 5.4, x1 at 0.58 V), and the
+   pair to 360 um in 20 um fingers (VDsat 0.17 V, gm/Id 11.5), which also
+   lowered the noise at ss_hot from 11.6 to 10.7 nV/rtHz. Figures from
+   ``signoff sim`` of a development deck on the schematic, not kept.
+
+Threshold set by the finger width
+   A trial of the pair as 12 fingers of 40 um gave a threshold of 0.53 V at
+   ss_hot, against 0.39 V for 20 um fingers of the same length, and the tail
+   lost its headroom. In the kit's models the PMOS threshold rises with the
+   finger width, so every PMOS keeps its fingers at 20 um or less.
+
+Tail headroom at code 10 unmeasured
+   The tail row looked at code 00 only, but at code 10 the summing node has no
+   shunt and sat at 0.344 V, so the tail had 45 mV at ss_hot. Meanwhile code 01
+   sat at 0.30 V, which starved the pair. The shunts at codes 00 and 01 were
+   weakened (6.3 kohm and 14.1 kohm of rsil units of the strings' width), so
+   every code holds the summing node at 0.34 to 0.35 V, and the headroom rows
+   now take the least margin over the three codes.
+
+Stage-2 tail near triode
+   The stage-2 tail had 7 mV of VDS - VDsat at ss_hot, because the stage-2 pair
+   needed 0.43 V of VGS at gm/Id 10. Lowering x1 for the input pair would have
+   left it none. The stage-2 pair was widened to 144 um so that it runs near
+   weak inversion, and its tail now has at least 28 mV at every corner.
+
+Phase margin lost to the wider pair
+   The wider pair raised gm1 and the OTA input capacitance (2.0 to 2.9 pF), and
+   the 0 dB margin fell from 64.8 to 58.6 degrees at ff_hot, and to 57.1 once
+   the shunts were weakened. A larger Cm2 made it worse (55.8 degrees with
+   1.5 pF). Cm2 was lowered to 0.6 pF a side and Cm1 raised to 13.5 pF, which
+   gives 59.5 degrees at ff_hot.
+
+More tail current lifted the stage-1 drains
+   With Cm1 at 14.7 pF, a tail of thirteen bias units (about 560 uA) was needed
+   for a 10-90 % slew rate of 28.8 V/us at ss_hot, but it lifted x1, so the
+   pair kept 52 mV at ff_hot and the stage-2 pair 7.7 mV at ss_hot. The tail
+   stays at twelve units (520 uA at tt) with Cm1 at 13.5 pF, which gives the
+   same 28.8 V/us.
+
 Testbenches
 -----------
 

@@ -129,6 +129,14 @@ More tail current lifted the stage-1 drains
    stays at twelve units (520 uA at tt) with Cm1 at 13.5 pF, which gives the
    same 28.8 V/us.
 
+Output common mode over mismatch near its limit
+   Over 30 mismatch samples at tt the output common mode lay up to 16.1 mV
+   from 0.5 V, against 20 mV, with a spread of about 6 mV. The CMFB's pairs
+   of 4 um by 1 um set most of it, since their offset reaches the outputs
+   multiplied by 1.5 through the dividers. Pairs of 8 um by 2 um, the same
+   W/L at four times the area, bring the worst sample to 12.0 mV on the
+   schematic, with the common-mode loop gain at 44 dB or more.
+
 Testbenches
 -----------
 

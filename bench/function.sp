@@ -23,10 +23,9 @@ reset
 op
 let i_inp_ua = (v(inp)-v(srcp))/100*1e6
 let i_inn_ua = (v(inn)-v(srcn))/100*1e6
-let tail_margin_mv = (abs(@n.xdut.xota.xmpt.nsg13_lv_pmos[vds])-abs(@n.xdut.xota.xmpt.nsg13_lv_pmos[vdss]))*1e3
 let vgate_cm = (v(xdut.vgp)+v(xdut.vgn))/2
 let i_vocm_ua = i(VOCM)*1e6
-print i_inp_ua i_inn_ua tail_margin_mv vgate_cm i_vocm_ua
+print i_inp_ua i_inn_ua vgate_cm i_vocm_ua
 
 * polarity: 10 mV differential at the source must give a positive output
 alter VINP dc=0.305

@@ -28,17 +28,23 @@ let sr_vus = sr_rise_vus+(sr_fall_vus-sr_rise_vus)*(sr_fall_vus lt sr_rise_vus)
 let step_v = vod_high-vod_low
 print sr_vus sr_rise_vus sr_fall_vus step_v
 
-* The peak can include the recovery from the step that the network feeds
-* straight through to the outputs, so the mean rate from 20 to 80 % of
-* each edge is printed beside it.
-let level20 = vod_low+0.2*step_v
-let level80 = vod_low+0.8*step_v
-meas tran rise20 when vod=level20 rise=1 from=1u to=2u
-meas tran rise80 when vod=level80 rise=1 from=1u to=2u
-meas tran fall80 when vod=level80 fall=1 from=2u to=3u
-meas tran fall20 when vod=level20 fall=1 from=2u to=3u
-let sr_mean_rise_vus = 0.6*step_v/(rise80-rise20)/1e6
-let sr_mean_fall_vus = 0.6*step_v/(fall20-fall80)/1e6
-print sr_mean_rise_vus sr_mean_fall_vus
+* The peak includes the recovery from the step that the network feeds
+* straight through to the outputs, so the rate from 10 to 90 % of each edge
+* is printed beside it.
+let level10 = vod_low+0.1*step_v
+let level90 = vod_low+0.9*step_v
+meas tran rise10 when vod=level10 rise=1 from=1u to=2u
+meas tran rise90 when vod=level90 rise=1 from=1u to=2u
+meas tran fall90 when vod=level90 fall=1 from=2u to=3u
+meas tran fall10 when vod=level10 fall=1 from=2u to=3u
+let rise_time = rise90-rise10
+let fall_time = fall10-fall90
+if step_v le 0 or rise_time le 0 or fall_time le 0
+  echo "error: the output did not step up and back, or a 10 % level comes after its 90 %"
+end
+let sr_1090_rise_vus = 0.8*step_v/rise_time/1e6
+let sr_1090_fall_vus = 0.8*step_v/fall_time/1e6
+let sr_1090_vus = sr_1090_rise_vus+(sr_1090_fall_vus-sr_1090_rise_vus)*(sr_1090_fall_vus lt sr_1090_rise_vus)
+print sr_1090_vus sr_1090_rise_vus sr_1090_fall_vus
 .endc
 .end

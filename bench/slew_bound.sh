@@ -35,13 +35,20 @@ if ! grep -q sg13g2_stdcell "$header"; then
 fi
 
 cd "$work"
-rm -f slew_bound.op slew_bound_op.log slew_bound_tran.log
+rm -f slew_bound.op slew_bound_op.log slew_bound_tran.log slew_bound_currents.save slew_bound_currents.let
 say "corner $corner, working in $work"
 
-# write the probes for every named device and every other part on the nodes
+# Take the top level without its includes, so that the netlist's cells,
+# extracted ones among them, are the only copies.
+grep -v -i '^\s*\.inc' "$root/circuit/hayslew.spice" > hayslew_top.spice
+
+# write the probes and the transient's currents, every device found by its connections
 python3 "$root/design/slew_bound.py" slew_bound.op --write-probes slew_bound_probes.sp \
-    --netlist "$netlist" --netlist "$root/circuit/hayslew.spice" > slew_bound_probes.log 2>&1 \
+    --netlist "$netlist" --netlist hayslew_top.spice > slew_bound_probes.log 2>&1 \
     || { cat slew_bound_probes.log; fail "probes"; }
+python3 "$root/design/slew_bound.py" slew_bound.op --write-currents slew_bound_currents \
+    --netlist "$netlist" --netlist hayslew_top.spice >> slew_bound_probes.log 2>&1 \
+    || { cat slew_bound_probes.log; fail "transient currents"; }
 say "probes written"
 
 # run the operating point
@@ -50,7 +57,7 @@ cat > slew_bound_op_run.sp <<EOF
 .include $header
 .include $netlist
 $cells_line
-.include $root/circuit/hayslew.spice
+.include hayslew_top.spice
 .include $root/design/slew_bound_op.sp
 .include slew_bound_probes.sp
 .end
@@ -62,22 +69,34 @@ if grep -q "Transient op" slew_bound_op.log; then
     say "note: the operating point converged only by ngspice's transient fallback"
 fi
 [ -s slew_bound.op ] || fail "the operating point wrote no slew_bound.op"
+grep -E '^(vgate_step_mv|inet_step_ua) = ' slew_bound_op.log | sed 's/^/slew_bound.sh: mid-edge /'
 
 # run the design script on it
 say "running design/slew_bound.py"
 python3 "$root/design/slew_bound.py" slew_bound.op > slew_bound_script.log 2>&1 \
     || { cat slew_bound_script.log; fail "design/slew_bound.py"; }
 cat slew_bound_script.log
-bound=$(awk '$1 == "sr_bound_vus" && $2 == "=" { print $3 }' slew_bound_script.log)
-[ -n "$bound" ] || fail "design/slew_bound.py printed no sr_bound_vus"
+script_value() {
+    awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' slew_bound_script.log
+}
+op_value() {
+    awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' slew_bound.op
+}
+bound=$(script_value sr_bound_vus)
+slowest=$(script_value slowest_node)
+[ -n "$bound" ] && [ -n "$slowest" ] || fail "design/slew_bound.py printed no sr_bound_vus or slowest_node"
+for name in peak.xmp5.ids peak.xmp6.ids xmp5.ids xmp6.ids; do
+    [ -n "$(op_value $name)" ] || fail "slew_bound.op has no $name"
+done
 
-# step the input, both edges
+# step the input as the slew testbench does, both edges
 cat > slew_bound_tran_run.sp <<EOF
 * Hayslew slew-rate bound, transient step at $corner
 .include $header
 .include $netlist
 $cells_line
-.include $root/circuit/hayslew.spice
+.include hayslew_top.spice
+.param vcm_in=0.3
 
 * circuit under test at code 00 (0 dB)
 XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew
@@ -85,31 +104,54 @@ VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 0
 VG0 gain0 0 0
 
-* 0.8 V differential step at the input, up at 1 us and down at 2 us
-VINP srcp 0 pwl(0 0.1 1u 0.1 1.001u 0.5 2u 0.5 2.001u 0.1)
-VINN srcn 0 pwl(0 0.5 1u 0.5 1.001u 0.1 2u 0.1 2.001u 0.5)
+* 0.8 V differential output step, up at 1 us and down at 2 us, 1 ns edges
+VINP srcp 0 pwl(0 {vcm_in-0.21} 1u {vcm_in-0.21} 1.001u {vcm_in+0.21} 2u {vcm_in+0.21} 2.001u {vcm_in-0.21})
+BINN srcn 0 v=2*{vcm_in}-v(srcp)
 RSP srcp inp 100
 RSN srcn inn 100
 
 * ADC sampling capacitors, reference and bias
 CLP outp 0 2p
 CLN outn 0 2p
-VOCM vocm 0 0.5
+VOCM vocm_ref 0 0.5
+RVOCM vocm_ref vocm 2k
 IREF 0 iref 20u
 
 .control
 save v(outp) v(outn)
+$(cat slew_bound_currents.save)
 tran 0.1n 3u 0 0.2n
+$(cat slew_bound_currents.let)
 let vod = v(outp) - v(outn)
-let rate = deriv(vod)
-meas tran rise_peak max rate from=1u to=2u
-meas tran fall_peak min rate from=2u to=3u
 meas tran vod_low find vod at=0.99u
 meas tran vod_high find vod at=1.99u
-echo "tran_rise = \$&rise_peak"
-echo "tran_fall = \$&fall_peak"
+let level10 = vod_low + 0.1*(vod_high - vod_low)
+let level90 = vod_low + 0.9*(vod_high - vod_low)
+meas tran rise10 when vod=level10 rise=1 from=1u to=2u
+meas tran rise90 when vod=level90 rise=1 from=1u to=2u
+meas tran fall90 when vod=level90 fall=1 from=2u to=3u
+meas tran fall10 when vod=level10 fall=1 from=2u to=3u
+
+* how near each node's devices come to their limit: the pair's tail all
+* in one side, the stage-2 tail all in one side, a driver at its peak or off
+let use1 = abs(i_xmp1 - i_xmp2)/(i_xmp1 + i_xmp2)
+let use2 = abs(i_xmn3 - i_xmn4)/(i_xmn3 + i_xmn4)
+let use5 = i_xmp5/$(op_value peak.xmp5.ids)
+let use5 = use5 + (1 - i_xmp5/$(op_value xmp5.ids) - use5)*(1 - i_xmp5/$(op_value xmp5.ids) gt use5)
+let use6 = i_xmp6/$(op_value peak.xmp6.ids)
+let use6 = use6 + (1 - i_xmp6/$(op_value xmp6.ids) - use6)*(1 - i_xmp6/$(op_value xmp6.ids) gt use6)
+let use3 = use5 + (use6 - use5)*(use6 gt use5)
+meas tran use1_rise max use1 from=\$&rise10 to=\$&rise90
+meas tran use1_fall max use1 from=\$&fall90 to=\$&fall10
+meas tran use2_rise max use2 from=\$&rise10 to=\$&rise90
+meas tran use2_fall max use2 from=\$&fall90 to=\$&fall10
+meas tran use3_rise max use3 from=\$&rise10 to=\$&rise90
+meas tran use3_fall max use3 from=\$&fall90 to=\$&fall10
 echo "tran_low = \$&vod_low"
 echo "tran_high = \$&vod_high"
+echo "tran_times = \$&rise10 \$&rise90 \$&fall90 \$&fall10"
+echo "tran_use_rise = \$&use1_rise \$&use2_rise \$&use3_rise"
+echo "tran_use_fall = \$&use1_fall \$&use2_fall \$&use3_fall"
 .endc
 .end
 EOF
@@ -117,28 +159,44 @@ say "running the transient step"
 ngspice -b slew_bound_tran_run.sp > slew_bound_tran.log 2>&1 || fail "ngspice exited with $? on the transient"
 check_log slew_bound_tran.log
 
-value() {
-    awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' slew_bound_tran.log
+figures() {
+    awk -v name="$1" '$1 == name && $2 == "=" { $1 = ""; $2 = ""; print }' slew_bound_tran.log
 }
-rise=$(value tran_rise)
-fall=$(value tran_fall)
-low=$(value tran_low)
-high=$(value tran_high)
-for figure in "$rise" "$fall" "$low" "$high"; do
-    [[ $figure =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "a transient measure is missing or not a number ($rise, $fall, $low, $high)"
+low=$(figures tran_low)
+high=$(figures tran_high)
+times=$(figures tran_times)
+use_rise=$(figures tran_use_rise)
+use_fall=$(figures tran_use_fall)
+for figure in $low $high $times $use_rise $use_fall; do
+    [[ $figure =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "a transient measure is missing or not a number ($figure)"
 done
+[ "$(echo $low $high $times $use_rise $use_fall | wc -w)" = 12 ] || fail "the transient printed too few measures"
 
-# take the lesser edge and the ratio
-awk -v rise="$rise" -v fall="$fall" -v low="$low" -v high="$high" -v bound="$bound" 'BEGIN {
-    rise = rise / 1e6; fall = -fall / 1e6
-    rate = rise < fall ? rise : fall
-    printf "slew_bound.sh: output step %.3f V, from %.3f to %.3f V\n", high - low, low, high
-    if (rate <= 0) {
-        print "slew_bound.sh: failed: a peak measure is zero or of the wrong sign, as for a window outside the run"
+# take the lesser 10-90 % edge, the ratio and the node that runs out of current
+awk -v low="$low" -v high="$high" -v times="$times" -v rise="$use_rise" -v fall="$use_fall" \
+    -v bound="$bound" -v slowest="$slowest" 'BEGIN {
+    split(times, t, " "); split(rise, r, " "); split(fall, f, " ")
+    step = high - low
+    printf "slew_bound.sh: output step %.3f V, from %.3f to %.3f V\n", step, low, high
+    if (step <= 0 || t[2] <= t[1] || t[4] <= t[3]) {
+        print "slew_bound.sh: failed: the output did not step up and back, or a 10 % level comes after its 90 %"
         exit 1
     }
-    printf "tran_rise_vus = %.4g\n", rise
-    printf "tran_fall_vus = %.4g\n", fall
+    up = 0.8 * step / (t[2] - t[1]) / 1e6
+    down = 0.8 * step / (t[4] - t[3]) / 1e6
+    rate = up < down ? up : down
+    printf "tran_1090_rise_vus = %.4g\n", up
+    printf "tran_1090_fall_vus = %.4g\n", down
+    printf "sr_1090_vus = %.4g\n", rate
     printf "bound_ratio = %.4f\n", bound / rate
+
+    node = 0; most = -1
+    for (i = 1; i <= 3; i++) {
+        use = r[i] > f[i] ? r[i] : f[i]
+        printf "tran_use_node%d = %.4f\n", i, use
+        if (use > most) { most = use; node = i }
+    }
+    printf "tran_slowest_node = %d\n", node
+    printf "slowest_node_differs = %d\n", node != slowest
 }'
 say "done"

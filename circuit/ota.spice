@@ -44,16 +44,4 @@ XCM2PB outn x2p cap_cmim w=14.1u l=14.1u
 XCM2NA outp x2n cap_cmim w=14.1u l=14.1u
 XCM2NB outp x2n cap_cmim w=14.1u l=14.1u
 
-* add estimated wire loads
-XWT tail vss cparasitic c=20f
-XWT2 tail2 vss cparasitic c=10f
-XW1P x1p vss cparasitic c=15f
-XW1N x1n vss cparasitic c=15f
-XWM1 m1 vss cparasitic c=10f
-XW2P x2p vss cparasitic c=15f
-XW2N x2n vss cparasitic c=15f
-XWM2 m2 vss cparasitic c=10f
-XWOP o3p vss cparasitic c=30f
-XWON o3n vss cparasitic c=30f
-XWC cmc vss cparasitic c=10f
 .ends ota

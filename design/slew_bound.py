@@ -5,7 +5,9 @@ import argparse
 import math
 import re
 import sys
-from pathlib import Path
+
+from ota_devices import (CAPACITORS, MILLER, MOS_MODELS, Finger, Lines, NetlistError, base, flatten,
+                         ota_fingers, read_subcircuits, top_ota)
 
 FORMAT = """\
 Operating point format
@@ -13,14 +15,22 @@ Operating point format
 One quantity a line, as "name = number" in SI units (A, F, ohm). Blank
 lines and lines that begin with * or # are skipped. The last line must be
 "end", so that a file cut short is caught. Names are in lower case, and
-quantities not listed here are ignored.
+quantities not listed here are ignored. Each device quantity is that of a
+role, named after the OTA's schematic device and summed over every device
+that has the role's connections.
 
-  Currents, sign ignored, of the tail, the loads and the drivers (the
-  OTA's own device names):
-    xmpt.ids xmn1l.ids xmn2l.ids xmp3l.ids xmp4l.ids
+  Currents, sign ignored, of the tails, the loads and the drivers:
+    xmpt.ids xmnt2.ids xmn1l.ids xmn2l.ids xmp3l.ids xmp4l.ids
     xmn3.ids xmn4.ids xmp5.ids xmp6.ids
+  Currents of spare OTAs:
+    split.xmp1.ids split.xmp2.ids  the input pair, with the gate voltages
+               of a spare gain network whose input has taken the step and
+               whose outputs are held at mid-edge, the stage-1 outputs
+               held at their quiescent common mode
+    peak.xmp5.ids peak.xmp6.ids    each stage-3 driver with stage 2 fully
+               steered to turn it on, its drain at mid-edge
   MOS capacitances, for each of xmp1 xmp2 xmn1l xmn2l xmn3 xmn4 xmp3l
-  xmp4l xmp5 xmp6 xmn5 xmn6:
+  xmp4l xmp5 xmp6 xmn5 xmn6, on the side of the drain net:
     DEV.cgg    intrinsic gate capacitance
     DEV.cgd    intrinsic gate-drain capacitance
     DEV.cdd    intrinsic drain capacitance
@@ -39,14 +49,16 @@ quantities not listed here are ignored.
 
 The rates are differential, d(outp - outn)/dt, as in the transient figure.
 Each node's rate is 2 Imin / Ceq, with the least current of both halves and
-both edges and the larger capacitance of the two halves. A class-A driver is
-taken to reach --drive times its quiescent current while it slews, and the
-stage-3 current that the network takes is found from the driver, so the
-sinks' currents are not needed. Resistors on the nodes (the load midpoints,
-the network) add no capacitance here.
+both edges and the larger capacitance of the two halves. Node 1 has the
+pair's split at mid-edge less the load, node 2 its tail less the load, and
+node 3 the driver's peak less its quiescent current, or the quiescent
+current when the driver is off. The network takes the change of its
+current at mid-edge from node 3, where the output is at its common mode
+and the input has taken the whole step. Resistors on the nodes (the load
+midpoints, the network) add no capacitance here.
 
-With --write-probes, the script reads the netlists instead, checks the
-named devices' connections, and writes an ngspice .control block that
+With --write-probes, the script reads the netlists instead, finds each
+role by its connections, and writes an ngspice .control block that
 appends this format to OP after an operating point. Every other device or
 capacitor on the six nodes becomes a NODE.c.PART line. The bench's own
 lines (OUT.c, OUT.rnet) must already be in OP.
@@ -64,25 +76,17 @@ HALVES = (
      "cm1_x1": "xcm1n", "cm2": "xcm2n", "cm1_out": "xcm1p"},
 )
 
-# the OTA's named devices as (drain, gate) or capacitor terminals, OTA nets
-DEVICES = {
-    "xmpt": ("tail", None), "xmp1": ("x1p", "vgp"), "xmp2": ("x1n", "vgn"),
-    "xmn1l": ("x1p", None), "xmn2l": ("x1n", None),
-    "xmn3": ("x2p", "x1p"), "xmn4": ("x2n", "x1n"),
-    "xmp3l": ("x2p", None), "xmp4l": ("x2n", None),
-    "xmp5": ("o3n", "x2p"), "xmp6": ("o3p", "x2n"),
-    "xmn5": ("o3n", None), "xmn6": ("o3p", None),
-}
-MILLER = {"xcm1p": {"outp", "x1p"}, "xcm1n": {"outn", "x1n"},
-          "xcm2p": {"outn", "x2p"}, "xcm2n": {"outp", "x2n"}}
+# roles read from the circuit, and the spare OTAs of the operating-point deck
+DEVICES = ("xmpt", "xmnt2", "xmp1", "xmp2", "xmn1l", "xmn2l", "xmn3", "xmn4",
+           "xmp3l", "xmp4l", "xmp5", "xmp6", "xmn5", "xmn6")
+SPARES = (("split.xmp1.ids", "xsplit", "xmp1"), ("split.xmp2.ids", "xsplit", "xmp2"),
+          ("peak.xmp5.ids", "xpeakp", "xmp5"), ("peak.xmp6.ids", "xpeakn", "xmp6"))
 NODES = ("x1p", "x1n", "x2p", "x2n", "outp", "outn")
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-CAPACITORS = ("cap_cmim", "cparasitic")
 
 LINE = re.compile(r"^([a-z][a-z0-9_]*(?:\.[a-z0-9_]+)*)\s*=\s*(\S+)$")
 
 
-class OperatingPointError(Exception):
+class OperatingPointError(NetlistError):
     pass
 
 
@@ -173,7 +177,7 @@ def gate_drain(device):
     return device["cgd"] + device["cgdol"]
 
 
-def half_nodes(op, half, drive, swing_gain):
+def half_nodes(op, half, swing_gain):
     """Currents and capacitances of nodes 1 to 3 along one half."""
     h = half
     purpose1 = f"node 1 ({h['x1']})"
@@ -217,23 +221,26 @@ def half_nodes(op, half, drive, swing_gain):
         "nested": cm1_out,
     }
 
-    # stage 1: the whole tail into one side, the load holding its current
-    tail = op.current("xmpt", purpose1)
+    # Stage 1 slews with the pair's split at mid-edge, where the pair still
+    # conducts on its off side, so the whole tail is never available.
+    split = [op.current(f"split.{device}", purpose1) for device in ("xmp1", "xmp2")]
     i_load1 = op.current(h["load1"], purpose1)
-    node1["edges"] = (tail - i_load1, i_load1)
+    node1["edges"] = (max(split) - i_load1, i_load1 - min(split))
 
-    # stage 2: the load alone up, the driver at its peak less the load down
-    i_drive2 = op.current(h["drive2"], purpose2)
+    # stage 2: the load alone up, the tail less the load down
+    i_tail2 = op.current("xmnt2", purpose2)
     i_load2 = op.current(h["load2"], purpose2)
-    node2["edges"] = (i_load2, drive * i_drive2 - i_load2)
+    node2["edges"] = (i_load2, i_tail2 - i_load2)
 
-    # Stage 3 takes its current from the driver alone. The sinks and the
-    # network carry exactly the driver's quiescent current, and the network's
-    # share swings against the output by the end of each edge.
+    # Stage 3 takes its current from the driver alone, up to its peak. The
+    # sinks and the network hold the quiescent current, and the network's
+    # share changes against the output by mid-edge.
     i_drive3 = op.current(h["drive3"], purpose3)
+    i_peak3 = op.current(f"peak.{h['drive3']}", purpose3)
     i_swing = swing_gain / op.get(f"{h['out']}.rnet", purpose3)
-    node3["edges"] = ((drive - 1) * i_drive3 - i_swing, i_drive3 - i_swing)
+    node3["edges"] = (i_peak3 - i_drive3 - i_swing, i_drive3 - i_swing)
     node3["swing"] = i_swing
+    node3["peak_ratio"] = i_peak3 / i_drive3 if i_drive3 > 0 else 0.0
 
     nodes = [node1, node2, node3]
     for node in nodes:
@@ -242,12 +249,12 @@ def half_nodes(op, half, drive, swing_gain):
     return nodes
 
 
-def bound(op, drive, step, gain_db):
-    # each output ends a quarter of the step from its common mode, and the
-    # input a quarter of the step over the gain the other way
-    swing_gain = step / 4 * (1 + 10 ** (-gain_db / 20))
+def bound(op, step, gain_db):
+    # at mid-edge each output is at its common mode and the input a quarter
+    # of the step over the gain from it
+    swing_gain = step / 4 * 10 ** (-gain_db / 20)
 
-    halves = [half_nodes(op, half, drive, swing_gain) for half in HALVES]
+    halves = [half_nodes(op, half, swing_gain) for half in HALVES]
     nodes = []
     for index in range(3):
         pair = [halves[0][index], halves[1][index]]
@@ -258,140 +265,62 @@ def bound(op, drive, step, gain_db):
     return halves, nodes
 
 
-def stage_currents(op, halves, nodes, target, drive):
+def stage_currents(op, halves, nodes, target):
     """Stage currents that give each node the target rate, capacitances held."""
     need = [target * node["ceq"] / 2 for node in nodes]
 
     tail = op.current("xmpt", "stage 1")
     tail_need = tail * need[0] / nodes[0]["imin"] if nodes[0]["imin"] > 0 else math.inf
 
-    # stage 2 runs its driver and load at one current
+    # stage 2 runs its load at half its tail
     stage2 = min(op.current(half["load2"], "stage 2") for half in HALVES)
-    stage2_need = need[1] / min(1.0, drive - 1) if drive > 1 else math.inf
+    stage2_need = need[1]
 
-    # stage 3 grows with its sinks, the network's current staying the same
+    # stage 3 grows with its sinks, its peak ratio and the network's current held
     stage3 = max(op.current(half["drive3"], "stage 3") for half in HALVES)
     stage3_need = 0.0
     for own in halves:
         swing = own[2]["swing"]
-        rising = (need[2] + swing) / (drive - 1) if drive > 1 else math.inf
-        stage3_need = max(stage3_need, need[2] + swing, rising)
+        headroom = min(1.0, own[2]["peak_ratio"] - 1)
+        stage3_need = max(stage3_need, (need[2] + swing) / headroom if headroom > 0 else math.inf)
     return [("tail_ua", "stage 1 tail", tail, tail_need),
             ("stage2_ua", "stage 2, each side", stage2, stage2_need),
             ("stage3_ua", "stage 3, each side", stage3, stage3_need)]
 
 
-def spice_lines(path, seen):
-    """Logical lines of a SPICE file and the files it includes."""
-    path = Path(path).resolve()
-    if path in seen:
-        return
-    seen.add(path)
-    try:
-        text = path.read_text(encoding="utf-8", errors="replace")
-    except OSError as error:
-        raise OperatingPointError(f"{path}: cannot read ({error.strerror})")
-
-    joined = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-
-    for line in joined:
-        words = line.split()
-        if words[0].lower() in (".include", ".inc") and len(words) > 1:
-            included = Path(words[1].strip("\"'"))
-            if not included.is_absolute():
-                included = path.parent / included
-            if included.exists():
-                yield from spice_lines(included, seen)
-            continue
-        yield line
-
-
-def read_subcircuits(paths):
-    """{name: (ports, [(instance, nets, model)])}, the first definition of each kept."""
-    subcircuits = {}
-    current = None
-    seen = set()
-    for path in paths:
-        for line in spice_lines(path, seen):
-            words = line.lower().split()
-            if words[0] == ".subckt":
-                ports = [word for word in words[2:] if "=" not in word and word != "params:"]
-                current = None if words[1] in subcircuits else words[1]
-                if current:
-                    subcircuits[current] = (ports, [])
-            elif words[0] == ".ends":
-                current = None
-            elif current and words[0].startswith("x"):
-                positional = [word for word in words[1:] if "=" not in word]
-                subcircuits[current][1].append((words[0], positional[:-1], positional[-1]))
-    return subcircuits
-
-
-def flatten(subcircuits, name, path, nets):
-    """Leaf devices under a subcircuit instance as (path, model, nets)."""
-    ports, instances = subcircuits[name]
-    local = dict(zip(ports, nets))
-    for instance, terminals, model in instances:
-        joined = [local.get(net, net if net in ("0", "gnd") else f"{path}.{net}") for net in terminals]
-        if model in subcircuits:
-            yield from flatten(subcircuits, model, f"{path}.{instance}", joined)
-        else:
-            yield f"{path}.{instance}", model, joined
-
-
 def write_probes(netlists, probes, op_path, top, instance):
     subcircuits = read_subcircuits(netlists)
-    if top not in subcircuits:
-        raise OperatingPointError(f"no subcircuit {top} in {', '.join(map(str, netlists))}")
-    ports = subcircuits[top][0]
-    leaves = list(flatten(subcircuits, top, instance, ports))
+    ota_path, ota_nets = top_ota(subcircuits, top, instance)
+    if ota_nets["o3p"] != ota_nets["outp"] or ota_nets["o3n"] != ota_nets["outn"]:
+        raise OperatingPointError(f"{top} does not tie the stage-3 drains o3p and o3n to outp and outn")
+    leaves = list(flatten(subcircuits, top, instance, subcircuits[top][0]))
     report(f"{len(leaves)} devices under {top}")
 
-    # OTA nets as the flattened netlist names them
-    placed = [(f"{instance}.{name}", nets) for name, nets, model in subcircuits[top][1] if model == "ota"]
-    if len(placed) != 1 or "ota" not in subcircuits:
-        raise OperatingPointError(f"{top} must hold exactly one ota")
-    ota_path, ota_nets = placed[0]
-    ota_nets = [net if net in ports or net in ("0", "gnd") else f"{instance}.{net}" for net in ota_nets]
-    ota_ports = dict(zip(subcircuits["ota"][0], ota_nets))
+    # sum each role over its fingers
+    lines = Lines()
+    echoes = []
+    roles = ota_fingers(subcircuits, ota_path)
+    for name in DEVICES:
+        quantities = MOS_QUANTITIES[:1] if name in ("xmpt", "xmnt2") else MOS_QUANTITIES
+        for quantity in quantities:
+            echoes.append((f"{name}.{quantity}", lines.total(roles[name], quantity)))
+    for name in MILLER:
+        echoes.append((f"{name}.c", lines.total(roles[name], "c")))
 
+    # take the spare OTAs' currents
+    spares = {spare: ota_fingers(subcircuits, spare) for spare in dict.fromkeys(spare for _, spare, _ in SPARES)}
+    for key, spare, role in SPARES:
+        echoes.append((key, lines.total(spares[spare][role], "ids")))
+
+    # find every other part on the six nodes
     def net(name):
-        return ota_ports.get(name, f"{ota_path}.{name}")
+        return ota_nets.get(name, f"{ota_path}.{name}")
 
     node_of = {net(name): name for name in NODES}
-    if net("o3p") != net("outp") or net("o3n") != net("outn"):
-        raise OperatingPointError(f"{top} does not tie the stage-3 drains o3p and o3n to outp and outn")
-
-    # check the named devices and find every other part on the six nodes
-    devices = {path: (model, nets) for path, model, nets in leaves}
-    lines = []
-    for name, (drain, gate) in DEVICES.items():
-        model, nets = devices.get(f"{ota_path}.{name}", (None, None))
-        if model not in MOS_MODELS:
-            raise OperatingPointError(f"the ota has no MOS {name}")
-        if nets[0] != net(drain) or (gate and nets[1] != net(gate)):
-            raise OperatingPointError(f"ota device {name} must have its drain on {drain}"
-                                      + (f" and its gate on {gate}" if gate else ""))
-        quantities = MOS_QUANTITIES[:1] if name == "xmpt" else MOS_QUANTITIES
-        lines += [(f"{name}.{quantity}", f"@n.{ota_path}.{name}.n{model}[{quantity}]") for quantity in quantities]
-    for name, ends in MILLER.items():
-        model, nets = devices.get(f"{ota_path}.{name}", (None, None))
-        if model != "cap_cmim" or {*nets} != {net(end) for end in ends}:
-            raise OperatingPointError(f"ota capacitor {name} must be a cap_cmim between {' and '.join(sorted(ends))}")
-        lines.append((f"{name}.c", f"@c.{ota_path}.{name}.c1[capacitance]"))
-
-    named = {f"{ota_path}.{name}" for name in (*DEVICES, *MILLER)}
+    named = {finger.path for name in (*DEVICES, *MILLER) for finger in roles[name]}
     skipped = 0
     for path, model, nets in leaves:
-        touched = [(terminal, node_of[net]) for terminal, net in enumerate(nets) if net in node_of]
+        touched = [(terminal, node_of[base(net)]) for terminal, net in enumerate(nets) if base(net) in node_of]
         if path in named or not touched:
             continue
         if not re.fullmatch(r"[a-z0-9_.]+", path):
@@ -402,23 +331,44 @@ def write_probes(netlists, probes, op_path, top, instance):
             for terminal, node in touched:
                 if terminal in terminal_quantities:
                     label, quantities = terminal_quantities[terminal]
-                    lines += [(f"{node}.c.{path}.{label}.{quantity}", f"@n.{path}.n{model}[{quantity}]")
-                              for quantity in quantities]
-        elif model in CAPACITORS:
+                    echoes += [(f"{node}.c.{path}.{label}.{quantity}", f"@n.{path}.n{model}[{quantity}]")
+                               for quantity in quantities]
+        elif model in CAPACITORS or model == "c":
+            finger = Finger(path, model, nets, False)
             for terminal, node in touched:
-                if nets[1 - terminal] != nets[terminal]:
-                    lines.append((f"{node}.c.{path}", f"@c.{path}.c1[capacitance]"))
+                if base(nets[1 - terminal]) != base(nets[terminal]):
+                    echoes.append((f"{node}.c.{path}", finger.vector("c")))
         else:
             skipped += 1
-    report(f"{len(lines)} quantities to write, {skipped} resistors or other parts on the nodes left out")
+    report(f"{len(echoes)} quantities to write, {skipped} resistors or other parts on the nodes left out")
 
     with open(probes, "w", encoding="utf-8") as handle:
         handle.write("* slew_bound probes, written by design/slew_bound.py\n.control\n")
+        handle.write("\n".join(lines.lines) + "\n")
         handle.write(f'echo "* devices of {ota_path}" >> {op_path}\n')
-        for name, vector in lines:
+        for name, vector in echoes:
             handle.write(f'echo "{name} = $&{vector}" >> {op_path}\n')
         handle.write(f'echo "end" >> {op_path}\n.endc\n')
     report(f"probes written to {probes}")
+
+
+# role currents that the transient reads, as vectors i_ROLE
+TRANSIENT = ("xmp1", "xmp2", "xmn3", "xmn4", "xmnt2", "xmp5", "xmp6")
+
+
+def write_currents(netlists, path, top, instance):
+    subcircuits = read_subcircuits(netlists)
+    ota_path, _ = top_ota(subcircuits, top, instance)
+    roles = ota_fingers(subcircuits, ota_path)
+    fingers = [finger for name in TRANSIENT for finger in roles[name]]
+    lines = Lines()
+    for name in TRANSIENT:
+        lines.lines.append(f"let i_{name} = {lines.total(roles[name], 'ids')}")
+    with open(f"{path}.save", "w", encoding="utf-8") as handle:
+        handle.write("".join(f"save {finger.vector('ids')}\n" for finger in fingers))
+    with open(f"{path}.let", "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines.lines) + "\n")
+    report(f"currents of {len(fingers)} devices in {len(TRANSIENT)} roles written to {path}.save and {path}.let")
 
 
 def main(argv=None):
@@ -430,19 +380,23 @@ def main(argv=None):
     parser.add_argument("--target", type=float, help="target differential slew rate in V/s, such as 25e6")
     parser.add_argument("--step", type=float, default=0.8, help="differential output step in V (0.8)")
     parser.add_argument("--gain-db", type=float, default=0.0, help="closed-loop gain of the step in dB (0)")
-    parser.add_argument("--drive", type=float, default=2.0,
-                        help="peak over quiescent current of a class-A driver in slewing (2)")
     parser.add_argument("--write-probes", metavar="PROBES", help="write the ngspice probes for OP and stop")
-    parser.add_argument("--netlist", action="append", default=[], help="netlist for --write-probes, repeatable")
+    parser.add_argument("--write-currents", metavar="STEM",
+                        help="write STEM.save and STEM.let, which give a transient the role currents i_ROLE, and stop")
+    parser.add_argument("--netlist", action="append", default=[],
+                        help="netlist for --write-probes or --write-currents, repeatable")
     parser.add_argument("--top", default="hayslew", help="top subcircuit for --write-probes (hayslew)")
     parser.add_argument("--instance", default="xdut", help="its instance in the deck (xdut)")
     args = parser.parse_args(argv)
 
-    if args.write_probes:
+    if args.write_probes or args.write_currents:
         try:
             report(f"reading {', '.join(args.netlist)}")
-            write_probes(args.netlist, args.write_probes, args.op, args.top.lower(), args.instance.lower())
-        except OperatingPointError as error:
+            if args.write_probes:
+                write_probes(args.netlist, args.write_probes, args.op, args.top.lower(), args.instance.lower())
+            else:
+                write_currents(args.netlist, args.write_currents, args.top.lower(), args.instance.lower())
+        except NetlistError as error:
             print(f"slew_bound: error: {error}", file=sys.stderr)
             return 2
         return 0
@@ -454,7 +408,7 @@ def main(argv=None):
         op = Quantities(values, args.op)
 
         report(f"finding node currents and capacitances, {args.step:g} V step at {args.gain_db:g} dB")
-        halves, nodes = bound(op, args.drive, args.step, args.gain_db)
+        halves, nodes = bound(op, args.step, args.gain_db)
         unused = len(values) - len(op.used)
         if unused:
             report(f"{unused} quantities not used")
@@ -473,6 +427,13 @@ def main(argv=None):
         if node["imin"] <= 0:
             report(f"node {index} has no current to slew with")
 
+    # print what limits nodes 1 and 3
+    split = sorted(op.current(f"split.{device}", "node 1") for device in ("xmp1", "xmp2"))
+    report(f"node 1: the pair splits {split[1] * 1e6:.1f} to {split[0] * 1e6:.1f} uA at mid-edge")
+    for half, own in zip(HALVES, halves):
+        report(f"node 3 ({half['out']}): driver {op.current(half['drive3'], 'node 3') * 1e6:.1f} uA,"
+               f" peak {own[2]['peak_ratio']:.2f} times, network {own[2]['swing'] * 1e6:.1f} uA at mid-edge")
+
     # print the rates and the bound
     slowest = min(range(3), key=lambda index: nodes[index]["rate"])
     for index, node in enumerate(nodes, start=1):
@@ -485,7 +446,7 @@ def main(argv=None):
             print("slew_bound: error: the target must be a positive rate in V/s", file=sys.stderr)
             return 2
         report(f"stage currents for {args.target / 1e6:g} V/us, Miller capacitors held")
-        for key, label, now, need in stage_currents(op, halves, nodes, args.target, args.drive):
+        for key, label, now, need in stage_currents(op, halves, nodes, args.target):
             report(f"{label}: {now * 1e6:.1f} uA now, {need * 1e6:.1f} uA needed")
             print(f"{key} = {need * 1e6:.6g}")
     report("done")

@@ -68,11 +68,29 @@ def test_closed_loop_bandwidth(tmp_path):
 
 @pytest.mark.parametrize("rise, fall", [(50e6, 30e6), (30e6, 50e6)])
 def test_slew_lesser_edge(tmp_path, rise, fall):
+    # a straight ramp has the same peak and 10-90 % rate
     found = run(tmp_path, "slew", rise=rise, fall=fall)
     assert found["sr_rise_vus"] == pytest.approx(rise / 1e6, rel=0.01)
     assert found["sr_fall_vus"] == pytest.approx(fall / 1e6, rel=0.01)
     assert found["sr_vus"] == pytest.approx(30, rel=0.01)
-    assert found["sr_mean_rise_vus"] == pytest.approx(rise / 1e6, rel=0.02)
+    assert found["sr_1090_rise_vus"] == pytest.approx(rise / 1e6, rel=0.01)
+    assert found["sr_1090_fall_vus"] == pytest.approx(fall / 1e6, rel=0.01)
+    assert found["sr_1090_vus"] == pytest.approx(30, rel=0.01)
+
+
+def test_slew_1090_of_a_pole(tmp_path):
+    # A single pole takes tau ln 9 from 10 to 90 %, so its 10-90 % rate is
+    # 0.8 step / (tau ln 9), 0.364 of its peak rate step / tau.
+    pole = 10e6
+    found = run(tmp_path, "slew", pole=pole)
+    step = 2 * 0.42 * DIVIDER
+    tau = 1 / (2 * math.pi * pole)
+    expected = 0.8 * step / (tau * math.log(9)) / 1e6
+    assert found["step_v"] == pytest.approx(step, rel=1e-3)
+    assert found["sr_1090_rise_vus"] == pytest.approx(expected, rel=0.01)
+    assert found["sr_1090_fall_vus"] == pytest.approx(expected, rel=0.01)
+    assert found["sr_1090_vus"] == pytest.approx(expected, rel=0.01)
+    assert found["sr_vus"] > 2 * expected
 
 
 @pytest.mark.parametrize("cubic", [0.1, -0.02])
@@ -97,9 +115,33 @@ def test_power(tmp_path):
 
 def test_startup_settling(tmp_path):
     # the stand-in starts when the ramp passes 1.19 V, then settles with 1 us
-    found = run(tmp_path, "startup", settle=1e-6)
+    found = run(tmp_path, "startup", settle=1e-6, idd=1.6e-3)
     expected = 1.19 / 1.2 - 1 + math.log(0.5 / 0.01)
+    assert found["state_ok"] == 1
     assert found["settle_us"] == pytest.approx(expected, abs=0.01)
+    assert found["idd_final_ma"] == pytest.approx(1.6, rel=1e-3)
+
+
+# Each wrong final state settles as fast, and must still fail the row.
+@pytest.mark.parametrize("values, reason, value", [
+    ({"cmoff": 0.03}, "vocm_final_mv", 30),
+    ({"cmoff": -0.03}, "vocm_final_mv", -30),
+    ({"offset": 0.06}, "vod_final_mv", 60),
+    ({"offset": -0.06}, "vod_final_mv", -60),
+    ({"idd": 1.0e-3}, "idd_final_ma", 1.0),
+    ({"idd": 2.4e-3}, "idd_final_ma", 2.4),
+])
+def test_startup_wrong_final_state(tmp_path, values, reason, value):
+    found = run(tmp_path, "startup", **({"settle": 1e-6, "idd": 1.6e-3} | values))
+    assert found[reason] == pytest.approx(value, rel=0.01)
+    assert found["state_ok"] == 0
+    assert found["settle_us"] == pytest.approx(19)
+
+
+def test_startup_state_within_bounds(tmp_path):
+    found = run(tmp_path, "startup", settle=1e-6, idd=1.4e-3, cmoff=0.015, offset=0.04)
+    assert found["state_ok"] == 1
+    assert found["settle_us"] < 10
 
 
 def test_noise_of_the_pin_terminations(tmp_path):

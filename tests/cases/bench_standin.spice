@@ -40,14 +40,4 @@ RSUPPLY vdd vss {1.2/idd}
 RIREF iref vss 10k
 RVGP vgp vss 1meg
 RVGN vgn vss 1meg
-XOTA vss ota
 .ends hayslew
-
-* one PMOS for the tail-margin line of the function testbench, on a supply of
-* its own so that it draws nothing from vdd
-.subckt ota vss
-VSUPPLY supply vss 1.2
-XMPT tail gate supply supply sg13_lv_pmos w=10u l=0.5u ng=1
-RTAIL tail vss 10k
-VGATE gate vss 0.5
-.ends ota

@@ -1,0 +1,108 @@
+#!/bin/bash
+# Hayslew headroom bench
+
+set -euo pipefail
+
+root=$(pwd)
+work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+corner=${SIGNOFF_CORNER:-unnamed}
+figures=(tail_margin_mv pair_margin_mv tail2_margin_mv pair2_margin_mv)
+codes=(00 01 10)
+
+say() {
+    echo "headroom.sh: $*"
+}
+
+fail() {
+    echo "headroom.sh: failed: $*"
+    exit 1
+}
+
+# Load the kit's standard cells for the gain decoder unless the header does.
+cells_line=""
+if ! grep -q sg13g2_stdcell "$header"; then
+    cells_line=".include ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+fi
+
+cd "$work"
+rm -f headroom.log headroom_margins.sp
+say "corner $corner, working in $work"
+
+# Take the top level without its includes, so that the netlist's cells are the only copies.
+grep -v -i '^\s*\.inc' "$root/circuit/hayslew.spice" > hayslew_top.spice
+
+# find the stage devices by their connections
+python3 "$root/design/ota_devices.py" --netlist "$netlist" --netlist hayslew_top.spice \
+    --margins headroom_margins.sp > headroom_devices.log 2>&1 \
+    || { cat headroom_devices.log; fail "devices"; }
+cat headroom_devices.log
+
+# write one operating point for each gain code
+{
+    cat <<EOF
+* Hayslew headroom at $corner
+.include $header
+.include $netlist
+$cells_line
+.include hayslew_top.spice
+
+* circuit under test, inputs at the mixer common mode
+XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew
+VSUPPLY vdd 0 {vdd}
+VG1 gain1 0 0
+VG0 gain0 0 0
+VINP srcp 0 0.3
+VINN srcn 0 0.3
+RSP srcp inp 100
+RSN srcn inn 100
+
+* ADC sampling capacitors, reference and bias
+CLP outp 0 2p
+CLN outn 0 2p
+VOCM vocm_ref 0 0.5
+RVOCM vocm_ref vocm 2k
+IREF 0 iref 20u
+
+.control
+EOF
+    for code in "${codes[@]}"; do
+        gain1=0
+        gain0=0
+        if [ "${code:0:1}" = 1 ]; then gain1=$vdd; fi
+        if [ "${code:1:1}" = 1 ]; then gain0=$vdd; fi
+        echo "alter vg1 dc=$gain1"
+        echo "alter vg0 dc=$gain0"
+        echo "op"
+        cat headroom_margins.sp
+        for figure in "${figures[@]}"; do
+            echo "echo \"${figure}_$code = \$&$figure\""
+        done
+        echo "destroy all"
+    done
+    echo ".endc"
+    echo ".end"
+} > headroom_run.sp
+
+say "running the operating points at codes ${codes[*]}"
+ngspice -b headroom_run.sp > headroom.log 2>&1 || fail "ngspice exited with $? (see headroom.log)"
+found=$(grep -E -i -m 3 '^\s*(error|fatal)\b|error:|aborted|interrupted|timestep too small|no such (vector|device|variable)|failed!' headroom.log || true)
+[ -z "$found" ] || fail "ngspice: $(echo "$found" | tr '\n' ' ')"
+if grep -q "Transient op" headroom.log; then
+    say "note: an operating point converged only by ngspice's transient fallback"
+fi
+
+# print each code and the least of the three
+for figure in "${figures[@]}"; do
+    least=""
+    for code in "${codes[@]}"; do
+        value=$(awk -v name="${figure}_$code" '$1 == name && $2 == "=" { print $3 }' headroom.log)
+        [[ $value =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no number for ${figure}_$code in headroom.log"
+        echo "${figure}_$code = $value"
+        least=$(awk -v a="$value" -v b="$least" 'BEGIN { print (b == "" || a + 0 < b + 0) ? a : b }')
+    done
+    echo "$figure = $least"
+done
+say "done"

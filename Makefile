@@ -33,7 +33,7 @@ signoff: layout
 # and process ranges; the table lands in build/crossings/spec/table.md
 crossings: layout
 	signoff sim bench/crossings.toml function stability startup closed_loop slew noise headroom \
-		--corner $(CROSSINGS) -j 4 --out build/crossings
+		--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 clean:
 	rm -rf build spec

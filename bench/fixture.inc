@@ -22,3 +22,8 @@ RVOCM vocm_ref vocm {rvocm}
 
 * bias current into the diode
 IREF 0 iref 20u
+
+* Start every operating point near the outputs' common mode. At ss, 1.32 V and
+* 85 C the operating point of code 01 once landed on a non-physical point
+* (x1p and x1n at 0 V, m1 far out of range) and the transient stopped.
+.nodeset v(outp)=0.5 v(outn)=0.5

@@ -62,6 +62,7 @@ RSN srcn inn 100
 * ADC sampling capacitors, reference and bias
 CLP outp 0 2p
 CLN outn 0 2p
+.nodeset v(outp)=0.5 v(outn)=0.5
 VOCM vocm_ref 0 0.5
 RVOCM vocm_ref vocm 2k
 IREF 0 iref 20u
@@ -76,6 +77,7 @@ EOF
         echo "alter vg1 dc=$gain1"
         echo "alter vg0 dc=$gain0"
         echo "op"
+        echo "echo \"outputs_$code = \$&v(outp) \$&v(outn)\""
         cat headroom_margins.sp
         for figure in "${figures[@]}"; do
             echo "echo \"${figure}_$code = \$&$figure\""
@@ -93,6 +95,19 @@ found=$(grep -E -i -m 3 '^\s*(error|fatal)\b|error:|aborted|interrupted|timestep
 if grep -q "Transient op" headroom.log; then
     say "note: an operating point converged only by ngspice's transient fallback"
 fi
+
+# A wrong operating point voids its margins, so each code's outputs must sit
+# within 50 mV of the 0.5 V common mode.
+for code in "${codes[@]}"; do
+    read -r outp outn < <(awk -v name="outputs_$code" '$1 == name && $2 == "=" { print $3, $4 }' headroom.log) || true
+    [[ ${outp:-x} =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ && ${outn:-x} =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] \
+        || fail "no output voltages for code $code in headroom.log"
+    awk -v p="$outp" -v n="$outn" -v code="$code" 'BEGIN {
+        cm = (p + n) / 2
+        printf "out_cm_mv_%s = %.4g\n", code, (cm - 0.5) * 1e3
+        exit (cm < 0.45 || cm > 0.55) ? 1 : 0
+    }' || fail "code $code: the outputs sit at $outp and $outn V, not near 0.5 V (a wrong operating point)"
+done
 
 # print each code and the least of the three
 for figure in "${figures[@]}"; do

@@ -25,6 +25,7 @@ RSN srcn inn 100
 * ADC side and bias current
 CLP outp 0 2p
 CLN outn 0 2p
+.nodeset v(outp)=0.5 v(outn)=0.5
 VOCM vocm_ref 0 0.5
 RVOCM vocm_ref vocm 2k
 IREF 0 iref 20u

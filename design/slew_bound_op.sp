@@ -17,6 +17,7 @@ RSN srcn inn 100
 * ADC sampling capacitors, reference and bias
 CLP outp 0 2p
 CLN outn 0 2p
+.nodeset v(outp)=0.5 v(outn)=0.5
 VOCM vocm 0 0.5
 IREF 0 iref 20u
 

@@ -173,3 +173,41 @@ Wrapped phase hid a negative margin
    A margin of -10.8 degrees read as +10.8 once the phase wrapped. The stability
    testbench follows the phase continuously from DC and takes a reading above
    180 degrees as a phase advance.
+
+Operating point off at a crossing
+   At ss, 1.32 V and 85 C, a crossing that no sign-off corner covers, the
+   operating point of code 01 on the extracted OTA landed on a non-physical
+   point (x1p and x1n at 0 V, m1 far out of range), and the function
+   testbench's transient stopped with "timestep too small". The start-up
+   testbench, which ramps the supply, settles normally there. Every testbench
+   now sets ``.nodeset`` on both outputs at 0.5 V, and the case is kept as the
+   project's row ``gain_error_slow_high_supply`` (make crossings, and the
+   sign-off run).
+
+Headroom read from a wrong operating point
+   The headroom testbench landed on the same point at that crossing and still
+   reported a pair margin of 84 mV, since it takes the least margin over the
+   codes and the wrong point gave 535 mV. It now prints each code's output
+   common mode and fails when the outputs are more than 50 mV from 0.5 V.
+
+Open-loop gain read on inverted outputs
+   With its input pins swapped, the OTA's gain testbench still read 71.3 dB,
+   because the servo loops settle either way. It now prints -100 dB when the
+   output is inverted.
+
+Layout
+------
+
+Via stacks under the minimum metal area
+   The kit's via_stack PCell draws landing pads on Metal1 to Metal4 smaller
+   than rules M1.d to M4.d allow, so every stack of the first CMFB layout
+   failed DRC. ``layout/kit.py`` adds 0.4 um pads on the metals inside a stack.
+
+Wide-metal spacing not checked by the kit's deck
+   As signoff runs the kit's DRC deck, two 0.5 um Metal1 lines 0.2 um apart over
+   2 um, and two 11 um Metal2 plates 0.3 um apart, planted in a copy of the CMFB
+   layout, gave no marker, while a narrow line beside a wide one did.
+   ``layout/rules.py`` measures the wide-line spacing of every drawn block
+   (rules M1.e, M1.f, Mn.e, Mn.f and the TopMetal2 rule) and flags both planted
+   cases; its rows ``wide_spacing`` stand in for the deck.
+

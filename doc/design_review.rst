@@ -5,10 +5,13 @@ The plan of Hayslew was reviewed before design work by reviewers who had no
 part in it. They worked concrete cases through it (headroom, range, stability
 and start-up at the worst corner, with real loads and parasitics) and reported
 only faults they could show. A second review of the plan against the
-specification added four cases (S1 to S4). The table keeps each finding, the
-fix and the run that covers it. Figures are from the schematic, from the
-sign-off run named in the README, at the five corners (tt, ss_cold, ss_hot,
-ff_cold, ff_hot) unless a corner is named.
+specification added four cases (S1 to S4), and a review of the first cut of
+the whole circuit, by reading its netlists and testbenches and working the
+design script by hand, added five more (R1 to R5). The table keeps each
+finding, the fix and the run that covers it. Figures are from the sign-off run
+named in the README, with the OTA and the CMFB simulated from their extracted
+layouts and the other blocks from their schematics, at the five corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot) unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +32,8 @@ ff_cold, ff_hot) unless a corner is named.
        (see S1). The CMFB acts on part of the stage-3 sinks.
      - Stability testbench: ``pm_cmfb_deg`` (the lower of the margins at the
        outputs and at the CMFB output), ``cm_miller_net``, the common-mode
-       kick and ``cm_growth``. Met: 71 to 97 degrees, net Miller gain 0.02 to
-       0.05, the kick decays to 0.02 to 0.03 of its first peak, no growth.
+       kick and ``cm_growth``. Met: 65 to 95 degrees, net Miller gain 0.015 to
+       0.15, the kick decays to 0.024 to 0.041 of its first peak, no growth.
    * - 2
      - The CMFB pairs cannot sense the low half of the output swing: an
        output at 0.3 V leaves an NMOS sense device -150 mV of headroom at
@@ -38,48 +41,52 @@ ff_cold, ff_hot) unless a corner is named.
      - high
      - rhigh dividers take all four DDA inputs a third of the way to vdd;
        the pairs are not degenerated.
-     - Function testbench: ``vocm_error_mv`` at 0.8 Vppd (at most 7.2 mV)
+     - Function testbench: ``vocm_error_mv`` at 0.8 Vppd (at most 7.3 mV)
        and ``vocm_swing_mv``, the worst output common-mode shift of a DC sweep
-       over the 0.8 Vppd output range at 0 dB (at most 12.3 mV, at ss_cold).
+       over the 0.8 Vppd output range at 0 dB (at most 11.7 mV, at ss_cold).
    * - 3
      - Stage-1 tail headroom at ss_cold, 1.08 V and code 00: gate 0.40 V plus
        VSG plus the tail leaves no margin.
      - medium
-     - Tail of 880 um by 0.5 um, pair with its well at the source, and the virtual ground
-       lowered at codes 00 and 01 by switched 4 kohm rsil shunts at the
-       summing nodes (0.32 V and 0.30 V).
-     - Function testbench: ``tail_margin_mv`` at code 00, held by the
-       project's row ``tail_headroom`` (at least 50 mV). Met: 78 mV at
-       ss_cold and 64 mV at ss_hot against 50 mV. The first cut without the
-       shunts gave -4 and -15 mV.
+     - Tail of 960 um by 0.5 um, pair with its well at the source, and the
+       virtual ground lowered at codes 00 and 01 by switched rsil shunts of
+       6.3 and 14.1 kohm, so every code holds the summing node at 0.345 V
+       (see R5).
+     - Headroom testbench: ``tail_margin_mv``, the least over the three
+       codes, held by the project's row ``tail_headroom`` (at least 50 mV).
+       Met: 71.4 mV at ss_hot. The first cut without the shunts gave -4 and
+       -15 mV at code 00.
    * - 4
      - The input-pair pole at the virtual ground costs the 0 dB phase margin
        (a trial build gave 47.6 degrees).
      - high
-     - OTA input capacitance held near 2 pF, stage 2 near 120 uA, Cm2
-       1.2 pF; the shunts at code 00 also lower the loop's crossover.
-     - Stability testbench at code 00: ``pm_main_deg`` 65 to 70 degrees,
-       ``cin_ota_pf`` 1.9 to 2.2 pF.
+     - Stage 2 near 120 uA, Cm2 0.6 pF a side and Cm1 13.5 pF; the shunts
+       at code 00 also lower the loop's crossover. The wider pair of R5
+       raised the OTA input capacitance to about 2.9 pF.
+     - Stability testbench at code 00: ``pm_main_deg`` 59.5 to 65.5 degrees,
+       ``cin_ota_pf`` 2.67 to 2.99 pF.
    * - 5
      - Gain measured from the source misses the gain rows by up to 1 dB.
      - medium
      - Gain is taken at the pins; the loss from the source is a datasheet
        figure.
-     - Function testbench: ``gain_error_db`` at the pins (at most 0.21 dB, ff_hot),
+     - Function testbench: ``gain_error_db`` at the pins (at most 0.072 dB, ss_hot),
        and ``gain_source_db_*`` reported. The measurement has known-answer
        tests on an ideal stand-in (tests/test_benches.py).
    * - 6
      - Noise budgeted with nominal rsil at 85 C.
      - high
-     - Loads of 2 um at gm/Id 5.6, gm1 2.4 mS, noise judged at ss_hot.
+     - Loads of 2 um at gm/Id 5.4, pair at gm/Id 11.5 at ss_hot, noise
+       judged at ss_hot.
      - Noise testbench with ``vn_network_nv``, ``vn_switch_nv`` and
-       ``vn_ota_nv``. Met: 11.62 nV/rtHz at ss_hot (network 7.4, switch 1.7,
-       OTA 8.8). The 9 nV/rtHz stretch row is missed and listed.
+       ``vn_ota_nv``. Met: 10.68 nV/rtHz at ss_hot (network 7.4, switch 1.7,
+       OTA 7.5). The 9 nV/rtHz stretch row is missed; its four attempts are
+       in ``signoff/pending``.
    * - 7
      - The 0 dB switch barely turns on at ss_cold.
      - medium
      - Switches of 100 um by 0.5 um.
-     - Stability testbench: ``ron_sw0_ohm`` 14 to 42 ohm, held by the
+     - Stability testbench: ``ron_sw0_ohm`` 14 to 45 ohm, held by the
        project's row ``switch_resistance`` (at most 60 ohm, the noise
        budget's figure).
    * - 8
@@ -93,7 +100,7 @@ ff_cold, ff_hot) unless a corner is named.
      - The network's DC current was left out.
      - low
      - Budgeted in stage 3; the input pins' current is a datasheet figure.
-     - Function testbench: ``i_inp_ua`` at code 00 (8 to 16 uA out of each
+     - Function testbench: ``i_inp_ua`` at code 00 (17 to 33 uA out of each
        pin).
    * - 10
      - A loop-gain method can pass a failing amplifier: a plain voltage break
@@ -103,14 +110,14 @@ ff_cold, ff_hot) unless a corner is named.
        OTA gates, common mode at the outputs and at the CMFB output, and a
        common-mode current kick.
      - Stability testbench, with its arithmetic checked on ideal blocks with
-       hand answers (tests/test_loop_gain.py). ``kick_decay`` at most 0.034.
+       hand answers (tests/test_loop_gain.py). ``kick_decay`` at most 0.041.
    * - 11
      - The CMFB has too little DC gain for the 20 mV row.
      - medium
      - The CMFB drives the gates of part of the stage-3 sinks from a
        compensated high-impedance output (see S2).
-     - Stability testbench: ``dc_cm_db`` 42.4 to 43.8 dB; function
-       testbench ``vocm_error_mv`` at most 7.2 mV.
+     - Stability testbench: ``dc_cm_db`` 44.1 to 45.0 dB; function
+       testbench ``vocm_error_mv`` at most 7.3 mV.
    * - S1
      - The budgeted stages break the common-mode rule: the two Miller paths
        net 0.89 to 1.17 against 0.5, and a larger Cm2 costs the main margin.
@@ -119,7 +126,7 @@ ff_cold, ff_hot) unless a corner is named.
        only below the midpoint pole and left a +13.5 dB common-mode
        resonance near 20 MHz, so stage 2 became a tailed pair instead.
      - Stability testbench: ``cm_miller_net``, the peak positive
-       common-mode loop gain with the CMFB held, 0.02 to 0.05, held by the
+       common-mode loop gain with the CMFB held, 0.015 to 0.15, held by the
        project's row ``cm_miller_rule`` (at most 0.5).
    * - S2
      - The CMFB cannot reach 40 dB through the stage-2 load midpoint, because
@@ -145,6 +152,74 @@ ff_cold, ff_hot) unless a corner is named.
        dividers, from the same rhigh units, so the pin sinks 1.3 to 4.1 uA.
        The port table gives the current and a 2 kohm source limit, and
        every testbench drives vocm through 2 kohm.
-     - Every testbench; ``output_common_mode`` at most 7.2 mV with the
+     - Every testbench; ``output_common_mode`` at most 7.3 mV with the
        2 kohm source, and the project's row ``vocm_pin_current`` (at most
        5 uA) on the function testbench's ``i_vocm_ua``.
+   * - R1
+     - The slew row's peak is mostly recovery from the step that the gain
+       network feeds straight through: the output first moves 77 mV the
+       wrong way at tt, and the peak comes 6 ns later while stage 1
+       recovers. At ss_hot the output slews at about 29 V/us while the peak
+       read 40.
+     - high
+     - The specification's peak figure stays. The slew testbench also prints
+       the 10-90 % rate of each edge and the lesser.
+     - Slew testbench: ``sr_1090_vus``, held by the project's row
+       ``slew_rate_1090`` (at least 25 V/us). Met: 28.8 V/us at ss_hot. With
+       the tail halved in a scratch copy it fell to 12.7 V/us while the peak
+       row still passed.
+   * - R2
+     - The design script's bound lay above the real slewing rate (ratio 1.17
+       at ss_hot against the steady rate), and the row hid it by dividing by
+       the peak. The pair keeps 27 to 45 uA of its tail at 0 dB, so the tail
+       is never fully steered.
+     - high
+     - The bound is compared with the 10-90 % rate, as the slew-rate paper's
+       Table IX does, and node 1's current is the pair's split for the
+       step's differential input, from a spare OTA whose gates see the step
+       through a spare gain network.
+     - Slew-bound testbench: ``bound_ratio`` 0.70 to 0.79 (row
+       ``slew_bound_ratio``, at most 1). Known answers for the new terms in
+       tests/test_slew_bound.py.
+   * - R3
+     - The script took the network's end-of-edge current through the whole
+       edge and a driver peak of twice its quiescent current, so it named
+       node 3 at four corners while the transient showed stage 1 out of
+       current.
+     - medium
+     - The network's current is taken at mid-edge and the stage-3 driver's
+       peak from spare OTAs with stage 2 fully steered. The testbench names
+       the node whose devices run out of current in the transient.
+     - Slew-bound testbench: ``slowest_node`` and ``tran_slowest_node`` are
+       node 1 at every corner, held by the project's row
+       ``slowest_node_agreement``. Tests with the slowest node neither the
+       one with least current nor the one with least capacitance, in both
+       orders.
+   * - R4
+     - The start-up testbench could not fail: with IREF at zero it reported
+       0 us, both outputs at 0.286 V, because it judged settling against the
+       same run's end and IREF was on before the supply rose.
+     - high
+     - IREF ramps with the supply, and the final state is judged against
+       absolute values: output common mode within 20 mV of 0.5 V,
+       differential output within 50 mV, supply current from 1.3 to 2.2 mA.
+       A wrong state reports 19 us.
+     - Start-up testbench: at most 0.15 us (ss_cold). With IREF at zero in a
+       scratch copy it reports 19 us and fails. The planted fault
+       ``tests/faults/bias_gate.patch`` (a bias mirror's gate on its drain)
+       is caught by the row ``startup`` in the sign-off run's faults check.
+   * - R5
+     - The input pair was at the edge of saturation: 21.8 mV of VSD - VDsat
+       at ss_hot and code 00, 0.3 mV at code 01, and -35 mV at ff_hot and
+       code 01. The tail had 45 mV at code 10, which the tail row, at code
+       00 only, did not see.
+     - medium
+     - Stage-1 loads of 30 um for lower drains, a pair of 360 um in 20 um
+       fingers, a stage-2 pair in weak inversion so that its tail keeps its
+       headroom, and every code's summing node at 0.345 V. Cm1 and Cm2 were
+       resized for the phase margin (``doc/failures.rst``).
+     - Headroom testbench, from devices found by their connections on the
+       extracted netlist: ``pair_margin_mv`` at least 64.0 mV (ff_hot) and
+       ``tail_margin_mv`` at least 71.4 mV (ss_hot), the least over the
+       three codes, held by the project's rows ``pair_headroom`` and
+       ``tail_headroom`` (at least 50 mV).

@@ -136,8 +136,9 @@ Sign-off
 ``signoff run signoff/ota.toml`` checks DRC, LVS and extraction, measures the
 OTA's open-loop gain on the extracted netlist at the five corners, and plants
 the layout fault ``tests/faults/miller_plates.patch``. In that fault one Cm1
-half has its plates reversed, and LVS must catch it. The figures below are
-from that run, which ended SIGNOFF PASS.
+half has its plates reversed, and LVS catches it. The figures below are from
+the run of ``.ci/run`` named in the README, whose run of ``signoff/ota.toml``
+ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -165,16 +166,85 @@ gain of -100 dB when the servos cannot settle the outputs or the output is
 inverted. The limit of 60 dB lies 6 dB under the schematic's worst corner,
 65.9 dB at ff_hot, which the extraction repeats.
 
-The whole circuit was also run with the extracted OTA and the other blocks as
-schematics (``signoff sim signoff/hayslew.toml`` with a layout key for the
-OTA). The main loop's phase margin at 0 dB is then 59.5 degrees at ff_hot
-(stability testbench, limit 55), as on the schematic with estimated wire loads
-(59.4 degrees), and the OTA input capacitance is 2.88 pF (2.92 pF on the
-schematic). At the typical corner the gains at the pins are -0.02, 5.99 and
-11.97 dB (function testbench), the largest step error is 0.032 dB and the
-output common mode is 2.8 mV from 0.5 V.
+In the same run the whole circuit is simulated with the extracted OTA and
+CMFB (``signoff/hayslew.toml``). The main loop's phase margin at 0 dB is
+59.5 degrees at ff_hot (stability testbench, limit 55), as on the schematic
+with estimated wire loads (59.5 degrees in a development run), and the OTA
+input capacitance is 2.88 pF there. At the typical corner the gains at the
+pins are -0.02, 5.99 and 11.97 dB (function testbench), the largest step
+error is 0.032 dB and the output common mode is 2.8 mV from 0.5 V.
 
 CMFB
 ----
 
-The CMFB is drawn by ``layout/cmfb.py``.
+The CMFB is drawn by ``layout/cmfb.py`` in the same way, from the kit's PCells
+with every wire typed in the script::
+
+    $PYTHON_EXE layout/cmfb.py build/gds/cmfb.gds --png doc/cmfb_layout.png
+
+.. image:: cmfb_layout.png
+   :alt: CMFB layout, capacitors on top, PMOS and NMOS rows in the middle, resistor array below
+
+Floor plan and matching
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The two 1.5 pF capacitors from the outputs to cmc sit side by side at the top,
+with their plates joined to cmc between them. Below them the PMOS row (dummy,
+XMCL3, XMCL1, XMCL2, XMCL4, dummy) stands in its n-well with n+ ties above and
+below. The NMOS row holds the output mirror (XMCN1, XMCN2), the two pairs and
+the tails, each group between dummies. The pairs are placed as XMC1, XMC2,
+XMC4, XMC3, so that the devices on dn and those on dp share one centroid.
+The rhigh dividers form one row of 68 units with a dummy at each end. The
+output dividers (3 units a side) sit in the middle, and the two vocm strings
+of 30 units run outward from them as mirror images, so every divider sees the
+same neighbours on both sides.
+
+Every port (outp, outn, vocm, cmc, vbn, vdd, vss) is a pin on metal in the top
+cell, and the inner nets gp, gn, ga, gb, rp, rn, ra, rb, tail1, tail2, dn, dp
+and nm carry labels, so that probes find them in the extracted netlist.
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/cmfb.toml`` checks DRC, LVS and extraction and runs the
+CMFB's gain testbench (``bench/cmfb_gain.sp``) on the extracted netlist. The
+testbench loads cmc with the gates of two stage-3 sinks, sweeps the outputs'
+common mode from 0.44 to 0.56 V with vocm at 0.5 V through 2 kohm, and takes
+the steepest rise of cmc. In the run of ``.ci/run`` named in the README the
+configuration ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Bounding box
+     - 9,933 um2
+   * - Wiring capacitance, all nets
+     - 357 fF
+   * - Gain from the output common mode to cmc, extracted
+     - 33.8 dB (ss_hot) to 36.6 dB, limit at least 30 dB
+   * - N+ Activ farthest from a substrate tie
+     - 9.2 um, limit 20 um
+
+Rules measured by the project
+-----------------------------
+
+``layout/rules.py`` measures two of the kit's rules on a GDS with KLayout's
+region operations, and runs as the ``layout_rules`` testbench of both drawn
+blocks, whose rows allow no violation:
+
+* LU.b: every part of an N+ Activ area outside an n-well lies within 20 um of
+  a substrate tie. The script prints the farthest distance and each area
+  beyond the limit.
+* Wide-line spacing: 0.22 um on Metal1 beside lines wider than 0.3 um and
+  0.24 um on Metal2 to Metal5 beside lines wider than 0.39 um, over a parallel
+  run above 1 um; 0.6 um where width and run both pass 10 um; 5 um on
+  TopMetal2 beside lines wider than 5 um over a run above 50 um. The script
+  prints the least margin of each rule and the place of each violation.
+
+As signoff runs the kit's DRC deck, spacing errors beside wide lines that were
+planted in a copy of the CMFB layout gave no marker, so this script is the only
+check of those rules. The gap is listed in ``signoff/pending``. The tests in
+``tests/test_layout_rules.py`` draw small layouts just inside and just outside
+each limit and check the script's answer.

@@ -15,6 +15,8 @@ def main():
     parser.add_argument("--table", default="build/signoff/hayslew/spec/table.md", help="spec/table.md of the run")
     parser.add_argument("--run", required=True, help="words that name the run, such as 'CI run of 2026-12-25'")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--source", default="Every figure comes from the schematic.",
+                        help="sentence that says which netlists the figures come from")
     args = parser.parse_args()
 
     table = Path(args.table).read_text().strip()
@@ -26,7 +28,7 @@ def main():
         sys.exit(f"update_results: {args.readme} needs one pair of result markers")
 
     # replace what lies between the markers
-    block = "\n".join([START, "", f"From the {args.run}. Every figure comes from the schematic.", "", table, "", END])
+    block = "\n".join([START, "", f"From the {args.run}. {args.source}", "", table, "", END])
     text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S)
     readme.write_text(text)
     print(f"update_results: {len(table.splitlines()) - 2} rows written to {args.readme}")

@@ -2,7 +2,9 @@
 
 Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C.
 
-The amplifier is a three-stage nested-Miller OTA whose stage currents are set by the lower-bound slew-rate method ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Sections II and III), applied by `design/slew_bound.py` to the circuit's own operating point at each corner.
+The amplifier is a three-stage nested-Miller OTA whose stage currents are sized with the lower-bound slew-rate method ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Sections II and III), applied by `design/slew_bound.py` to the circuit's own operating point at each corner. The OTA and its common-mode feedback are drawn in KLayout from the kit's PCells, and every row of the specification is judged with both simulated from their extracted layouts.
+
+The datasheet is not written yet. Until then this page and the documents under `doc/` describe the IP.
 
 ```
         100 R
@@ -13,9 +15,10 @@ The amplifier is a three-stage nested-Miller OTA whose stage currents are set by
                         +-----+----+------ vgn ----+   |
  gain[1:0] o--[gain_decode]-- sel0, sel6, sel12    |   |
                                         +----------v---v----------+
- iref o--[bias]-- vbp, vbn ------------>| ota  stage 1 PMOS pair  |--o outp  2 pF
- vocm o--[cmfb]-- cmc ----------------->|      stage 2 NMOS pair x|--o outn  2 pF
-                                        |      stage 3 PMOS CS    |
+ iref o--[bias]-- vbp, vbn ------------>| ota, drawn              |--o outp  2 pF
+                                        |  stage 1 PMOS pair      |
+ vocm o--[cmfb, drawn]-- cmc ---------->|  stage 2 NMOS pair, x   |--o outn  2 pF
+                                        |  stage 3 PMOS CS        |
                                         +-------------------------+
 ```
 
@@ -23,41 +26,49 @@ The amplifier is a three-stage nested-Miller OTA whose stage currents are set by
 
 <!-- results: written by doc/update_results.py -->
 
-From the run of .ci/run on a fresh clone of commit 39fff08 (2026-12-25), whose sign-off ended SIGNOFF OPEN. Every figure comes from the schematic.
+From the run of .ci/run on a fresh clone of commit 2038f97 (2026-12-25), whose sign-off of hayslew ended SIGNOFF OPEN and of ota and cmfb SIGNOFF PASS. The OTA and the CMFB are simulated from their extracted layouts; the bias, gain network and decoder from their schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 6.5119 | MHz | ss_hot | 6.5119 | 11.958 | met on the schematic |
-| phase margin of the differential loop at 0 dB | at least 55 | 64.849 | deg | ff_hot | 64.849 | 69.521 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 50 | 70.667 | deg | ff_cold | 70.667 | 97.243 | met on the schematic |
-| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 40.008 | V/us | ss_hot | 40.008 | 89.908 | met on the schematic |
-| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 11.617 | nV/rtHz | ss_hot | 7.5573 | 11.617 | met on the schematic |
-| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 11.617 | nV/rtHz | ss_hot | 7.5573 | 11.617 | missed on the schematic (stretch) |
-| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -79.861 | dBc | ff_hot | -92.229 | -79.861 | met on the schematic |
-| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -79.861 | dBc | ff_hot | -92.229 | -79.861 | met on the schematic (stretch) |
-| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 1.1317 | mV | tt, sigma of 30 samples | 1.1317 | 1.1317 | met on the schematic |
-| power from the supply at the typical corner | at most 2.4 | 2.0004 | mW | tt | 2.0004 | 2.0004 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.072718 | dB | tt | 0.072718 | 0.072718 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.20628 | dB | ff_hot | 0.040788 | 0.20628 | met on the schematic |
-| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 7.2037 | mV | ff_hot | 1.6855 | 7.2037 | met on the schematic |
-| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.091284 | us | ss_hot | 0 | 0.091284 | met on the schematic |
-| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.8471 |  | ff_hot | 0.3733 | 0.8471 | met on the schematic |
-| the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 3 |  | tt | 1 | 3 | measured on the schematic (stretch) |
+| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 7.6253 | MHz | ss_hot | 7.6253 | 13.921 | met on the schematic |
+| phase margin of the differential loop at 0 dB | at least 55 | 59.519 | deg | ff_hot | 59.519 | 65.495 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 50 | 65.343 | deg | ff_cold | 65.343 | 95.413 | met on the schematic |
+| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 46.019 | V/us | ss_hot | 46.019 | 115.51 | met on the schematic |
+| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 10.676 | nV/rtHz | ss_hot | 6.8721 | 10.676 | met on the schematic |
+| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 10.676 | nV/rtHz | ss_hot | 6.8721 | 10.676 | missed on the schematic (stretch) |
+| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -80.291 | dBc | ss_hot | -90.984 | -80.291 | met on the schematic |
+| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -80.291 | dBc | ss_hot | -90.984 | -80.291 | met on the schematic (stretch) |
+| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 0.82301 | mV | tt, sigma of 30 samples | 0.82301 | 0.82301 | met on the schematic |
+| power from the supply at the typical corner | at most 2.4 | 2.0867 | mW | tt | 2.0867 | 2.0867 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.031599 | dB | tt | 0.031599 | 0.031599 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.071752 | dB | ss_hot | 0.019662 | 0.071752 | met on the schematic |
+| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 7.2877 | mV | ff_hot | 0.9903 | 7.2877 | met on the schematic |
+| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.14935 | us | ss_cold | 0 | 0.14935 | met on the schematic |
+| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.7925 |  | ss_cold | 0.7015 | 0.7925 | met on the schematic |
+| the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 1 |  | tt | 1 | 1 | measured on the schematic (stretch) |
 | the model's slew rate against the transistors' at the same corner | at most 15 |  | % |  |  |  | not measured |
 | failures of the self-checking bench and of the reset test, where an unknown output counts | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | routing and antenna violations of the gain decoder's layout | at most 0 |  |  |  |  |  | not measured |
-| stage-1 tail VSD - VDsat at code 00 | at least 50 | 64.243 | mV | ss_hot | 64.243 | 388.62 | met on the schematic |
+| stage-1 tail VSD - VDsat, every gain code | at least 50 | 71.397 | mV | ss_hot | 71.397 | 389.86 | met on the schematic |
+| input-pair VSD - VDsat, every gain code | at least 50 | 64.039 | mV | ff_hot | 64.039 | 228.74 | met on the schematic |
+| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 28.843 | V/us | ss_hot | 28.843 | 46.765 | met on the schematic |
+| 1 where the design script's slowest node is not the one that runs out of current in the transient | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | current that the vocm pin sinks from the CMFB dividers | at most 5 | 4.1249 | uA | ff_hot | 1.3274 | 4.1249 | met on the schematic |
-| on-resistance of the 0 dB switch | at most 60 | 41.924 | ohm | ss_hot | 13.988 | 41.924 | met on the schematic |
-| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.044966 |  | ss_cold | 0.020043 | 0.044966 | met on the schematic |
-| DC gain of the common-mode loop | at least 40 | 42.437 | dB | ff_cold | 42.437 | 43.784 | met on the schematic |
+| on-resistance of the 0 dB switch | at most 60 | 44.812 | ohm | ss_hot | 14.432 | 44.812 | met on the schematic |
+| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.1505 |  | ss_cold | 0.015396 | 0.1505 | met on the schematic |
+| DC gain of the common-mode loop | at least 40 | 44.055 | dB | ff_hot | 44.055 | 44.968 | met on the schematic |
 | 1 where a common-mode current kick does not die away | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C | at most 0.5 | 0.050868 | dB | ss_hot vdd=1.32 | 0.050868 | 0.050868 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.040633 | dB | tt sample 17 | 0.020184 | 0.040633 | met on the schematic |
+| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 9.5028 | mV | tt sample 10 | 0.3247 | 9.5028 | met on the schematic |
 
 <!-- end of results -->
 
-Every row is judged on the schematic, with estimated wire loads. The OTA's layout and its extraction, the Verilog-A model, the decoder's RTL and flow, the planted faults and the datasheet are not built yet; they and the missed stretch row are listed in `signoff/pending`, which CI prints.
+signoff marks each row "on the schematic" because the bias, the gain network and the decoder have no layout. The OTA and the CMFB are simulated from their extracted layouts in every row of that run, and their own configurations, `signoff/ota.toml` and `signoff/cmfb.toml`, end SIGNOFF PASS with DRC clean, LVS matched and each block's own row met on its extraction (OTA open-loop gain at least 65.9 dB, CMFB gain from output common mode to `cmc` at least 33.8 dB, both at ss_hot or ff_hot).
+
+The rows of the project's own design review are in the same table: the tail and input-pair headroom at every gain code, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The Verilog-A model, the decoder's RTL and flow, two of the four planted faults and the datasheet are not built yet. They, the missed noise stretch row and a gap in the kit's DRC deck as signoff runs it are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -66,34 +77,44 @@ Every row is judged on the schematic, with estimated wire loads. The OTA's layou
 | vdd, vss | supply | 1.08 to 1.32 V, and ground |
 | inp, inn | input | differential input at 0.3 V common mode, driven through 100 ohm per side |
 | outp, outn | output | 0.5 V common mode, 2 pF per side, outp - outn = +G (inp - inn), G at the pins |
-| vocm | input | output common-mode reference, 0.5 V; it sinks the CMFB dividers' current, at most 5 uA (1.3 to 4.1 uA over the corners in the run named under Results, schematic), so drive it from at most 2 kohm, which moves the output common mode by about 8 mV at most |
+| vocm | input | output common-mode reference, 0.5 V; it sinks the CMFB dividers' current, at most 5 uA (1.3 to 4.1 uA over the corners in the run named under Results), so drive it from at most 2 kohm, which moves the output common mode by about 8 mV at most |
 | iref | input | 20 uA, sunk into a diode-connected NMOS |
 | gain1, gain0 | input | static gain code, CMOS levels: 00 is 0 dB, 01 is 6 dB, 10 and 11 are 12 dB |
 
-The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: by 0.42, 0.62 and 1.01 dB at 0, 6 and 12 dB at the typical corner (function testbench, `gain_source_db_*`, in the run named under Results, schematic). At code 00 each input pin carries about 11 uA of DC current out of the amplifier into the mixer (`i_inp_ua`, same run). At code 10 it is about 50 uA, the string's 0.2 V over 4 kohm, and at code 01 near zero, because the shunt there holds the summing node at the input common mode.
+The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: by 0.42, 0.62 and 1.01 dB at 0, 6 and 12 dB at the typical corner (function testbench, `gain_source_db_*`, in the run named under Results). Each input pin carries DC current out of the amplifier into the mixer, because the summing nodes sit at 0.345 V against the input's 0.3 V: about 23 uA at code 00 (`i_inp_ua` at tt, same run), and by hand from the taps about 34 uA at code 01 and 50 uA at code 10, the string's 0.2 V over 4 kohm.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| ota | circuit/ota.spice | PMOS input pair with self-biased NMOS loads, tailed NMOS second stage with self-biased PMOS loads and crossed outputs, class-A PMOS output stage with fixed and CMFB-controlled sinks, cap_cmim Miller capacitors |
-| cmfb | circuit/cmfb.spice | differential-difference amplifier with rhigh input dividers, driving the controlled stage-3 sinks |
+| ota | circuit/ota.spice, drawn by layout/ota.py | PMOS input pair with self-biased NMOS loads, tailed NMOS second stage with self-biased PMOS loads and crossed outputs, class-A PMOS output stage with fixed and CMFB-controlled sinks, cap_cmim Miller capacitors in halves |
+| cmfb | circuit/cmfb.spice, drawn by layout/cmfb.py | differential-difference amplifier with rhigh input dividers, driving the controlled stage-3 sinks |
 | bias | circuit/bias.spice | NMOS and PMOS gate lines from iref |
-| gain_network | circuit/gain_network.spice | one 30-unit rsil string a side with NMOS tap switches, and switched shunt strings that lower the summing node at 0 and 6 dB |
+| gain_network | circuit/gain_network.spice | one 30-unit rsil string a side with NMOS tap switches, and switched rsil shunts that hold the summing node at 0.345 V at codes 00 and 01, as at 12 dB |
 | gain_decode | circuit/gain_decode.spice | kit standard cells, gain1 and gain0 to one-hot sel0, sel6, sel12 |
 | hayslew | circuit/hayslew.spice | top level |
 
-Every block is a hand-written SPICE subcircuit with the reason for each size beside the device and estimated wire loads (the kit's `cparasitic`). The testbenches are plain ngspice decks under `bench/`.
+Every block is a hand-written SPICE subcircuit with the reason for each size beside the device. The blocks that are not drawn carry estimated wire loads (the kit's `cparasitic`). The testbenches are plain ngspice decks under `bench/`, and the command testbenches (`slew_bound`, `headroom`, `layout_rules`) are shell scripts that run ngspice through the sign-off command's netlists.
+
+## Layout
+
+`layout/ota.py` and `layout/cmfb.py` draw the core with the kit's SG13_dev PCells and wires typed in the scripts, and write `build/gds/ota.gds` and `build/gds/cmfb.gds` (`make layout`). The OTA's input pair is common-centroid, cross-coupled over two rows with dummies and a guard ring, and each Miller capacitor is split in two halves placed crosswise. The OTA is 229.6 by 194.0 um (44,547 um2) and the CMFB 9,933 um2 (run named under Results). `doc/layout.rst` gives the floor plans and the matching.
+
+![OTA layout](doc/ota_layout.png)
+
+`layout/rules.py` measures two of the kit's rules on each drawn block: LU.b (every N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It runs as the `layout_rules` testbench of both drawn blocks. As signoff runs the kit's DRC deck, planted wide-line spacing errors gave no marker, so this script is the only check of those rules; that gap stands in `signoff/pending` under `wide_metal_spacing_deck`.
 
 ## Slew-rate design
 
-`bench/slew_bound.sh` writes the whole circuit's operating point at code 00 for each corner, and `design/slew_bound.py` takes from it each node's least available current and its equivalent shunt, feedback and nested capacitance ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Section II, equations 3 to 11). It prints the three node rates, the lower bound and the slowest node, and with `--target` the stage currents that reach a target rate. The tail and stage-3 currents are held to the script's figures for 25 V/us at every corner (`make slew-currents`, on the operating points of the run named under Results, schematic): at ss_hot the tail needs 343 uA and carries 441 uA, and at ss_cold stage 3 needs 360 uA a side and carries 381 uA. Stage 2 is set by the main loop's phase margin, far above the 23 uA that its node needs. The bound stays below the transient slew rate at every corner, as the row `slew_bound_ratio` requires.
+`bench/slew_bound.sh` writes the whole circuit's operating point at code 00 for each corner, and `design/slew_bound.py` takes from it each node's least available current and its equivalent shunt, feedback and nested capacitance ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Section II, equations 3 to 11). Node 1's current is the pair's real split for the step's differential input, taken from a spare OTA whose gates see the step through a spare gain network, the network's current is taken at mid-edge, and the stage-3 driver's peak current comes from spare OTAs with stage 2 fully steered. The script prints the three node rates, the lower bound and the slowest node, and with `--target` the stage currents that reach a target rate. The testbench also runs the step itself and names the node whose devices run out of current, which must be the script's slowest node (row `slowest_node_agreement`). Node 1 is the slowest at every corner.
 
-The slew row takes the peak of d(outp - outn)/dt. Part of that peak is the recovery from the step that the gain network feeds straight through to the outputs, so the slew testbench also prints the mean rate from 20 to 80 % of each edge, which is at least 27.5 V/us (ss_hot, same run, schematic).
+The bound is compared with the 10-90 % rate of the step, as the paper's Table IX does, and stays 21 to 30 % under it (row `slew_bound_ratio`, 0.70 to 0.79 in the run named under Results). The 10-90 % rate is at least 28.8 V/us (ss_hot). The tail is set at twelve bias units for that transient rate with the headroom rows met. For a bound of 25 V/us the script asks for a tail of 563 uA at ss_hot, where the tail carries 482 uA (`make slew-currents`, same run), and the trial of thirteen units in `doc/failures.rst` shows what more tail current costs in headroom. Stage 3 carries 392 to 466 uA a side against the 264 to 310 uA the script asks for, and stage 2 is set by the main loop's phase margin, far above the 24 uA that its node needs.
+
+The specification's slew row takes the peak of d(outp - outn)/dt, which includes the recovery from the step that the gain network feeds straight through to the outputs. The testbench prints the 10-90 % rate beside it, and the project's row `slew_rate_1090` holds it to 25 V/us at every corner.
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the sign-off command `signoff`, which the project uses to run every testbench at every corner and to judge the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) and the sign-off command `signoff`, which the project uses to check the drawn blocks and to run every testbench at every corner and judge the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine, run the whole circuit's function testbench at the typical corner (the three gains at the pins and the output common mode):
 
@@ -103,4 +124,4 @@ and the tests and the sign-off run, as CI does:
 
     bash .ci/run
 
-`make test` runs the same without installing anything. `make slew-currents` prints the stage currents that the design script asks for at 25 V/us, from the operating points of the last sign-off run.
+`make test` runs the same without installing anything; it builds the layouts first. `make layout` builds only the GDS files, and `make crossings` runs the short testbenches at the crossings of the supply, temperature and process ranges (`doc/crossings.rst`). `make slew-currents` prints the stage currents that the design script asks for at 25 V/us, from the operating points of the last sign-off run.

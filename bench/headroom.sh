@@ -21,18 +21,15 @@ fail() {
     exit 1
 }
 
-# Load the kit's standard cells for the gain decoder unless the header does.
-cells_line=""
-if ! grep -q sg13g2_stdcell "$header"; then
-    cells_line=".include ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-fi
+# shared helpers of the command testbenches
+source "$root/bench/whole_circuit.sh"
+cells_line=$(kit_cells_line "$header")
 
 cd "$work"
 rm -f headroom.log headroom_margins.sp
 say "corner $corner, working in $work"
 
-# Take the top level without its includes, so that the netlist's cells are the only copies.
-grep -v -i '^\s*\.inc' "$root/circuit/hayslew.spice" > hayslew_top.spice
+write_top "$root"
 
 # find the stage devices by their connections
 python3 "$root/design/ota_devices.py" --netlist "$netlist" --netlist hayslew_top.spice \
@@ -90,8 +87,7 @@ EOF
 
 say "running the operating points at codes ${codes[*]}"
 ngspice -b headroom_run.sp > headroom.log 2>&1 || fail "ngspice exited with $? (see headroom.log)"
-found=$(grep -E -i -m 3 '^\s*(error|fatal)\b|error:|aborted|interrupted|timestep too small|no such (vector|device|variable)|failed!' headroom.log || true)
-[ -z "$found" ] || fail "ngspice: $(echo "$found" | tr '\n' ' ')"
+check_log headroom.log
 if grep -q "Transient op" headroom.log; then
     say "note: an operating point converged only by ngspice's transient fallback"
 fi

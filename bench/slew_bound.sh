@@ -18,29 +18,15 @@ fail() {
     exit 1
 }
 
-# Check an ngspice log for errors, failed measures and non-convergence.
-check_log() {
-    local log=$1
-    local found
-    found=$(grep -E -i -m 3 '^\s*(error|fatal)\b|error:|aborted|interrupted|timestep too small|no such (vector|device|variable)|failed!' "$log" || true)
-    if [ -n "$found" ]; then
-        fail "ngspice in $log: $(echo "$found" | tr '\n' ' ')"
-    fi
-}
-
-# Load the kit's standard cells for the gain decoder unless the header does.
-cells_line=""
-if ! grep -q sg13g2_stdcell "$header"; then
-    cells_line=".include ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-fi
+# shared helpers of the command testbenches
+source "$root/bench/whole_circuit.sh"
+cells_line=$(kit_cells_line "$header")
 
 cd "$work"
 rm -f slew_bound.op slew_bound_op.log slew_bound_tran.log slew_bound_currents.save slew_bound_currents.let
 say "corner $corner, working in $work"
 
-# Take the top level without its includes, so that the netlist's cells,
-# extracted ones among them, are the only copies.
-grep -v -i '^\s*\.inc' "$root/circuit/hayslew.spice" > hayslew_top.spice
+write_top "$root"
 
 # write the probes and the transient's currents, every device found by its connections
 python3 "$root/design/slew_bound.py" slew_bound.op --write-probes slew_bound_probes.sp \

@@ -1,0 +1,25 @@
+# Hayslew command testbench helpers
+# Sourced by a command testbench once it has defined fail.
+
+# Check an ngspice log for errors, failed measures and non-convergence.
+check_log() {
+    local log=$1
+    local found
+    found=$(grep -E -i -m 3 '^\s*(error|fatal)\b|error:|aborted|interrupted|timestep too small|no such (vector|device|variable)|failed!' "$log" || true)
+    if [ -n "$found" ]; then
+        fail "ngspice in $log: $(echo "$found" | tr '\n' ' ')"
+    fi
+}
+
+# Print the include of the kit's standard cells for the gain decoder unless the header has them.
+kit_cells_line() {
+    if ! grep -q sg13g2_stdcell "$1"; then
+        echo ".include ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    fi
+}
+
+# Take the top level without its includes, so that the netlist's cells,
+# extracted ones among them, are the only copies.
+write_top() {
+    grep -v -i '^\s*\.inc' "$1/circuit/hayslew.spice" > hayslew_top.spice
+}

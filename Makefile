@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS := ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: function layout test pytest signoff crossings slew-currents clean
+.PHONY: function layout model flow decode-netlist logic test pytest signoff crossings slew-currents clean
 
 # whole circuit at the typical corner: the three gains and the output common mode
 function:
@@ -18,12 +18,32 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON_EXE) layout/$*.py $@
 
+# behavioural model, compiled for ngspice
+model: build/model/hayslew.osdi
+
+build/model/hayslew.osdi: model/hayslew.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# gain decoder through the stock flow: figures, and the transistor view in build/flow
+flow:
+	bash flow/run.sh
+
+# the flow's transistor view over the committed one
+decode-netlist: flow
+	cp build/flow/gain_decode.spice circuit/gain_decode.spice
+
+# gain decoder reset test and its testbench around the model
+logic: model
+	bash bench/logic.sh
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+# the rebuilt check reads the flow's netlist, the model and logic testbenches the model
+signoff: layout model flow
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
@@ -44,3 +64,48 @@ slew-currents:
 		echo "== $$op"; \
 		$(PYTHON) design/slew_bound.py $$op --target 25e6 || exit $$?; \
 	done
+
+# datasheet curves and the model's long records, outside CI
+CURVE_VENV := build/curves_venv
+CURVE_RUN = --date $$(date -u +%F) --commit $$(git describe --always --dirty)
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+.PHONY: curves records records-slew records-noise records-two-tone record-cards
+
+# matplotlib and numpy for the plots, from PyPI
+$(CURVE_VENV)/bin/python:
+	/usr/bin/python3 -m venv $(CURVE_VENV)
+	$(CURVE_VENV)/bin/pip install -q --disable-pip-version-check matplotlib numpy
+
+# curves on the extracted core, plotted into doc/
+curves: layout $(CURVE_VENV)/bin/python
+	rm -rf build/curves
+	signoff sim bench/curves.toml curve_gain curve_noise curve_step --corner tt,ss_hot,ff_cold \
+		--samples 0 -j 2 --out build/curves/main
+	signoff sim bench/curves.toml curve_step --corner ss_cold,ff_hot --samples 0 -j 2 --out build/curves/step
+	signoff sim bench/curves.toml curve_hd3 --corner tt --samples 0 -j 1 --out build/curves/hd3
+	$(CURVE_VENV)/bin/python doc/curves.py curves --runs build/curves --out doc $(CURVE_RUN)
+
+records: records-slew records-noise records-two-tone
+
+# model cards at each corner, from the model testbench
+record-cards: layout build/model/hayslew.osdi
+	bash bench/records/run.sh cards $(RECORD_CORNERS)
+
+# slew rate against load, model at each corner and transistors at tt
+records-slew: record-cards $(CURVE_VENV)/bin/python
+	rm -rf build/records/core
+	signoff sim bench/curves.toml record_slew_load --corner tt --samples 0 -j 1 --out build/records/core
+	bash bench/records/run.sh slew_load $(RECORD_CORNERS) > build/records/slew_load.log 2>&1; \
+		status=$$?; cat build/records/slew_load.log; exit $$status
+	$(CURVE_VENV)/bin/python doc/curves.py records --records build/records --out doc $(CURVE_RUN)
+
+# output noise at each code on the model
+records-noise: record-cards
+	bash bench/records/run.sh noise tt > build/records/noise.log 2>&1; \
+		status=$$?; cat build/records/noise.log; exit $$status
+
+# two tones near 1 MHz at 12 dB on the model, spectrum and IM3
+records-two-tone: record-cards
+	bash bench/records/run.sh two_tone tt > build/records/two_tone.log 2>&1; \
+		status=$$?; cat build/records/two_tone.log; exit $$status

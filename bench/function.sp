@@ -77,6 +77,7 @@ foreach code 00 01 10
   let sd_s = vsd*sin(w*time)
   let sd_c = vsd*cos(w*time)
   let cm = (v(outp)+v(outn))/2
+  let i_in = (v(inp)-v(srcp))/100*1e6
   meas tran o_s integ od_s from=2u to=5u
   meas tran o_c integ od_c from=2u to=5u
   meas tran i_s integ id_s from=2u to=5u
@@ -86,6 +87,7 @@ foreach code 00 01 10
   meas tran cm_avg avg cm from=2u to=5u
   meas tran cm_max max cm from=2u to=5u
   meas tran cm_min min cm from=2u to=5u
+  meas tran i_in_avg avg i_in from=2u to=5u
 
   * signed gain at the pins, and from the source for the datasheet
   let inphase = o_s*i_s+o_c*i_c
@@ -98,6 +100,7 @@ foreach code 00 01 10
   echo gain_sign_$code = $&gsign
   echo gain_source_db_$code = $&gain_src_db
   echo vocm_out_mv_$code = $&cm_err
+  echo i_inp_ua_$code = $&i_in_avg
   let worst = $worst_err+(err-$worst_err)*(err gt $worst_err)
   set worst_err = $&worst
   let worst = $worst_cm+(cm_err-$worst_cm)*(cm_err gt $worst_cm)

@@ -31,9 +31,9 @@ ROLES = {
 MILLER = {"xcm1p": ("outp", "x1p"), "xcm1n": ("outn", "x1n"),
           "xcm2p": ("outn", "x2p"), "xcm2n": ("outp", "x2n")}
 
-# PSP quantities of the source side, for a finger drawn with its drain and source exchanged
-SWAPPED = {"cdd": "css", "cjd": "cjs", "cgd": "cgs", "cgdol": "cgsol", "cgsol": "cgdol",
-           "css": "cdd", "cjs": "cjd", "cgs": "cgd"}
+# PSP capacitances of each side of the channel, named after the effective drain
+DRAIN_SIDE = ("cdd", "cjd", "cgdol")
+SOURCE_SIDE = ("css", "cjs", "cgsol")
 
 
 class NetlistError(Exception):
@@ -129,21 +129,39 @@ def base(net):
 
 
 class Finger:
-    def __init__(self, path, model, nets, swapped):
+    def __init__(self, path, model, nets):
         self.path = path
         self.model = model
         self.nets = nets
-        self.swapped = swapped
 
     def vector(self, quantity):
         """ngspice vector of a MOS quantity on the role's drain side, or of a capacitor's value."""
+        # PSP names its drain and source after the conducting direction, not
+        # after the terminal order, so a finger drawn source first reports the
+        # role's drain side as cdd, cjd and cgdol and needs no exchange.
         if self.model in MOS_MODELS:
-            if self.swapped:
-                quantity = SWAPPED.get(quantity, quantity)
             return f"@n.{self.path}.n{self.model}[{quantity}]"
         if self.model in CAPACITORS:
             return f"@c.{self.path}.c1[capacitance]"
         return f"@{self.model}.{self.path}[capacitance]"
+
+
+def voltage(net):
+    """ngspice expression of a flattened net's voltage, the top level's vss taken as ground as every deck ties it."""
+    return "0" if net in ("0", "gnd", "vss") else f"v({net})"
+
+
+def channel_side(path, model, nets, terminal):
+    """[(name, expression)] of a MOS's capacitances on the side of channel terminal 0 or 2.
+
+    PSP's drain is the channel end at the higher voltage for an NMOS and at
+    the lower for a PMOS, so the side is chosen from the terminal voltages at
+    the operating point."""
+    node, other = voltage(nets[terminal]), voltage(nets[2 - terminal])
+    test = f"({node} ge {other})" if MOS_MODELS[model] == "n" else f"({node} le {other})"
+    vector = f"@n.{path}.n{model}"
+    return [(name, f"{test}*{vector}[{drain}]+(1-{test})*{vector}[{source}]")
+            for name, drain, source in zip(("diffusion", "junction", "overlap"), DRAIN_SIDE, SOURCE_SIDE)]
 
 
 def ota_fingers(subcircuits, path, ota="ota"):
@@ -168,7 +186,7 @@ def ota_fingers(subcircuits, path, ota="ota"):
                 raise NetlistError(f"device {device} fits the roles {', '.join(fits)}")
             if fits:
                 role = fits[0]
-                roles[role].append(Finger(device, model, nets, source == ROLES[role][3]))
+                roles[role].append(Finger(device, model, nets))
             elif drain == source or gate == ("vss" if kind == "n" else "vdd") and {drain, source} <= set(SUPPLIES):
                 dummies += 1
             else:
@@ -178,7 +196,7 @@ def ota_fingers(subcircuits, path, ota="ota"):
             if not fits:
                 strays.append(f"{device} (cap_cmim between {own[0]} and {own[1]})")
             else:
-                roles[fits[0]].append(Finger(device, model, nets, False))
+                roles[fits[0]].append(Finger(device, model, nets))
     if strays:
         raise NetlistError(f"{len(strays)} devices of {ota} fit no role, such as {strays[0]}")
     missing = [name for name, found in roles.items() if not found]
@@ -220,12 +238,12 @@ class Lines:
         self.count += 1
         return f"ota_q{self.count}"
 
-    def total(self, fingers, quantity):
+    def total(self, fingers, quantity, magnitude=False):
         name = self.fresh()
         self.lines.append(f"let {name} = 0")
         for finger in fingers:
             vector = finger.vector(quantity)
-            self.lines.append(f"let {name} = {name} + {'abs(' + vector + ')' if quantity == 'ids' else vector}")
+            self.lines.append(f"let {name} = {name} + {'abs(' + vector + ')' if quantity == 'ids' or magnitude else vector}")
         return name
 
     def least_margin(self, fingers):

@@ -6,7 +6,7 @@ import math
 import re
 import sys
 
-from ota_devices import (CAPACITORS, MILLER, MOS_MODELS, Finger, Lines, NetlistError, base, flatten,
+from ota_devices import (CAPACITORS, MILLER, MOS_MODELS, Finger, Lines, NetlistError, base, channel_side, flatten,
                          ota_fingers, read_subcircuits, top_ota)
 
 FORMAT = """\
@@ -39,6 +39,14 @@ that has the role's connections.
     DEV.cjd    drain junction capacitance
   Miller capacitors:
     xcm1p.c xcm1n.c xcm2p.c xcm2n.c
+  Small-signal quantities and noise, for the Verilog-A model's card
+  (design/model_card.py), for each of the devices above and xmn7 xmn8:
+    DEV.gm DEV.gds  transconductance and output conductance
+    DEV.sid        white drain noise current, A^2/Hz
+    DEV.sfl        flicker drain noise current at 1 Hz, A^2/Hz
+    xmn7.cgg xmn8.cgg  gate capacitance of the controlled sinks
+  Node voltages at the operating point:
+    x1p.v x1n.v x2p.v x2n.v
   Outputs, for outp and outn:
     OUT.c      the load
     OUT.rnet   resistance from the output to its input source through
@@ -65,6 +73,7 @@ lines (OUT.c, OUT.rnet) must already be in OP.
 """
 
 MOS_QUANTITIES = ("ids", "cgg", "cgd", "cdd", "cgdol", "cgsol", "cjd")
+SMALL_SIGNAL = ("gm", "gds", "sid", "sfl")
 
 # each half of the OTA, named after its stage-1 node
 HALVES = (
@@ -307,6 +316,15 @@ def write_probes(netlists, probes, op_path, top, instance):
     for name in MILLER:
         echoes.append((f"{name}.c", lines.total(roles[name], "c")))
 
+    # add the small-signal quantities and node voltages that the model's card takes
+    for name in (*DEVICES, "xmn7", "xmn8"):
+        for quantity in SMALL_SIGNAL:
+            echoes.append((f"{name}.{quantity}", lines.total(roles[name], quantity, magnitude=True)))
+    for name in ("xmn7", "xmn8"):
+        echoes.append((f"{name}.cgg", lines.total(roles[name], "cgg")))
+    for name in ("x1p", "x1n", "x2p", "x2n"):
+        echoes.append((f"{name}.v", f"v({ota_nets.get(name, f'{ota_path}.{name}')})"))
+
     # take the spare OTAs' currents
     spares = {spare: ota_fingers(subcircuits, spare) for spare in dict.fromkeys(spare for _, spare, _ in SPARES)}
     for key, spare, role in SPARES:
@@ -326,15 +344,17 @@ def write_probes(netlists, probes, op_path, top, instance):
         if not re.fullmatch(r"[a-z0-9_.]+", path):
             raise OperatingPointError(f"device {path} has a name that ngspice vectors cannot carry")
         if model in MOS_MODELS:
-            terminal_quantities = {0: ("d", ("cdd", "cjd", "cgdol")), 1: ("g", ("cgg", "cgdol", "cgsol")),
-                                   2: ("s", ("css", "cjs", "cgsol"))}
             for terminal, node in touched:
-                if terminal in terminal_quantities:
-                    label, quantities = terminal_quantities[terminal]
-                    echoes += [(f"{node}.c.{path}.{label}.{quantity}", f"@n.{path}.n{model}[{quantity}]")
-                               for quantity in quantities]
+                if terminal == 1:
+                    echoes += [(f"{node}.c.{path}.g.{quantity}", f"@n.{path}.n{model}[{quantity}]")
+                               for quantity in ("cgg", "cgdol", "cgsol")]
+                elif terminal in (0, 2):
+                    for name, expression in channel_side(path, model, nets, terminal):
+                        side = lines.fresh()
+                        lines.lines.append(f"let {side} = {expression}")
+                        echoes.append((f"{node}.c.{path}.{'ds'[terminal // 2]}.{name}", side))
         elif model in CAPACITORS or model == "c":
-            finger = Finger(path, model, nets, False)
+            finger = Finger(path, model, nets)
             for terminal, node in touched:
                 if base(nets[1 - terminal]) != base(nets[terminal]):
                     echoes.append((f"{node}.c.{path}", finger.vector("c")))

@@ -82,3 +82,48 @@ def test_margins_least_finger(tmp_path, vgp, vgn):
     # the side whose gate is lower takes more of the tail and sits nearer it
     worse = each.index(min(each))
     assert (worse >= 2) == (vgp > vgn)
+
+
+# PSP names a finger's sides after its conducting direction, so X3, drawn
+# source first, must read the same drain-side capacitances as X2 beside it,
+# and X24, an NMOS sink drawn source first, the same as X23 on the other output.
+def test_source_first_fingers_read_drain_side(tmp_path):
+    sys.path.insert(0, str(ROOT / "design"))
+    import ota_devices
+
+    roles = ota_devices.ota_fingers(ota_devices.read_subcircuits([EXTRACTED]), "xdut.xota")
+    lines = ota_devices.Lines()
+    pair = {quantity: lines.total(roles["xmp1"], quantity) for quantity in ("cgd", "cgdol", "cjd")}
+    sinks = {}
+    for path, node in (("xdut.xota.x23", "outn"), ("xdut.xota.x24", "outp")):
+        nets = {"xdut.xota.x23": ["outn", "cmc", "vss"], "xdut.xota.x24": ["vss", "cmc", "outp"]}[path]
+        terminal = nets.index(node)
+        junction = dict(ota_devices.channel_side(path, "sg13_lv_nmos", nets, terminal))["junction"]
+        lines.lines.append(f"let sink_{path[-3:]} = {junction}")
+        sinks[path] = f"sink_{path[-3:]}"
+    device = "@n.xdut.xota.x2.nsg13_lv_pmos"
+    models = typical_deck.NGSPICE / "models"
+    deck = [f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
+            f".include {EXTRACTED}",
+            "XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew",
+            "VSUPPLY vdd 0 1.2", "VGP xdut.vgp 0 0.375", "VGN xdut.vgn 0 0.375",
+            "VBP xdut.vbp 0 0.6", "VBN xdut.vbn 0 0.5", "VCMC xdut.cmc 0 0.5",
+            "VOUTP outp 0 0.5", "VOUTN outn 0 0.5",
+            ".control", "op", *lines.lines,
+            *(f"print {name}" for name in pair.values()),
+            *(f"print {device}[{quantity}]" for quantity in ("cgd", "cgs", "cgdol", "cgsol", "cjd")),
+            *(f"print {name}" for name in sinks.values()),
+            "print @n.xdut.xota.x23.nsg13_lv_nmos[cjd]", "print @n.xdut.xota.x23.nsg13_lv_nmos[cjs]",
+            ".endc", ".end"]
+    done = typical_deck.run(tmp_path, "drain sides of fingers drawn source first", deck, 120)
+    assert done.returncode == 0, done.stderr
+    printed = [float(value) for value in re.findall(r"^\S+ = (\S+)$", done.stdout, flags=re.MULTILINE)]
+    assert len(printed) == 12, done.stdout
+    cgd, cgdol, cjd, x2_cgd, x2_cgs, x2_cgdol, x2_cgsol, x2_cjd, sink_n, sink_p, x23_cjd, x23_cjs = printed
+    assert x2_cgs > 10 * x2_cgd
+    assert cgd == pytest.approx(2 * x2_cgd, rel=1e-3, abs=0)
+    assert cgdol == pytest.approx(2 * x2_cgdol, rel=1e-3, abs=0)
+    assert cjd == pytest.approx(2 * x2_cjd, rel=1e-3, abs=0)
+    assert x23_cjs > 1.1 * x23_cjd
+    assert sink_n == pytest.approx(x23_cjd, rel=1e-6, abs=0)
+    assert sink_p == pytest.approx(x23_cjd, rel=1e-3, abs=0)

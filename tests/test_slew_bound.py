@@ -191,6 +191,8 @@ def probe_sums(path):
     terms = {}
     for name, vector in re.findall(r"^let (ota_q\d+) = \1 \+ (.+)$", text, flags=re.MULTILINE):
         terms.setdefault(name, []).append(vector)
+    for name, expression in re.findall(r"^let (ota_q\d+) = (.*\bv\(.+)$", text, flags=re.MULTILINE):
+        terms[name] = [expression]
     return {name: terms.get(value, [value]) for name, value in
             re.findall(r'^echo "(\S+) = \$&(\S+)" >> slew_bound.op$', text, flags=re.MULTILINE)}
 
@@ -214,7 +216,8 @@ def test_probes(tmp_path):
     assert sums["xcm2p.c"] == ["@c.xdut.xota.xcm2p.c1[capacitance]"]
     assert sums["split.xmp1.ids"] == ["abs(@n.xsplit.xmp1.nsg13_lv_pmos[ids])"]
     assert sums["peak.xmp6.ids"] == ["abs(@n.xpeakn.xmp6.nsg13_lv_pmos[ids])"]
-    assert sums["outn.c.xdut.xota.xmn7.d.cdd"] == ["@n.xdut.xota.xmn7.nsg13_lv_nmos[cdd]"]
+    assert sums["outn.c.xdut.xota.xmn7.d.diffusion"] == [
+        "(v(outn) ge 0)*@n.xdut.xota.xmn7.nsg13_lv_nmos[cdd]+(1-(v(outn) ge 0))*@n.xdut.xota.xmn7.nsg13_lv_nmos[css]"]
     assert sums["outp.c.xdut.xcmfb.xcxp"] == ["@c.xdut.xcmfb.xcxp.c1[capacitance]"]
     assert sums["x1p.c.xdut.xota.xw1p"] == ["@c.xdut.xota.xw1p.c1[capacitance]"]
     lines = probes.read_text().splitlines()
@@ -224,7 +227,10 @@ def test_probes(tmp_path):
 
 # ota_extracted.spice is flat and renumbered, with a device a finger, some
 # fingers drawn source first, dummies, split Miller capacitors and coupling
-# capacitors between nets.
+# capacitors between nets. PSP names the sides of a finger drawn source first
+# after its conducting direction, so its role's drain side is still read as
+# cgd, cjd and cgdol, and a part off the roles takes the side that its
+# terminal voltages give.
 def test_probes_extracted(tmp_path):
     result, probes = write_probes(tmp_path, CASES / "ota_extracted.spice")
     assert result.returncode == 0, result.stderr
@@ -232,10 +238,10 @@ def test_probes_extracted(tmp_path):
     sums = probe_sums(probes)
     ota = "@n.xdut.xota"
     assert sums["xmpt.ids"] == [f"abs({ota}.x0.nsg13_lv_pmos[ids])", f"abs({ota}.x1.nsg13_lv_pmos[ids])"]
-    assert sums["xmp1.cgd"] == [f"{ota}.x2.nsg13_lv_pmos[cgd]", f"{ota}.x3.nsg13_lv_pmos[cgs]"]
-    assert sums["xmp1.cjd"] == [f"{ota}.x2.nsg13_lv_pmos[cjd]", f"{ota}.x3.nsg13_lv_pmos[cjs]"]
-    assert sums["xmp1.cgsol"] == [f"{ota}.x2.nsg13_lv_pmos[cgsol]", f"{ota}.x3.nsg13_lv_pmos[cgdol]"]
-    assert sums["xmn3.cdd"] == [f"{ota}.x11.nsg13_lv_nmos[cdd]", f"{ota}.x12.nsg13_lv_nmos[css]"]
+    assert sums["xmp1.cgd"] == [f"{ota}.x2.nsg13_lv_pmos[cgd]", f"{ota}.x3.nsg13_lv_pmos[cgd]"]
+    assert sums["xmp1.cjd"] == [f"{ota}.x2.nsg13_lv_pmos[cjd]", f"{ota}.x3.nsg13_lv_pmos[cjd]"]
+    assert sums["xmp1.cgsol"] == [f"{ota}.x2.nsg13_lv_pmos[cgsol]", f"{ota}.x3.nsg13_lv_pmos[cgsol]"]
+    assert sums["xmn3.cdd"] == [f"{ota}.x11.nsg13_lv_nmos[cdd]", f"{ota}.x12.nsg13_lv_nmos[cdd]"]
     assert sums["xmp5.cgg"] == [f"{ota}.x17.nsg13_lv_pmos[cgg]", f"{ota}.x18.nsg13_lv_pmos[cgg]"]
     assert sums["xmp6.ids"] == [f"abs({ota}.x19.nsg13_lv_pmos[ids])", f"abs({ota}.x20.nsg13_lv_pmos[ids])"]
     assert sums["xcm1p.c"] == ["@c.xdut.xota.x25.c1[capacitance]", "@c.xdut.xota.x26.c1[capacitance]"]
@@ -243,7 +249,8 @@ def test_probes_extracted(tmp_path):
     assert sums["x1p.c.xdut.xota.cw0"] == ["@c.xdut.xota.cw0[capacitance]"]
     assert sums["outp.c.xdut.xota.cw0"] == ["@c.xdut.xota.cw0[capacitance]"]
     assert sums["outn.c.xdut.xota.cw2"] == ["@c.xdut.xota.cw2[capacitance]"]
-    assert sums["outp.c.xdut.xota.x24.s.css"] == [f"{ota}.x24.nsg13_lv_nmos[css]"]
+    assert sums["outp.c.xdut.xota.x24.s.junction"] == [
+        f"(v(outp) ge 0)*{ota}.x24.nsg13_lv_nmos[cjd]+(1-(v(outp) ge 0))*{ota}.x24.nsg13_lv_nmos[cjs]"]
     assert not any(".x6." in vector or ".x9." in vector for found in sums.values() for vector in found)
     assert not any("cw3" in name or "cw4" in name for name in sums)
 

@@ -1,0 +1,110 @@
+"""Transistor view of the gain decoder from the flow's netlist"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "flow" / "netlist.py"
+CASES = ROOT / "tests" / "cases"
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+MASTERS = CELLS / "cdl" / "sg13g2_stdcell.cdl"
+SPICE = CELLS / "spice" / "sg13g2_stdcell.spice"
+
+
+def run(tmp_path, cdl=CASES / "flow_gain_decode.cdl", spef=CASES / "flow_nets.spef"):
+    out = tmp_path / "gain_decode.spice"
+    command = [sys.executable, str(SCRIPT), "--cdl", str(cdl), "--masters", str(MASTERS),
+               "--cells", str(SPICE), "--spef", str(spef), "--out", str(out)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    return done, out
+
+
+def loads(text):
+    found = {}
+    for line in text.splitlines():
+        if "cparasitic" in line:
+            words = line.split()
+            found[words[1]] = float(words[4].removeprefix("c=").removesuffix("f"))
+    return found
+
+
+def test_known_netlist(tmp_path):
+    done, out = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    lines = text.splitlines()
+    assert lines[0] == "* Hayslew gain decoder"
+    assert "flow/netlist.py" in lines[1]
+    assert ".subckt gain_decode gain1 gain0 sel0 sel6 sel12 vdd vss" in lines
+    # the routed netlist's seven cells, supplies in lower case
+    assert "Xoutput5 sel6 net4 vdd vss sg13g2_buf_1" in lines
+    assert "X_1_ net4 net2 net1 vdd vss sg13g2_nor2b_2" in lines
+    assert sum(line.startswith("X") and "sg13g2_" in line for line in lines) == 7
+    # wire loads in fF, from the SPEF's pF
+    found = loads(text)
+    assert found["gain1"] == pytest.approx(5.4, abs=1e-3)
+    assert found["sel6"] == pytest.approx(5.8, abs=1e-3)
+    assert found["net4"] == pytest.approx(0.5, abs=1e-3)
+    assert len(found) == 9
+
+
+def test_spef_in_femtofarads(tmp_path):
+    text = (CASES / "flow_nets.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1000 FF")
+    spef = tmp_path / "ff.spef"
+    spef.write_text(text)
+    done, out = run(tmp_path, spef=spef)
+    assert done.returncode == 0, done.stderr
+    assert loads(out.read_text())["gain1"] == pytest.approx(5.4, abs=1e-3)
+
+
+def test_fill_cells_are_left_out(tmp_path):
+    text = (CASES / "flow_gain_decode.cdl").read_text().replace(
+        ".ENDS", "XFILLER_0_0 VDD VSS sg13g2_fill_2\nXDECAP_0_0 VDD VSS sg13g2_decap_4\n.ENDS")
+    cdl = tmp_path / "fill.cdl"
+    cdl.write_text(text)
+    done, out = run(tmp_path, cdl=cdl)
+    assert done.returncode == 0, done.stderr
+    assert "2 fill or decap cells left out" in done.stdout
+    assert "fill" not in out.read_text() and "decap" not in out.read_text()
+
+
+def test_net_without_capacitance_fails(tmp_path):
+    text = (CASES / "flow_nets.spef").read_text().replace("*D_NET *5 ", "*D_NET *99 ")
+    spef = tmp_path / "short.spef"
+    spef.write_text(text)
+    done, out = run(tmp_path, spef=spef)
+    assert done.returncode != 0
+    assert "no capacitance for net4" in done.stderr
+    assert not out.exists()
+
+
+def test_wrong_pin_count_fails(tmp_path):
+    text = (CASES / "flow_gain_decode.cdl").read_text().replace(
+        "Xoutput5 sel6 net4 VDD VSS", "Xoutput5 sel6 VDD VSS")
+    cdl = tmp_path / "pins.cdl"
+    cdl.write_text(text)
+    done, _ = run(tmp_path, cdl=cdl)
+    assert done.returncode != 0
+    assert "Xoutput5" in done.stderr
+
+
+def test_garbled_cdl_fails(tmp_path):
+    text = (CASES / "flow_gain_decode.cdl").read_text().replace("Xinput1", "Q#input1")
+    cdl = tmp_path / "garbled.cdl"
+    cdl.write_text(text)
+    done, _ = run(tmp_path, cdl=cdl)
+    assert done.returncode != 0
+    assert "unparsed" in done.stderr
+
+
+def test_missing_port_fails(tmp_path):
+    text = (CASES / "flow_gain_decode.cdl").read_text().replace("sel6 VDD VSS\n", "VDD VSS\n", 1)
+    cdl = tmp_path / "ports.cdl"
+    cdl.write_text(text)
+    done, _ = run(tmp_path, cdl=cdl)
+    assert done.returncode != 0
+    assert "ports" in done.stderr

@@ -130,19 +130,112 @@ decoder" the decoder's layout from the stock OpenROAD flow.
 Curves
 ------
 
-CURVES
+The curves are drawn by ``doc/curves.py`` from the tables that ``make curves``
+and ``make records`` write, and ``doc/records.rst`` gives the figures read off
+them. Each plot names its source and its run in its lower right corner. The
+gain, noise, step and distortion curves come from the transistors, with the
+OTA and the CMFB taken from their extracted layouts and the other blocks from
+their schematics. The slew rate against load comes from the model, with the
+transistors at three loads beside it.
+
+The gain at the pins is flat to within 0.001 dB up to its edge at every code.
+The -3 dB bandwidth at 12 dB is 10.1 MHz at tt and 7.62 MHz at ss_hot, the
+slowest corner, and 27.5 MHz at 0 dB (tt).
+
+.. image:: gain_frequency.png
+   :alt: gain at the pins against frequency at codes 00, 01 and 10, tt, ss_hot and ff_cold
+
+The input-referred noise at 12 dB, gain network included and source
+excluded, is 8.78 nV/rtHz at 1 MHz at tt and 10.68 nV/rtHz at ss_hot. Below
+about 300 kHz the flicker noise of the input stage takes over.
+
+.. image:: noise_frequency.png
+   :alt: input-referred noise density against frequency at 12 dB, tt and ss_hot
+
+The 0.8 V differential step at 0 dB first moves the wrong way by the part of
+the input edge that the gain network passes straight to the outputs, then
+slews and settles within 1 % in 34 to 62 ns. Its 10-90 % rate is at least
+28.8 V/us (ss_hot) and its peak rate, the specification's figure, at least
+46.0 V/us.
+
+.. image:: step_corners.png
+   :alt: differential output against time after a rising input edge at the five corners
+
+HD3 of a 1 MHz output at 12 dB stays under -84 dBc up to 1.2 Vppd at tt, and
+is -91.0 dBc at the specification's 0.8 Vppd.
+
+.. image:: hd3_level.png
+   :alt: HD3 against differential output amplitude at 1 MHz and 12 dB, tt
+
+The slew rate falls with the load as the output node slows, and stays above
+25 V/us from 0.5 to 10 pF a side at every corner.
+
+.. image:: slew_load.png
+   :alt: peak and 10-90 % slew rate against load, model at five corners and transistors at tt
 
 Behavioural model
 -----------------
 
-MODEL
+``model/hayslew.va`` is a Verilog-A model of the whole amplifier for system
+simulation and for records too long for transistors. You compile it with
+OpenVAF (``make model`` writes ``build/model/hayslew.osdi``), load it in
+ngspice with ``pre_osdi`` and place it with an instance whose name begins
+with N::
+
+    .model hayslew_card hayslew_model
+    N1 inp inn outp outn vocm sel0 sel6 sel12 vdd vss hayslew_card
+
+The model takes the decoder's selects (sel0, sel6, sel12, high at the supply)
+in place of the gain code, so you drive them from the decoder's RTL or from
+sources. With no parameters it is the typical corner. For another corner, use
+the card that the model testbench writes from the transistors' operating
+point at that corner (``hayslew_card.sp`` in the testbench's run folder of
+``signoff sim signoff/hayslew.toml model --corner NAME``).
+
+The model contains the gain network with its resistors, switches and shunts,
+the OTA as three nodes (the stage-1 and stage-2 outputs and the outputs), each
+driven by a limited current into its capacitance with the Miller capacitors
+between them, a tail node under each input pair, the common-mode feedback as
+a transconductance from the output common mode to the stage-3 sinks, and the
+thermal and flicker noise of the input stage and the thermal noise of every
+resistor. Stage 2 is a tanh. Stage 1 follows the square law of the pair up to
+full steering and stage 3 that of its class-A driver, limited by a tanh at the
+driver's peak current, because a tanh of the same small-signal
+transconductance ran the step at tt 36 % slow. It uses only continuous-time
+constructs (ddt and node capacitances).
+
+MODELTABLE
+
+The model does not carry mismatch, supply rejection, start-up or the bias
+block, and its noise above about 20 MHz is lower than the transistors'.
 
 Gain decoder
 ------------
 
-DECODER
+The decoder ``gain_decode`` is combinational. Its RTL is
+``rtl/gain_decode.sv`` and its transistor view ``circuit/gain_decode.spice``,
+written from the routed layout of the kit's stock OpenROAD flow by
+``flow/netlist.py`` (kit cells with the wire capacitance of the flow's own
+extraction). Every testbench of the whole circuit uses that view.
+
+DECODERTABLE
 
 Layout and area
 ---------------
 
-AREA
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Source
+AREATABLE
+
+The bias block and the gain network are not drawn yet, so the area of the
+whole IP is not given. The OTA's input pair is drawn in common centroid with
+dummies and a guard ring, and each Miller capacitor in two halves placed
+crosswise (``doc/layout.rst``).
+
+.. image:: ota_layout.png
+   :alt: OTA layout, transistor rows in the middle, Cm1 halves at both sides, Cm2 halves below

@@ -211,3 +211,50 @@ Wide-metal spacing not checked by the kit's deck
    (rules M1.e, M1.f, Mn.e, Mn.f and the TopMetal2 rule) and flags both planted
    cases; its rows ``wide_spacing`` stand in for the deck.
 
+
+Design script
+-------------
+
+Capacitances of fingers drawn source first read on the wrong side
+   ``design/ota_devices.py`` exchanged the drain-side and source-side
+   quantities of a finger whose source terminal comes first, but the kit's
+   PSP model names its capacitances after each finger's conducting drain. A
+   PMOS at a fixed bias reports the same cgd, cjd and cgdol whichever way it
+   is drawn. On the extracted pair the script read node 1's feedback
+   capacitance as 1.17 pF where 0.135 pF is right, so the bound came out
+   about 6 % low. The exchange is removed, the side of any other part on a
+   node is taken from its terminal voltages, and a test runs PSP on the
+   extracted stand-in netlist. The bound now lies 9 to 17 % under the
+   10-90 % rate (row ``slew_bound_ratio``).
+
+Model
+-----
+
+A tanh pair ran the step slow
+   With a tanh current of the pair's gm limited at the script's node-1
+   current, the model's peak rate at tt was 51.9 V/us against the
+   transistors' 81.3. A tanh of the same gm gives 0.76 of the tail at the
+   step's mid-edge gate drive where the pair gives 0.87, and the peak comes
+   in the first 6 ns after the edge, while the pair is still splitting. Stage
+   1 now follows the square law of the pair up to full steering, and stage 3
+   the square law of its class-A driver inside a tanh limit at the driver's
+   peak current. Stage 2, in weak inversion, stays a tanh.
+
+Cold and slow corners 21 to 24 % off
+   With those shapes the model was still 23.8 % slow at ss_cold and 21.1 %
+   fast at ss_hot. At ss_cold the tail node falls 70 mV as the pair steers,
+   so the pair draws up to 1.25 times its quiescent tail current. At ss_hot
+   the stage-2 devices leave saturation as x2 falls and give 17.5 uA where
+   the tanh gave 48.5. The model now has a tail node under each pair, with
+   the gate capacitance of the input pair to it and the tail nets'
+   capacitance from the operating point, and both pairs lose current below
+   their saturation voltage, which the card takes from PSP's vdss. The worst
+   error is 9.0 % (ss_hot, model testbench in the run named in the README).
+
+Logic
+-----
+
+A false unknown from a concatenation
+   Under Icarus 13, ``$isunknown({sel0, sel6, sel12})`` kept returning 1
+   while the bits read 100. The reset test applies ``$isunknown`` to a
+   declared vector that holds the three selects.

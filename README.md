@@ -4,7 +4,7 @@ Hayslew is a fully differential baseband variable-gain amplifier for the receive
 
 The amplifier is a three-stage nested-Miller OTA whose stage currents are sized with the lower-bound slew-rate method ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Sections II and III), applied by `design/slew_bound.py` to the circuit's own operating point at each corner. The OTA and its common-mode feedback are drawn in KLayout from the kit's PCells, and every row of the specification is judged with both simulated from their extracted layouts.
 
-The datasheet is not written yet. Until then this page and the documents under `doc/` describe the IP.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain codes, the conditions of use, the results and the main curves. This page describes the design and how to run its checks.
 
 ```
         100 R
@@ -68,7 +68,7 @@ From the run of .ci/run on a fresh clone of commit 2038f97 (2026-12-25), whose s
 
 signoff marks each row "on the schematic" because the bias, the gain network and the decoder have no layout. The OTA and the CMFB are simulated from their extracted layouts in every row of that run, and their own configurations, `signoff/ota.toml` and `signoff/cmfb.toml`, end SIGNOFF PASS with DRC clean, LVS matched and each block's own row met on its extraction (OTA open-loop gain at least 65.9 dB, CMFB gain from output common mode to `cmc` at least 33.8 dB, both at ss_hot or ff_hot).
 
-The rows of the project's own design review are in the same table: the tail and input-pair headroom at every gain code, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The Verilog-A model, the decoder's RTL and flow, two of the four planted faults and the datasheet are not built yet. They, the missed noise stretch row and a gap in the kit's DRC deck as signoff runs it are listed in `signoff/pending`, which CI prints.
+The rows of the project's own design review are in the same table: the tail and input-pair headroom at every gain code, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The model's row compares the Verilog-A model with the transistors, the logic row runs the decoder's RTL, and the three flow rows judge the decoder's routed layout. The missed noise stretch row and a gap in the kit's DRC deck as signoff runs it are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -91,10 +91,10 @@ The gain is defined at the pins. From a source with 100 ohm per side it is lower
 | cmfb | circuit/cmfb.spice, drawn by layout/cmfb.py | differential-difference amplifier with rhigh input dividers, driving the controlled stage-3 sinks |
 | bias | circuit/bias.spice | NMOS and PMOS gate lines from iref |
 | gain_network | circuit/gain_network.spice | one 30-unit rsil string a side with NMOS tap switches, and switched rsil shunts that hold the summing node at 0.345 V at codes 00 and 01, as at 12 dB |
-| gain_decode | circuit/gain_decode.spice | kit standard cells, gain1 and gain0 to one-hot sel0, sel6, sel12 |
+| gain_decode | rtl/gain_decode.sv, circuit/gain_decode.spice | gain1 and gain0 to one-hot sel0, sel6, sel12; the netlist is the flow's, written by flow/netlist.py |
 | hayslew | circuit/hayslew.spice | top level |
 
-Every block is a hand-written SPICE subcircuit with the reason for each size beside the device. The blocks that are not drawn carry estimated wire loads (the kit's `cparasitic`). The testbenches are plain ngspice decks under `bench/`, and the command testbenches (`slew_bound`, `headroom`, `layout_rules`) are shell scripts that run ngspice through the sign-off command's netlists.
+Every analog block is a hand-written SPICE subcircuit with the reason for each size beside the device. The bias and the gain network, which are not drawn, carry estimated wire loads (the kit's `cparasitic`). The decoder's netlist is generated: the flow's routed cells with the wire capacitance of the flow's own extraction. The testbenches are plain ngspice decks under `bench/`, and the command testbenches (`slew_bound`, `headroom`, `model`, `logic`, `flow`, `layout_rules`) are shell scripts that run ngspice, Icarus or the flow, the analog ones through the sign-off command's netlists.
 
 ## Layout
 
@@ -112,9 +112,17 @@ The bound is compared with the 10-90 % rate of the step, as the paper's Table IX
 
 The specification's slew row takes the peak of d(outp - outn)/dt, which includes the recovery from the step that the gain network feeds straight through to the outputs. The testbench prints the 10-90 % rate beside it, and the project's row `slew_rate_1090` holds it to 25 V/us at every corner.
 
+## Model
+
+`model/hayslew.va` is a Verilog-A model of the whole amplifier, compiled with OpenVAF (`make model`). It carries the gain network with its three steps selected by the select pins, the OTA as three nodes with a limited current into each node's capacitance and the Miller capacitors between them, the common-mode feedback as a loop to vocm, and the noise of the input stage and of every resistor. It uses only continuous-time constructs. Its card is written at each corner by `design/model_card.py` from the same operating point that the design script reads, with the node currents and capacitances that the script takes from the transistors. `bench/model.sh` runs the specification's 0.8 V step on the transistors and on the model at each corner and prints the model's error on the peak rate (row `model_slew_error`) and on the 10-90 % rate, the model's gain at each code and its input noise at 1 MHz beside the transistors'. The model's long records, the slew rate against load, the output noise at each code and a two-tone test, run outside CI (`make records`, `doc/records.rst`).
+
+## Decoder logic and flow
+
+`rtl/gain_decode.sv` is the decoder's RTL. `bench/logic.sh` runs its reset test in Icarus, which fails on any unknown output once the inputs are defined, and a testbench in which ngspice's `d_cosim` runs the RTL under Icarus and drives the model's selects, checking the gain at each of the four codes and that exactly one select is high (row `logic_bench`). `flow/run.sh` takes the RTL through the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5 % derate against a virtual clock, prints the worst setup and hold slack and the routing and antenna violations (rows `flow_setup_slack`, `flow_hold_slack`, `flow_violations`), and writes the routed netlist as a transistor view of kit cells with the wire capacitance of the flow's extraction. That view is committed as `circuit/gain_decode.spice` (`make decode-netlist`), and the sign-off's `rebuilt` check compares it with the flow's fresh one, so every testbench of the whole circuit runs the decoder that the flow built.
+
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) and the sign-off command `signoff`, which the project uses to check the drawn blocks and to run every testbench at every corner and judge the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its `d_cosim` Icarus bridge, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) and the sign-off command `signoff`, which the project uses to check the drawn blocks and to run every testbench at every corner and judge the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine, run the whole circuit's function testbench at the typical corner (the three gains at the pins and the output common mode):
 
@@ -124,4 +132,4 @@ and the tests and the sign-off run, as CI does:
 
     bash .ci/run
 
-`make test` runs the same without installing anything; it builds the layouts first. `make layout` builds only the GDS files, and `make crossings` runs the short testbenches at the crossings of the supply, temperature and process ranges (`doc/crossings.rst`). `make slew-currents` prints the stage currents that the design script asks for at 25 V/us, from the operating points of the last sign-off run.
+`make test` runs the same without installing anything; it builds the layouts, the model and the decoder's flow first. `make layout` builds only the GDS files, `make model` the compiled model and `make flow` the decoder's routed layout and netlist, and `make logic` runs the decoder's testbenches. `make curves` draws the datasheet's curves and `make records` runs the model's long records; both install matplotlib and NumPy in a virtual environment under `build/`. `make crossings` runs the short testbenches at the crossings of the supply, temperature and process ranges (`doc/crossings.rst`). `make slew-currents` prints the stage currents that the design script asks for at 25 V/us, from the operating points of the last sign-off run.

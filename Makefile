@@ -67,7 +67,8 @@ slew-currents:
 
 # datasheet curves and the model's long records, outside CI
 CURVE_VENV := build/curves_venv
-CURVE_RUN = --date $$(date -u +%F) --commit $$(git describe --always --dirty)
+# The plots are tracked, so a tree is dirty only where its sources differ.
+CURVE_RUN = --date $$(date -u +%F) --commit $$(git describe --always)$$(git diff --quiet HEAD -- . ':!doc/*.png' || echo -dirty)
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 .PHONY: curves records records-slew records-noise records-two-tone record-cards

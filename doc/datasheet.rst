@@ -50,7 +50,10 @@ The decoder turns the code into one-hot selects of the tap switches, so
 exactly one switch is on for every code and the loop is never open. Code 11
 gives 12 dB, as code 10 does. The gain G is defined at the pins. From a source
 with 100 ohm a side the gain is lower by the input divider, by the figure in
-the last column.
+the last column. The input pin current flows out of the amplifier into the
+source. The figures are those of the function testbench at tt, with the least
+and greatest over the five corners in parentheses (sign-off run named under
+Performance).
 
 .. list-table::
    :header-rows: 1
@@ -63,18 +66,18 @@ the last column.
    * - 00
      - sel0
      - 0 dB
-     - CURRENT00 uA
-     - LOSS00 dB
+     - 22.4 (17.1 to 32.1) uA
+     - 0.42 dB
    * - 01
      - sel6
      - 6 dB
-     - CURRENT01 uA
-     - LOSS01 dB
+     - 33.3 (25.3 to 47.9) uA
+     - 0.62 dB
    * - 10, 11
      - sel12
      - 12 dB
-     - CURRENT10 uA
-     - LOSS10 dB
+     - 49.4 (37.3 to 71.4) uA
+     - 1.01 dB
 
 Conditions of use
 -----------------
@@ -95,7 +98,7 @@ Conditions of use
    * - load
      - 2 pF a side, the ADC's sampling capacitors
    * - reference current
-     - 20 uA into iref, present when the supply rises
+     - 20 uA into iref, ramped with the supply
    * - vocm source resistance
      - at most 2 kohm
    * - gain code
@@ -104,7 +107,7 @@ Conditions of use
 Each input pin carries DC current out of the amplifier into the mixer,
 because the OTA's summing nodes sit at 0.345 V against the input's 0.3 V. The
 mixer must take the current of the table above, which grows with the gain
-code. The vocm pin sinks the current of the common-mode feedback's dividers,
+code and is greatest with fast devices at -40 C and 1.32 V. The vocm pin sinks the current of the common-mode feedback's dividers,
 at most 5 uA. Through 2 kohm that moves the output common mode by about 8 mV.
 The reference current must ramp with the supply, as the start-up testbench
 drives it.
@@ -204,7 +207,62 @@ driver's peak current, because a tanh of the same small-signal
 transconductance ran the step at tt 36 % slow. It uses only continuous-time
 constructs (ddt and node capacitances).
 
-MODELTABLE
+The model testbench (``bench/model.sh``) runs the same 0.8 V step at 0 dB on
+the transistors and on the model with the card of each corner. The table
+gives its figures from the sign-off run named under Performance. The
+transistor figures come from the extracted core. Every other figure is the
+model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak rate, transistors / model (V/us)
+     - Error
+     - 10-90 % rate, transistors / model (V/us)
+     - Error
+     - Model gain at 00, 01, 10 (dB)
+     - Input noise at 1 MHz, transistors / model (nV/rtHz)
+   * - tt
+     - 81.31 / 84.15
+     - 3.5 %
+     - 35.22 / 36.26
+     - 3.0 %
+     - -0.02, 6.00, 12.01
+     - 8.78 / 8.76
+   * - ss_cold
+     - 86.29 / 84.36
+     - 2.2 %
+     - 28.98 / 27.92
+     - 3.6 %
+     - -0.01, 6.01, 12.02
+     - 7.53 / 7.51
+   * - ss_hot
+     - 46.03 / 50.15
+     - 9.0 %
+     - 28.85 / 29.50
+     - 2.3 %
+     - -0.03, 5.99, 12.00
+     - 10.68 / 10.64
+   * - ff_cold
+     - 115.5 / 115.4
+     - 0.02 %
+     - 46.75 / 45.92
+     - 1.8 %
+     - -0.02, 6.00, 12.01
+     - 6.87 / 6.86
+   * - ff_hot
+     - 71.93 / 76.26
+     - 6.0 %
+     - 41.10 / 43.56
+     - 6.0 %
+     - -0.05, 5.97, 11.97
+     - 9.76 / 9.70
+
+The model's long records (``doc/records.rst``) give the slew rate against load
+at every corner, the output noise at each code from 1 kHz to 100 MHz and a
+two-tone test at 12 dB (IM3 of -94.1 dBc at 0.8 Vppd in all, tt, a figure of
+the model).
 
 The model does not carry mismatch, supply rejection, start-up or the bias
 block, and its noise above about 20 MHz is lower than the transistors'.
@@ -218,7 +276,31 @@ written from the routed layout of the kit's stock OpenROAD flow by
 ``flow/netlist.py`` (kit cells with the wire capacitance of the flow's own
 extraction). Every testbench of the whole circuit uses that view.
 
-DECODERTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - setup slack against a 10 ns virtual clock, 5 % derate
+     - 5.41 ns
+     - 5.70 ns
+   * - hold slack, 5 % derate
+     - 4.20 ns
+     - 4.02 ns
+   * - routing and antenna violations
+     - 0
+     - 0
+
+The flow places seven cells (sg13g2_nor2_1, sg13g2_nor2b_2 and five
+sg13g2_buf_1) in a core that the flow reports as 6,401 um2, on a die of 115.2
+by 115.9 um that the stock power grid needs. The path from the gain
+pins to the selects takes about 0.49 ns at the slow corner with the derate
+(the 10 ns period less the 2 ns input and output budgets, the 0.1 ns
+uncertainty and the setup slack). The logic testbench runs the RTL under Icarus around the model and
+reads -0.02, 5.99, 11.96 and 11.96 dB at codes 00, 01, 10 and 11 with exactly one
+select high, and the reset test finds no unknown output once the inputs are
+defined (no failure in the sign-off run named under Performance).
 
 Layout and area
 ---------------
@@ -230,7 +312,18 @@ Layout and area
      - Size
      - Area
      - Source
-AREATABLE
+   * - OTA, drawn
+     - 229.6 by 194.0 um
+     - 44,547 um2
+     - layout
+   * - CMFB, drawn
+     - bounding box
+     - 9,933 um2
+     - layout
+   * - decoder, placed and routed
+     - core about 80.6 by 80.6 um
+     - 6,401 um2
+     - the flow's report
 
 The bias block and the gain network are not drawn yet, so the area of the
 whole IP is not given. The OTA's input pair is drawn in common centroid with

@@ -178,7 +178,7 @@ ss_cold, ss_hot, ff_cold, ff_hot) unless a corner is named.
        Table IX does, and node 1's current is the pair's split for the
        step's differential input, from a spare OTA whose gates see the step
        through a spare gain network.
-     - Slew-bound testbench: ``bound_ratio`` 0.70 to 0.79 (row
+     - Slew-bound testbench: ``bound_ratio`` 0.83 to 0.91 (row
        ``slew_bound_ratio``, at most 1). Known answers for the new terms in
        tests/test_slew_bound.py.
    * - R3

@@ -64,9 +64,9 @@ sel6 for 6 dB and sel12 for 12 dB.
 Curves
 ------
 
-The curves below come from ``make curves`` on 2026-12-25, on commit ae6fd77
-with later changes not yet committed (``ae6fd77-dirty`` on the plots), in 9
-min 46 s with at most two ngspice runs at a time. The bandwidths are read off
+The curves below come from ``make curves`` on 2026-12-25, on a fresh clone
+of commit 4a51c00, in 12 min 52 s with at most two ngspice runs at a time
+while the model records and a sign-off run shared the machine. The bandwidths are read off
 the tables by ``doc/curves.py`` (3 dB under the gain at 100 kHz, interpolated
 in log frequency). The gain is taken at the pins, as in the closed-loop
 testbench.
@@ -162,19 +162,16 @@ the specification's limit of -45 dBc.
 Model records
 -------------
 
-The records below come from ``make records`` on 2026-12-25 on the same tree,
-with the model and its card writer as they stood that day and not yet
-committed, in 9 min 23 s. About half of that time is the model testbench,
-which simulates the transistors at every corner to write the cards, and most
-of the rest is the transistors' slew record.
+The records below come from ``make records`` on 2026-12-25, on the same
+clone of commit 4a51c00, right after the curves, in 12 min 42 s. About half of
+that time is the model testbench, which simulates the transistors at every
+corner to write the cards, and most of the rest is the transistors' slew
+record.
 
-The model testbench itself missed its row on that run. The model's peak slew
-rate at 2 pF was 11.0 % off the transistors' at tt and 2.1 % at ff_hot, but
-23.8 % at ss_cold, 21.1 % at ss_hot and 22.1 % at ff_cold, against the
-specification's 15 %. The 10-90 % rates agreed within 0.1 to 5.8 %. The
-records were still run on the cards of that run, and the slew record below
-should be read with that error in mind. Its log is
-``build/records/cards.log``.
+The model testbench met its row at every corner on that run. The model's
+peak slew rate at 2 pF was 0.02 to 9.0 % off the transistors' (ss_hot the
+worst) and its 10-90 % rate 1.8 to 6.0 %. The records are run on the cards of
+that run.
 
 Slew rate against load
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -197,25 +194,25 @@ of the two edges.
      - ff_hot
      - transistors, tt
    * - 0.5 pF
-     - 76.7
-     - 71.9
-     - 57.6
-     - 96.5
-     - 74.8
+     - 87.4
+     - 91.0
+     - 52.6
+     - 123.2
+     - 76.6
      - 81.5
    * - 2 pF
-     - 72.2
-     - 65.7
-     - 55.7
-     - 89.6
-     - 73.3
+     - 84.1
+     - 84.3
+     - 50.1
+     - 115.5
+     - 76.2
      - 81.3
    * - 10 pF
-     - 59.8
-     - 52.2
-     - 45.5
-     - 75.6
-     - 62.3
+     - 65.6
+     - 59.5
+     - 36.0
+     - 90.7
+     - 65.0
      - 71.6
 
 .. list-table:: 10-90 % rate, lesser edge (V/us)
@@ -230,30 +227,31 @@ of the two edges.
      - transistors, tt
    * - 0.5 pF
      - 35.1
-     - 27.3
-     - 28.3
-     - 44.5
+     - 27.4
+     - 28.8
+     - 45.1
      - 42.5
      - 34.8
    * - 2 pF
-     - 36.1
-     - 27.8
-     - 28.9
+     - 36.3
+     - 27.9
+     - 29.5
      - 45.9
      - 43.5
      - 35.2
    * - 10 pF
-     - 40.2
-     - 29.3
-     - 32.0
-     - 50.6
-     - 47.4
+     - 40.0
+     - 29.4
+     - 30.4
+     - 50.0
+     - 47.5
      - 37.9
 
-The peak rate falls with load, by 22 % on the model and 12 % on the
+The peak rate falls with load, by 25 % on the model and 12 % on the
 transistors from 0.5 to 10 pF at tt. The 10-90 % rate rises slightly with load
-on both, by 15 % on the model and 9 % on the transistors. Every figure stays
-above 25 V/us up to 10 pF. All eight loads of every corner are in
+on both, by 14 % on the model and 9 % on the transistors. Every figure stays
+above 25 V/us up to 10 pF, the least being the model's 10-90 % rate of
+28.8 V/us at ss_hot and 0.5 pF. All eight loads of every corner are in
 ``build/records/slew_load.csv``.
 
 .. image:: slew_load.png
@@ -301,7 +299,8 @@ at 12 dB, from the curves above, is given beside it.
      - 22.4
 
 The model's input-referred noise at 12 dB follows the transistors' within 3 %
-up to 10 MHz. At 100 MHz it is about half of theirs. The whole sweep is in
+up to 10 MHz, is 10 % under theirs at 20 MHz (8.39 against 9.33 nV/rtHz) and
+about half of theirs at 100 MHz. The whole sweep is in
 ``build/records/noise_tt.csv``.
 
 Two-tone test
@@ -324,21 +323,23 @@ whose tones are more than 10 % from 0.2 V peak.
    * - tone at 1.1 MHz
      - 0.1983 V peak (-14.05 dBV)
    * - product at 0.7 MHz
-     - 3.05 uV peak (-110.3 dBV)
+     - 3.06 uV peak (-110.3 dBV)
    * - product at 1.3 MHz
-     - 3.90 uV peak (-108.2 dBV)
+     - 3.92 uV peak (-108.1 dBV)
    * - IM3, the larger product over the smaller tone
      - -94.1 dBc
 
 The spectrum is in ``build/records/two_tone_spectrum_tt.csv``. Apart from the
 tones, the largest bins are the two third-order products and the products at
-2.9 and 3.1 MHz (-121.6 and -118.0 dBV). This IM3 is a figure of the model,
-whose stages are tanh-limited currents, and not of the transistors. For
+2.9 and 3.1 MHz (-121.5 and -117.8 dBV). This IM3 is a figure of the model,
+whose stages are limited currents of simple laws, and not of the transistors. For
 comparison, the transistors' HD3 of a single tone at 0.8 Vppd is -91.0 dBc at
 tt.
 
 Records that failed
 -------------------
 
-The model testbench missed its own row at ss_cold, ss_hot and ff_cold on the
-run above, as given under Model records. Every record itself ran to its end.
+None on the run above. An earlier run of the same records, on the first cut
+of the model before it was committed, ran to its end, but its model testbench
+missed its own row at ss_cold, ss_hot and ff_cold (23.8, 21.1 and 22.1 %
+against 15 %). ``doc/failures.rst`` gives the cause and the fix.

@@ -81,7 +81,7 @@ The rows of the project's own design review are in the same table: the tail and 
 | iref | input | 20 uA, sunk into a diode-connected NMOS |
 | gain1, gain0 | input | static gain code, CMOS levels: 00 is 0 dB, 01 is 6 dB, 10 and 11 are 12 dB |
 
-The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: by 0.42, 0.62 and 1.01 dB at 0, 6 and 12 dB at the typical corner (function testbench, `gain_source_db_*`, in the run named under Results). Each input pin carries DC current out of the amplifier into the mixer, because the summing nodes sit at 0.345 V against the input's 0.3 V: about 23 uA at code 00 (`i_inp_ua` at tt, same run), and by hand from the taps about 34 uA at code 01 and 50 uA at code 10, the string's 0.2 V over 4 kohm.
+The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: by 0.42, 0.62 and 1.01 dB at 0, 6 and 12 dB at the typical corner (function testbench, `gain_source_db_*`, in the run named under Results). Each input pin carries DC current out of the amplifier into the mixer, because the summing nodes sit at 0.345 V against the input's 0.3 V: 22.4, 33.3 and 49.4 uA at codes 00, 01 and 10 at tt, and up to 71.4 uA at code 10 with fast devices at -40 C (`i_inp_ua_*`, same run).
 
 ## Blocks
 
@@ -108,7 +108,7 @@ Every analog block is a hand-written SPICE subcircuit with the reason for each s
 
 `bench/slew_bound.sh` writes the whole circuit's operating point at code 00 for each corner, and `design/slew_bound.py` takes from it each node's least available current and its equivalent shunt, feedback and nested capacitance ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Section II, equations 3 to 11). Node 1's current is the pair's real split for the step's differential input, taken from a spare OTA whose gates see the step through a spare gain network, the network's current is taken at mid-edge, and the stage-3 driver's peak current comes from spare OTAs with stage 2 fully steered. The script prints the three node rates, the lower bound and the slowest node, and with `--target` the stage currents that reach a target rate. The testbench also runs the step itself and names the node whose devices run out of current, which must be the script's slowest node (row `slowest_node_agreement`). Node 1 is the slowest at every corner.
 
-The bound is compared with the 10-90 % rate of the step, as the paper's Table IX does, and stays 21 to 30 % under it (row `slew_bound_ratio`, 0.70 to 0.79 in the run named under Results). The 10-90 % rate is at least 28.8 V/us (ss_hot). The tail is set at twelve bias units for that transient rate with the headroom rows met. For a bound of 25 V/us the script asks for a tail of 563 uA at ss_hot, where the tail carries 482 uA (`make slew-currents`, same run), and the trial of thirteen units in `doc/failures.rst` shows what more tail current costs in headroom. Stage 3 carries 392 to 466 uA a side against the 264 to 310 uA the script asks for, and stage 2 is set by the main loop's phase margin, far above the 24 uA that its node needs.
+The bound is compared with the 10-90 % rate of the step, as the paper's Table IX does, and stays 9 to 17 % under it (row `slew_bound_ratio`, 0.83 to 0.91 in the run named under Results). The 10-90 % rate is at least 28.8 V/us (ss_hot). The tail is set at twelve bias units for that transient rate with the headroom rows met. For a bound of 25 V/us the script asks for a tail of 492 uA at ss_hot, where the tail carries 482 uA (`make slew-currents`, same run), and the trial of thirteen units in `doc/failures.rst` shows what more tail current costs in headroom. Stage 3 carries 392 to 466 uA a side against the 258 to 305 uA the script asks for, and stage 2 is set by the main loop's phase margin, far above the 14 to 16 uA that its node needs.
 
 The specification's slew row takes the peak of d(outp - outn)/dt, which includes the recovery from the step that the gain network feeds straight through to the outputs. The testbench prints the 10-90 % rate beside it, and the project's row `slew_rate_1090` holds it to 25 V/us at every corner.
 

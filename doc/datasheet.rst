@@ -107,10 +107,12 @@ Conditions of use
 Each input pin carries DC current out of the amplifier into the mixer,
 because the OTA's summing nodes sit at 0.345 V against the input's 0.3 V. The
 mixer must take the current of the table above, which grows with the gain
-code and is greatest with fast devices at -40 C and 1.32 V. The vocm pin sinks the current of the common-mode feedback's dividers,
-at most 5 uA. Through 2 kohm that moves the output common mode by about 8 mV.
-The reference current must ramp with the supply, as the start-up testbench
-drives it.
+code and is greatest with fast devices at -40 C and 1.32 V. The vocm pin
+sinks the current of the common-mode feedback's dividers, at most 5 uA.
+Through 2 kohm that moves the output common mode by about 8 mV. Start-up is
+shown with the reference current ramped together with the supply (start-up
+testbench, within 0.15 us of the ramp's end at every corner); other power-up
+sequences were not simulated.
 
 Performance
 -----------
@@ -121,12 +123,313 @@ devices at 1.08 V and -40 or 85 C, fast devices at 1.32 V and -40 or 85 C),
 or over 30 mismatch samples where the row says so. The source column says
 where the figure comes from: "extracted core" is the whole circuit with the
 OTA and the CMFB taken from their extracted layouts and the bias, gain network
-and decoder from their schematics, "extracted" a drawn block alone, "model
+and decoder from their schematics, "drawn block" a drawn block alone, from
+its extracted netlist or its layout, "layout" an area, "model
 against transistors" the Verilog-A model beside the same transistor netlist,
 "RTL and model" the decoder's RTL under Icarus driving the model, and "routed
 decoder" the decoder's layout from the stock OpenROAD flow.
 
 .. results: written by doc/update_results.py
+
+From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose sign-off of hayslew, ota and cmfb ended SIGNOFF PASS. The last column names each figure's source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+     - Source
+   * - closed-loop -3 dB bandwidth at 12 dB
+     - at least 5
+     - 7.625
+     - MHz
+     - ss_hot
+     - met
+     - extracted core
+   * - phase margin of the differential loop at 0 dB
+     - at least 55
+     - 59.52
+     - deg
+     - ff_hot
+     - met
+     - extracted core
+   * - phase margin of the common-mode feedback loop
+     - at least 50
+     - 65.33
+     - deg
+     - ff_cold
+     - met
+     - extracted core
+   * - peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges
+     - at least 25
+     - 46.03
+     - V/us
+     - ss_hot
+     - met
+     - extracted core
+   * - input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded
+     - at most 12
+     - 10.68
+     - nV/rtHz
+     - ss_hot
+     - met
+     - extracted core
+   * - stretch: input-referred noise at 1 MHz and 12 dB
+     - at most 9
+     - 10.68
+     - nV/rtHz
+     - ss_hot
+     - missed (stretch)
+     - extracted core
+   * - HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient
+     - at most -45
+     - -80.29
+     - dBc
+     - ss_hot
+     - met
+     - extracted core
+   * - stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB
+     - at most -55
+     - -80.29
+     - dBc
+     - ss_hot
+     - met (stretch)
+     - extracted core
+   * - input offset sigma, untrimmed, from a schematic mismatch run
+     - at most 3
+     - 1.05
+     - mV
+     - tt, sigma of 30 samples
+     - met
+     - extracted core
+   * - power from the supply at the typical corner
+     - at most 2.4
+     - 2.087
+     - mW
+     - tt
+     - met
+     - extracted core
+   * - largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner
+     - at most 0.2
+     - 0.0316
+     - dB
+     - tt
+     - met
+     - extracted core
+   * - largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit
+     - at most 0.5
+     - 0.07175
+     - dB
+     - ss_hot
+     - met
+     - extracted core
+   * - distance of the output common mode from 0.5 V, whole circuit
+     - at most 20
+     - 7.288
+     - mV
+     - ff_hot
+     - met
+     - extracted core
+   * - time from the end of the supply ramp until both outputs stay within 10 mV of their final values
+     - at most 10
+     - 0.1494
+     - us
+     - ss_cold
+     - met
+     - extracted core
+   * - the design script's lower-bound slew rate over the transient slew rate
+     - at most 1
+     - 0.9127
+     - 
+     - ss_cold
+     - met
+     - extracted core
+   * - the node that limits the slew rate, 1 to 3, as the design script names it
+     - no limit
+     - 1
+     - 
+     - tt
+     - measured
+     - extracted core
+   * - the model's slew rate against the transistors' at the same corner
+     - at most 15
+     - 8.955
+     - %
+     - ss_hot
+     - met
+     - model against transistors
+   * - failures of the self-checking bench and of the reset test, where an unknown output counts
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - RTL and model
+   * - worst setup slack of the gain decoder's routed layout, slow and fast corners
+     - at least 0
+     - 5.412
+     - ns
+     - tt
+     - met
+     - routed decoder
+   * - worst hold slack of the gain decoder's routed layout, slow and fast corners
+     - at least 0
+     - 4.024
+     - ns
+     - tt
+     - met
+     - routed decoder
+   * - routing and antenna violations of the gain decoder's layout
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - routed decoder
+   * - stage-1 tail VSD - VDsat, every gain code
+     - at least 50
+     - 71.4
+     - mV
+     - ss_hot
+     - met
+     - extracted core
+   * - input-pair VSD - VDsat, every gain code
+     - at least 50
+     - 64.04
+     - mV
+     - ff_hot
+     - met
+     - extracted core
+   * - differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges
+     - at least 25
+     - 28.85
+     - V/us
+     - ss_hot
+     - met
+     - extracted core
+   * - 1 where the design script's slowest node is not the one that runs out of current in the transient
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - extracted core
+   * - current that the vocm pin sinks from the CMFB dividers
+     - at most 5
+     - 4.125
+     - uA
+     - ff_hot
+     - met
+     - extracted core
+   * - on-resistance of the 0 dB switch
+     - at most 60
+     - 44.81
+     - ohm
+     - ss_hot
+     - met
+     - extracted core
+   * - peak positive common-mode loop gain of the Miller paths with the CMFB held
+     - at most 0.5
+     - 0.1508
+     - 
+     - ss_cold
+     - met
+     - extracted core
+   * - DC gain of the common-mode loop
+     - at least 40
+     - 44.05
+     - dB
+     - ff_hot
+     - met
+     - extracted core
+   * - 1 where a common-mode current kick does not die away
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - extracted core
+   * - largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C
+     - at most 0.5
+     - 0.05087
+     - dB
+     - ss_hot vdd=1.32
+     - met
+     - extracted core
+   * - largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples
+     - at most 0.5
+     - 0.04001
+     - dB
+     - tt sample 13
+     - met
+     - extracted core
+   * - distance of the output common mode from 0.5 V, every one of 30 mismatch samples
+     - at most 20
+     - 11
+     - mV
+     - tt sample 13
+     - met
+     - extracted core
+   * - ota: area of the drawn OTA
+     - no limit
+     - 44,547
+     - um2
+     - the bounding box of ota
+     - measured
+     - layout
+   * - ota: open-loop differential DC gain of the OTA alone, outputs held at 0.5 V by servos
+     - at least 60
+     - 65.92
+     - dB
+     - ff_hot
+     - met
+     - drawn block
+   * - ota: N+ Activ areas outside a well beyond 20 um of a substrate tie (LU.b)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - ota: wide-line spacing violations on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - cmfb: DC gain from the output common mode to cmc, CMFB alone into the stage-3 sink gates
+     - at least 30
+     - 33.84
+     - dB
+     - ss_hot
+     - met
+     - drawn block
+   * - cmfb: area of the drawn CMFB
+     - no limit
+     - 9933
+     - um2
+     - the bounding box of cmfb
+     - measured
+     - layout
+   * - cmfb: N+ Activ areas outside a well beyond 20 um of a substrate tie (LU.b)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - cmfb: wide-line spacing violations on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
 
 .. end of results
 
@@ -170,8 +473,9 @@ is -91.0 dBc at the specification's 0.8 Vppd.
 .. image:: hd3_level.png
    :alt: HD3 against differential output amplitude at 1 MHz and 12 dB, tt
 
-The slew rate falls with the load as the output node slows, and stays above
-25 V/us from 0.5 to 10 pF a side at every corner.
+On the model the peak rate falls with the load and the 10-90 % rate rises
+slightly. Both stay above 25 V/us from 0.5 to 10 pF a side at every corner,
+and the transistors at tt lie within 10 % of the model at 0.5, 2 and 10 pF.
 
 .. image:: slew_load.png
    :alt: peak and 10-90 % slew rate against load, model at five corners and transistors at tt

@@ -58,11 +58,13 @@ def read_values(path):
 
 
 def source_of(row, netlist):
+    if row["figure"].endswith(".area_um2"):
+        return "layout"
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
     if netlist == "layout":
-        return "extracted"
+        return "drawn block"
     return "extracted core"
 
 
@@ -90,21 +92,27 @@ def limit_text(row):
     return ", ".join(parts) or "no limit"
 
 
+def number(value):
+    return f"{value:,.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+
 def datasheet_rows(configs):
+    """Rows of the first configuration, then those of the others under their names."""
     lines = []
-    for config, values_path in configs:
+    for index, (config, values_path) in enumerate(configs):
         values = read_values(values_path)
+        prefix = f"{Path(config).stem}: " if index else ""
         for row in read_rows(config):
             measured = values.get(row["name"])
-            about = row.get("about", row["name"])
+            about = prefix + row.get("about", row["name"])
             if not measured:
                 lines.append((about, limit_text(row), "", row.get("unit", ""), "", "not measured", ""))
                 continue
             worst, least, greatest, met = summarise(row, measured)
             status = "measured" if met is None else ("met" if met else "missed")
-            if row.get("stretch"):
+            if row.get("stretch") and met is not None:
                 status += " (stretch)"
-            lines.append((about, limit_text(row), f"{worst[1]:.4g}", row.get("unit", ""), worst[0], status,
+            lines.append((about, limit_text(row), number(worst[1]), row.get("unit", ""), worst[0], status,
                           source_of(row, worst[2])))
     return lines
 

@@ -42,3 +42,11 @@ def test_datasheet_without_markers_fails(tmp_path):
     code = update_results.main(["--run", "test run", "--datasheet", str(sheet),
                                 "--values", str(CASES / "results_rows.toml"), str(CASES / "results_values.csv")])
     assert code == 1
+
+
+def test_numbers_and_later_configurations():
+    assert update_results.number(44546.992) == "44,547"
+    assert update_results.number(-80.2913) == "-80.29"
+    pair = (str(CASES / "results_rows.toml"), str(CASES / "results_values.csv"))
+    lines = update_results.datasheet_rows([pair, pair])
+    assert lines[4][0] == "results_rows: bandwidth at 12 dB"

@@ -26,43 +26,43 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain
 
 <!-- results: written by doc/update_results.py -->
 
-From the run of .ci/run on a fresh clone of commit 2038f97 (2026-12-25), whose sign-off of hayslew ended SIGNOFF OPEN and of ota and cmfb SIGNOFF PASS. The OTA and the CMFB are simulated from their extracted layouts; the bias, gain network and decoder from their schematics.
+From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose sign-off of hayslew, ota and cmfb ended SIGNOFF PASS. The OTA and the CMFB are simulated from their extracted layouts, and the bias, the gain network and the decoder (the flow's netlist) from their schematics. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, and the flow rows come from the decoder's routed layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | closed-loop -3 dB bandwidth at 12 dB | at least 5 | 7.6253 | MHz | ss_hot | 7.6253 | 13.921 | met on the schematic |
 | phase margin of the differential loop at 0 dB | at least 55 | 59.519 | deg | ff_hot | 59.519 | 65.495 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 50 | 65.343 | deg | ff_cold | 65.343 | 95.413 | met on the schematic |
-| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 46.019 | V/us | ss_hot | 46.019 | 115.51 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 50 | 65.329 | deg | ff_cold | 65.329 | 95.393 | met on the schematic |
+| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 46.027 | V/us | ss_hot | 46.027 | 115.46 | met on the schematic |
 | input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 10.676 | nV/rtHz | ss_hot | 6.8721 | 10.676 | met on the schematic |
 | stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 10.676 | nV/rtHz | ss_hot | 6.8721 | 10.676 | missed on the schematic (stretch) |
 | HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -80.291 | dBc | ss_hot | -90.984 | -80.291 | met on the schematic |
 | stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -80.291 | dBc | ss_hot | -90.984 | -80.291 | met on the schematic (stretch) |
-| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 0.82301 | mV | tt, sigma of 30 samples | 0.82301 | 0.82301 | met on the schematic |
+| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 1.0505 | mV | tt, sigma of 30 samples | 1.0505 | 1.0505 | met on the schematic |
 | power from the supply at the typical corner | at most 2.4 | 2.0867 | mW | tt | 2.0867 | 2.0867 | met on the schematic |
 | largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.031599 | dB | tt | 0.031599 | 0.031599 | met on the schematic |
 | largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.071752 | dB | ss_hot | 0.019662 | 0.071752 | met on the schematic |
 | distance of the output common mode from 0.5 V, whole circuit | at most 20 | 7.2877 | mV | ff_hot | 0.9903 | 7.2877 | met on the schematic |
-| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.14935 | us | ss_cold | 0 | 0.14935 | met on the schematic |
-| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.7925 |  | ss_cold | 0.7015 | 0.7925 | met on the schematic |
+| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.14936 | us | ss_cold | 0 | 0.14936 | met on the schematic |
+| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.9127 |  | ss_cold | 0.8303 | 0.9127 | met on the schematic |
 | the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 1 |  | tt | 1 | 1 | measured on the schematic (stretch) |
-| the model's slew rate against the transistors' at the same corner | at most 15 |  | % |  |  |  | not measured |
-| failures of the self-checking bench and of the reset test, where an unknown output counts | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| routing and antenna violations of the gain decoder's layout | at most 0 |  |  |  |  |  | not measured |
+| the model's slew rate against the transistors' at the same corner | at most 15 | 8.955 | % | ss_hot | 0.01992 | 8.955 | met on the schematic |
+| failures of the self-checking bench and of the reset test, where an unknown output counts | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 5.4119 | ns | tt | 5.4119 | 5.4119 | met |
+| worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 4.0235 | ns | tt | 4.0235 | 4.0235 | met |
+| routing and antenna violations of the gain decoder's layout | at most 0 | 0 |  | tt | 0 | 0 | met |
 | stage-1 tail VSD - VDsat, every gain code | at least 50 | 71.397 | mV | ss_hot | 71.397 | 389.86 | met on the schematic |
 | input-pair VSD - VDsat, every gain code | at least 50 | 64.039 | mV | ff_hot | 64.039 | 228.74 | met on the schematic |
-| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 28.843 | V/us | ss_hot | 28.843 | 46.765 | met on the schematic |
+| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 28.846 | V/us | ss_hot | 28.846 | 46.761 | met on the schematic |
 | 1 where the design script's slowest node is not the one that runs out of current in the transient | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | current that the vocm pin sinks from the CMFB dividers | at most 5 | 4.1249 | uA | ff_hot | 1.3274 | 4.1249 | met on the schematic |
-| on-resistance of the 0 dB switch | at most 60 | 44.812 | ohm | ss_hot | 14.432 | 44.812 | met on the schematic |
-| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.1505 |  | ss_cold | 0.015396 | 0.1505 | met on the schematic |
-| DC gain of the common-mode loop | at least 40 | 44.055 | dB | ff_hot | 44.055 | 44.968 | met on the schematic |
+| on-resistance of the 0 dB switch | at most 60 | 44.811 | ohm | ss_hot | 14.431 | 44.811 | met on the schematic |
+| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.15075 |  | ss_cold | 0.015397 | 0.15075 | met on the schematic |
+| DC gain of the common-mode loop | at least 40 | 44.054 | dB | ff_hot | 44.054 | 44.968 | met on the schematic |
 | 1 where a common-mode current kick does not die away | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C | at most 0.5 | 0.050868 | dB | ss_hot vdd=1.32 | 0.050868 | 0.050868 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.040633 | dB | tt sample 17 | 0.020184 | 0.040633 | met on the schematic |
-| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 9.5028 | mV | tt sample 10 | 0.3247 | 9.5028 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.04001 | dB | tt sample 13 | 0.024865 | 0.04001 | met on the schematic |
+| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 11.003 | mV | tt sample 13 | 0.3305 | 11.003 | met on the schematic |
 
 <!-- end of results -->
 

@@ -86,11 +86,7 @@ EOF
 } > headroom_run.sp
 
 say "running the operating points at codes ${codes[*]}"
-ngspice -b headroom_run.sp > headroom.log 2>&1 || fail "ngspice exited with $? (see headroom.log)"
-check_log headroom.log
-if grep -q "Transient op" headroom.log; then
-    say "note: an operating point converged only by ngspice's transient fallback"
-fi
+run_ngspice headroom_run.sp headroom.log
 
 # A wrong operating point voids its margins, so each code's outputs must sit
 # within 50 mV of the 0.5 V common mode.

@@ -27,6 +27,14 @@ circuit_lines=".include $header
 $cells_line
 .include hayslew_top.spice"
 
+# source resistance, ADC capacitors and vocm reference, as in the testbench fixture
+fixture_lines="RSP srcp inp 100 noisy=0
+RSN srcn inn 100 noisy=0
+CLP outp 0 2p
+CLN outn 0 2p
+VOCM vocm_ref 0 0.5
+RVOCM vocm_ref vocm 2k"
+
 [ -s "$osdi" ] || fail "no compiled model at $osdi (make model)"
 cd "$work"
 rm -f slew_bound.op hayslew_card.sp model_*.log
@@ -76,11 +84,7 @@ echo "cmfb.gcmc = \$&cmfb_gcmc" >> slew_bound.op
 .end
 EOF
 say "running the operating point"
-ngspice -b model_op_run.sp > model_op.log 2>&1 || fail "ngspice exited with $? on the operating point"
-check_log model_op.log
-if grep -q "Transient op" model_op.log; then
-    say "note: the operating point converged only by ngspice's transient fallback"
-fi
+run_ngspice model_op_run.sp model_op.log
 [ -s slew_bound.op ] || fail "the operating point wrote no slew_bound.op"
 
 # write the card from it
@@ -96,12 +100,7 @@ step_deck() {
 .param vcm_in=0.3
 VINP srcp 0 pwl(0 {vcm_in-0.21} 1u {vcm_in-0.21} 1.001u {vcm_in+0.21} 2u {vcm_in+0.21} 2.001u {vcm_in-0.21})
 BINN srcn 0 v=2*{vcm_in}-v(srcp)
-RSP srcp inp 100 noisy=0
-RSN srcn inn 100 noisy=0
-CLP outp 0 2p
-CLN outn 0 2p
-VOCM vocm_ref 0 0.5
-RVOCM vocm_ref vocm 2k
+$fixture_lines
 VSUPPLY vdd 0 {vdd}
 
 .control
@@ -204,12 +203,7 @@ VG1 gain1 0 {vdd}
 VG0 gain0 0 0
 VINP srcp 0 dc 0.3 ac 1
 VINN srcn 0 dc 0.3
-RSP srcp inp 100 noisy=0
-RSN srcn inn 100 noisy=0
-CLP outp 0 2p
-CLN outn 0 2p
-VOCM vocm_ref 0 0.5
-RVOCM vocm_ref vocm 2k
+$fixture_lines
 IREF 0 iref 20u
 .nodeset v(outp)=0.5 v(outn)=0.5
 .control
@@ -222,44 +216,26 @@ echo "vn_transistors_1mhz_nv = \$&vn_transistors_1mhz_nv"
 EOF
 
 # run the four decks, two at a time
-run() {
-    ngspice -b "$1.sp" > "$1.log" 2>&1
-}
 say "running the transistors' step and noise"
-run model_tran_transistors & first=$!
-run model_noise_transistors & second=$!
-wait $first || fail "ngspice exited with an error on the transistors' step"
-wait $second || fail "ngspice exited with an error on the transistors' noise"
+run_ngspice model_tran_transistors.sp model_tran_transistors.log & first=$!
+run_ngspice model_noise_transistors.sp model_noise_transistors.log & second=$!
+wait $first || fail "the transistors' step"
+wait $second || fail "the transistors' noise"
 say "running the model's step, gains and noise"
-run model_tran_model || fail "ngspice exited with an error on the model's step"
-run model_small || fail "ngspice exited with an error on the model's gains and noise"
-for log in model_tran_transistors model_noise_transistors model_tran_model model_small; do
-    check_log $log.log
-done
+run_ngspice model_tran_model.sp model_tran_model.log
+run_ngspice model_small.sp model_small.log
 
 # parse every figure strictly
-figures() {
-    awk -v name="$1" '$1 == name && $2 == "=" { $1 = ""; $2 = ""; print }' "$2"
-}
-numbers() {
-    local count=$1
-    shift
-    local value
-    [ "$(echo "$@" | wc -w)" = "$count" ] || fail "expected $count measures, got '$*'"
-    for value in "$@"; do
-        [[ $value =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "a measure is missing or not a number ($value)"
-    done
-}
-transistors=$(figures step_measures model_tran_transistors.log)
-model=$(figures step_measures model_tran_model.log)
-gains=$(figures gain_model_db model_small.log)
-vn_model=$(figures vn_model_1mhz_nv model_small.log)
-vn_transistors=$(figures vn_transistors_1mhz_nv model_noise_transistors.log)
-numbers 8 $transistors
-numbers 8 $model
-numbers 3 $gains
-numbers 1 $vn_model
-numbers 1 $vn_transistors
+transistors=$(log_figures step_measures model_tran_transistors.log)
+model=$(log_figures step_measures model_tran_model.log)
+gains=$(log_figures gain_model_db model_small.log)
+vn_model=$(log_figures vn_model_1mhz_nv model_small.log)
+vn_transistors=$(log_figures vn_transistors_1mhz_nv model_noise_transistors.log)
+check_numbers 8 $transistors
+check_numbers 8 $model
+check_numbers 3 $gains
+check_numbers 1 $vn_model
+check_numbers 1 $vn_transistors
 
 # take the lesser edge of each and compare
 awk -v transistors="$transistors" -v model="$model" -v gains="$gains" \

@@ -49,11 +49,7 @@ $cells_line
 .end
 EOF
 say "running the operating point"
-ngspice -b slew_bound_op_run.sp > slew_bound_op.log 2>&1 || fail "ngspice exited with $? on the operating point"
-check_log slew_bound_op.log
-if grep -q "Transient op" slew_bound_op.log; then
-    say "note: the operating point converged only by ngspice's transient fallback"
-fi
+run_ngspice slew_bound_op_run.sp slew_bound_op.log
 [ -s slew_bound.op ] || fail "the operating point wrote no slew_bound.op"
 grep -E '^(vgate_step_mv|inet_step_ua) = ' slew_bound_op.log | sed 's/^/slew_bound.sh: mid-edge /'
 
@@ -142,21 +138,14 @@ echo "tran_use_fall = \$&use1_fall \$&use2_fall \$&use3_fall"
 .end
 EOF
 say "running the transient step"
-ngspice -b slew_bound_tran_run.sp > slew_bound_tran.log 2>&1 || fail "ngspice exited with $? on the transient"
-check_log slew_bound_tran.log
+run_ngspice slew_bound_tran_run.sp slew_bound_tran.log
 
-figures() {
-    awk -v name="$1" '$1 == name && $2 == "=" { $1 = ""; $2 = ""; print }' slew_bound_tran.log
-}
-low=$(figures tran_low)
-high=$(figures tran_high)
-times=$(figures tran_times)
-use_rise=$(figures tran_use_rise)
-use_fall=$(figures tran_use_fall)
-for figure in $low $high $times $use_rise $use_fall; do
-    [[ $figure =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "a transient measure is missing or not a number ($figure)"
-done
-[ "$(echo $low $high $times $use_rise $use_fall | wc -w)" = 12 ] || fail "the transient printed too few measures"
+low=$(log_figures tran_low slew_bound_tran.log)
+high=$(log_figures tran_high slew_bound_tran.log)
+times=$(log_figures tran_times slew_bound_tran.log)
+use_rise=$(log_figures tran_use_rise slew_bound_tran.log)
+use_fall=$(log_figures tran_use_fall slew_bound_tran.log)
+check_numbers 12 $low $high $times $use_rise $use_fall
 
 # take the lesser 10-90 % edge, the ratio and the node that runs out of current
 awk -v low="$low" -v high="$high" -v times="$times" -v rise="$use_rise" -v fall="$use_fall" \

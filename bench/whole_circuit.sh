@@ -23,3 +23,29 @@ kit_cells_line() {
 write_top() {
     grep -v -i '^\s*\.inc' "$1/circuit/hayslew.spice" > hayslew_top.spice
 }
+
+# Run a deck in batch mode, then check its log.
+run_ngspice() {
+    local deck=$1 log=$2
+    ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice exited with $? on $deck (see $log)"
+    check_log "$log"
+    if grep -q "Transient op" "$log"; then
+        say "note: an operating point of $deck converged only by ngspice's transient fallback"
+    fi
+}
+
+# Print the words after "NAME =" on a line of a log.
+log_figures() {
+    awk -v name="$1" '$1 == name && $2 == "=" { $1 = ""; $2 = ""; print }' "$2"
+}
+
+# Fail unless exactly COUNT words follow, each a number.
+check_numbers() {
+    local count=$1
+    shift
+    local value
+    [ "$#" = "$count" ] || fail "expected $count measures, got '$*'"
+    for value in "$@"; do
+        [[ $value =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "a measure is missing or not a number ($value)"
+    done
+}

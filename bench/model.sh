@@ -256,12 +256,18 @@ BEGIN {
     rates(transistors, t)
     rates(model, v)
     split(gains, g, " ")
+    peak_error = 100 * (v["peak"] > t["peak"] ? v["peak"] - t["peak"] : t["peak"] - v["peak"]) / t["peak"]
+    error_1090 = 100 * (v["1090"] > t["1090"] ? v["1090"] - t["1090"] : t["1090"] - v["1090"]) / t["1090"]
     printf "sr_transistors_vus = %.4g\n", t["peak"]
     printf "sr_model_vus = %.4g\n", v["peak"]
-    printf "sr_error_pct = %.4g\n", 100 * (v["peak"] > t["peak"] ? v["peak"] - t["peak"] : t["peak"] - v["peak"]) / t["peak"]
+    printf "sr_peak_error_pct = %.4g\n", peak_error
     printf "sr_1090_transistors_vus = %.4g\n", t["1090"]
     printf "sr_1090_model_vus = %.4g\n", v["1090"]
-    printf "sr_1090_error_pct = %.4g\n", 100 * (v["1090"] > t["1090"] ? v["1090"] - t["1090"] : t["1090"] - v["1090"]) / t["1090"]
+    printf "sr_1090_error_pct = %.4g\n", error_1090
+
+    # The peak is mostly recovery from the input edge, so the row also
+    # takes the 10-90 % rate, where the output really slews.
+    printf "sr_error_pct = %.4g\n", peak_error > error_1090 ? peak_error : error_1090
     printf "gain_model_db_code00 = %.4g\n", g[1]
     printf "gain_model_db_code01 = %.4g\n", g[2]
     printf "gain_model_db_code10 = %.4g\n", g[3]

@@ -35,6 +35,10 @@ CLN outn 0 2p
 VOCM vocm_ref 0 0.5
 RVOCM vocm_ref vocm 2k"
 
+# power-down pin of the model held low
+pd_lines="VPD pd_drive 0 0
+RPD pd_drive pd 1k"
+
 [ -s "$osdi" ] || fail "no compiled model at $osdi (make model)"
 cd "$work"
 rm -f slew_bound.op hayslew_card.sp model_*.log
@@ -140,7 +144,8 @@ cat > model_tran_model.sp <<EOF
 * Hayslew slew step at $corner, Verilog-A model
 .include $header
 .include hayslew_card.sp
-N1 inp inn outp outn vocm sel0 sel6 sel12 vdd 0 hayslew_card
+N1 inp inn outp outn vocm sel0 sel6 sel12 pd vdd 0 hayslew_card
+$pd_lines
 VSEL0 sel0 0 {vdd}
 VSEL6 sel6 0 0
 VSEL12 sel12 0 0
@@ -155,12 +160,13 @@ cat > model_small.sp <<EOF
 .include hayslew_card.sp
 VSUPPLY vdd 0 {vdd}
 VOCM vocm 0 0.5
+$pd_lines
 EOF
 for code in 00 01 10; do
     sel0=0; sel6=0; sel12=0
     case $code in 00) sel0={vdd} ;; 01) sel6={vdd} ;; 10) sel12={vdd} ;; esac
     cat >> model_small.sp <<EOF
-N$code inp$code inn$code outp$code outn$code vocm s0_$code s6_$code s12_$code vdd 0 hayslew_card
+N$code inp$code inn$code outp$code outn$code vocm s0_$code s6_$code s12_$code pd vdd 0 hayslew_card
 VS0_$code s0_$code 0 $sel0
 VS6_$code s6_$code 0 $sel6
 VS12_$code s12_$code 0 $sel12
@@ -175,7 +181,7 @@ VNSRC nsrc 0 dc 0.3 ac 1
 VNSRCN nsrcn 0 dc 0.3
 RNP nsrc ninp 100 noisy=0
 RNN nsrcn ninn 100 noisy=0
-NNOISE ninp ninn noutp noutn vocm 0 0 vdd vdd 0 hayslew_card
+NNOISE ninp ninn noutp noutn vocm 0 0 vdd pd vdd 0 hayslew_card
 CNP noutp 0 2p
 CNN noutn 0 2p
 .control
@@ -267,7 +273,7 @@ BEGIN {
 
     # The peak is mostly recovery from the input edge, so the row also
     # takes the 10-90 % rate, where the output really slews.
-    printf "sr_error_pct = %.4g\n", peak_error > error_1090 ? peak_error : error_1090
+    printf "sr_error_pct = %.4g\n", (peak_error > error_1090 ? peak_error : error_1090)
     printf "gain_model_db_code00 = %.4g\n", g[1]
     printf "gain_model_db_code01 = %.4g\n", g[2]
     printf "gain_model_db_code10 = %.4g\n", g[3]

@@ -32,7 +32,7 @@ IREF 0 iref 20u
 
 * top level with the stage-3 drains, the gates and the CMFB output kept apart
 XBIAS iref vbp vbn vdd 0 bias
-XDECODE gain1 gain0 sel0 sel6 sel12 vdd 0 gain_decode
+XDECODE gain1 gain0 0 sel0 sel6 sel12 pdo pdb vdd 0 gain_decode
 XNETWORK inp inn outp outn vgp vgn sel0 sel6 sel12 0 gain_network
 XCMFB outp outn vocm cmc vbn vdd 0 cmfb
 XOTA gate_p gate_n outp outn o3p o3n cmc_ota vbp vbn vdd 0 ota

@@ -8,7 +8,7 @@
 
 .subckt hayslew inp inn outp outn vocm iref gain1 gain0 vdd vss
 XBIAS iref vbp vbn vdd vss bias
-XDECODE gain1 gain0 sel0 sel6 sel12 vdd vss gain_decode
+XDECODE gain1 gain0 vss sel0 sel6 sel12 pdo pdb vdd vss gain_decode
 XNETWORK inp inn outp outn vgp vgn sel0 sel6 sel12 vss gain_network
 XCMFB outp outn vocm cmc vbn vdd vss cmfb
 

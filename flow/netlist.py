@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-PORTS = ("gain1", "gain0", "sel0", "sel6", "sel12", "vdd", "vss")
+PORTS = ("gain1", "gain0", "pd", "sel0", "sel6", "sel12", "pdo", "pdb", "vdd", "vss")
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 PHYSICAL_ONLY = re.compile(r"^sg13g2_(fill|decap)_")
 

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module hayslew_model(inp, inn, outp, outn, vocm, sel0, sel6, sel12, vdd, vss);
-    inout inp, inn, outp, outn, vocm, sel0, sel6, sel12, vdd, vss;
-    electrical inp, inn, outp, outn, vocm, sel0, sel6, sel12, vdd, vss;
+module hayslew_model(inp, inn, outp, outn, vocm, sel0, sel6, sel12, pd, vdd, vss);
+    inout inp, inn, outp, outn, vocm, sel0, sel6, sel12, pd, vdd, vss;
+    electrical inp, inn, outp, outn, vocm, sel0, sel6, sel12, pd, vdd, vss;
     electrical tp6, tp10, tp15, tn6, tn10, tn15;
     electrical vgp, vgn, x1p, x1n, m1, x2p, x2n, m2, cmc, tail1, tail2;
 
@@ -76,7 +76,10 @@ module hayslew_model(inp, inn, outp, outn, vocm, sel0, sel6, sel12, vdd, vss);
     parameter real in1white = 9.71551e-23 from [0:inf);
     parameter real in1flicker = 3.09294e-17 from [0:inf);
 
-    real on0, on6, on12, g0, g6, g12, gshunt0, gshunt6, kt4;
+    // power-down clamp of the tail nodes
+    parameter real gclamp = 1e-3 from (0:inf);
+
+    real on0, on6, on12, g0, g6, g12, gshunt0, gshunt6, kt4, awake;
     real vov1, k1, vth1, g1q, i1p, i1n, nut2, g2q, i2p, i2n, i3p, i3n, vcmout;
 
     // Saturation of a device's current against its drain voltage: the
@@ -146,6 +149,9 @@ module hayslew_model(inp, inn, outp, outn, vocm, sel0, sel6, sel12, vdd, vss);
         gshunt0 = on0 / rshunt0 + 1 / roff;
         gshunt6 = on6 / rshunt6 + 1 / roff;
 
+        // power-down, a smooth step at half the supply like the selects
+        awake = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / vselwidth));
+
         // inp string to outn, taps at 6, 10 and 15 units
         I(inp, tp6) <+ V(inp, tp6) / (6 * runit) + white_noise(kt4 / (6 * runit), "string");
         I(tp6, tp10) <+ V(tp6, tp10) / (4 * runit) + white_noise(kt4 / (4 * runit), "string");
@@ -198,21 +204,25 @@ module hayslew_model(inp, inn, outp, outn, vocm, sel0, sel6, sel12, vdd, vss);
         k1 = iq1 / (vov1 * vov1);
         vth1 = vtail1q - vgq - vov1;
         g1q = iq1 * saturation_slope(vtail1q - v1q, vdsat1);
-        i1p = k1 * pow(max(V(tail1, vgp) - vth1, 0), 2)
+        i1p = awake * k1 * pow(max(V(tail1, vgp) - vth1, 0), 2)
             * saturation(V(tail1, x1p), vdsat1) / saturation(vtail1q - v1q, vdsat1);
-        i1n = k1 * pow(max(V(tail1, vgn) - vth1, 0), 2)
+        i1n = awake * k1 * pow(max(V(tail1, vgn) - vth1, 0), 2)
             * saturation(V(tail1, x1n), vdsat1) / saturation(vtail1q - v1q, vdsat1);
-        I(tail1, vss) <+ -2 * iq1 + ctail1 * ddt(V(tail1, vss));
+        I(tail1, vss) <+ -2 * awake * iq1 + ctail1 * ddt(V(tail1, vss));
         I(tail1, x1p) <+ i1p;
         I(tail1, x1n) <+ i1n;
 
+        // Powered down, the tail nodes lose every DC path, so both are
+        // clamped to vss as the transistors' bias lines are pulled to the rails.
+        I(tail1, vss) <+ (1 - awake) * gclamp * V(tail1, vss);
+
         // loads gated from the midpoint m1
-        I(x1p, vss) <+ iq1 + gmload1 * (V(m1, vss) - v1q) + cs1 * ddt(V(x1p, vss));
-        I(x1n, vss) <+ iq1 + gmload1 * (V(m1, vss) - v1q) + cs1 * ddt(V(x1n, vss));
+        I(x1p, vss) <+ awake * (iq1 + gmload1 * (V(m1, vss) - v1q)) + cs1 * ddt(V(x1p, vss));
+        I(x1n, vss) <+ awake * (iq1 + gmload1 * (V(m1, vss) - v1q)) + cs1 * ddt(V(x1n, vss));
         I(x1p, vss) <+ (max(gpair1 - g1q, 0) * i1p / iq1 + gload1) * (V(x1p, vss) - v1q);
         I(x1n, vss) <+ (max(gpair1 - g1q, 0) * i1n / iq1 + gload1) * (V(x1n, vss) - v1q);
-        I(x1p, vss) <+ white_noise(in1white, "stage1") + flicker_noise(in1flicker, 1, "stage1");
-        I(x1n, vss) <+ white_noise(in1white, "stage1") + flicker_noise(in1flicker, 1, "stage1");
+        I(x1p, vss) <+ white_noise(awake * in1white, "stage1") + flicker_noise(awake * in1flicker, 1, "stage1");
+        I(x1n, vss) <+ white_noise(awake * in1white, "stage1") + flicker_noise(awake * in1flicker, 1, "stage1");
         I(x1p, m1) <+ V(x1p, m1) / rmid1 + white_noise(kt4 / rmid1, "midpoint");
         I(x1n, m1) <+ V(x1n, m1) / rmid1 + white_noise(kt4 / rmid1, "midpoint");
         I(m1, vss) <+ cload1 * ddt(V(m1, vss));
@@ -225,17 +235,18 @@ module hayslew_model(inp, inn, outp, outn, vocm, sel0, sel6, sel12, vdd, vss);
         // ss_hot as the transistors do.
         nut2 = iq2 / gm2;
         g2q = iq2 * saturation_slope(v2q - vtail2q, vdsat2);
-        i2p = iq2 * limexp((V(x1p, tail2) - v1q + vtail2q) / nut2)
+        i2p = awake * iq2 * limexp((V(x1p, tail2) - v1q + vtail2q) / nut2)
             * saturation(V(x2p, tail2), vdsat2) / saturation(v2q - vtail2q, vdsat2);
-        i2n = iq2 * limexp((V(x1n, tail2) - v1q + vtail2q) / nut2)
+        i2n = awake * iq2 * limexp((V(x1n, tail2) - v1q + vtail2q) / nut2)
             * saturation(V(x2n, tail2), vdsat2) / saturation(v2q - vtail2q, vdsat2);
-        I(tail2, vss) <+ 2 * iq2 + ctail2 * ddt(V(tail2, vss));
+        I(tail2, vss) <+ 2 * awake * iq2 + ctail2 * ddt(V(tail2, vss));
+        I(tail2, vss) <+ (1 - awake) * gclamp * V(tail2, vss);
         I(x2p, tail2) <+ i2p;
         I(x2n, tail2) <+ i2n;
 
         // loads gated from the midpoint m2
-        I(x2p, vss) <+ -iq2 + gmload2 * (V(m2, vss) - v2q) + cs2 * ddt(V(x2p, vss));
-        I(x2n, vss) <+ -iq2 + gmload2 * (V(m2, vss) - v2q) + cs2 * ddt(V(x2n, vss));
+        I(x2p, vss) <+ awake * (-iq2 + gmload2 * (V(m2, vss) - v2q)) + cs2 * ddt(V(x2p, vss));
+        I(x2n, vss) <+ awake * (-iq2 + gmload2 * (V(m2, vss) - v2q)) + cs2 * ddt(V(x2n, vss));
         I(x2p, vss) <+ (max(gpair2 - g2q, 0) * i2p / iq2 + gload2) * (V(x2p, vss) - v2q);
         I(x2n, vss) <+ (max(gpair2 - g2q, 0) * i2n / iq2 + gload2) * (V(x2n, vss) - v2q);
         I(x2p, m2) <+ V(x2p, m2) / rmid2;
@@ -243,12 +254,12 @@ module hayslew_model(inp, inn, outp, outn, vocm, sel0, sel6, sel12, vdd, vss);
         I(m2, vss) <+ cload2 * ddt(V(m2, vss));
 
         // stage 3: class-A drivers, crossed, up to their peak current
-        i3n = limited(classa(gm3 * (v2q - V(x2p, vss)), i3q), i3peak - i3q, i3q);
-        i3p = limited(classa(gm3 * (v2q - V(x2n, vss)), i3q), i3peak - i3q, i3q);
+        i3n = awake * limited(classa(gm3 * (v2q - V(x2p, vss)), i3q), i3peak - i3q, i3q);
+        i3p = awake * limited(classa(gm3 * (v2q - V(x2n, vss)), i3q), i3peak - i3q, i3q);
         I(vss, outn) <+ i3n;
         I(vss, outp) <+ i3p;
-        I(outp, vss) <+ g3 * V(outp, vocm) + cs3 * ddt(V(outp, vss));
-        I(outn, vss) <+ g3 * V(outn, vocm) + cs3 * ddt(V(outn, vss));
+        I(outp, vss) <+ awake * g3 * V(outp, vocm) + cs3 * ddt(V(outp, vss));
+        I(outn, vss) <+ awake * g3 * V(outn, vocm) + cs3 * ddt(V(outn, vss));
         I(x2p, outn) <+ (cf23 + cm2) * ddt(V(x2p, outn));
         I(x2n, outp) <+ (cf23 + cm2) * ddt(V(x2n, outp));
 
@@ -258,11 +269,11 @@ module hayslew_model(inp, inn, outp, outn, vocm, sel0, sel6, sel12, vdd, vss);
 
         // common-mode feedback: the DDA into cmc, which sets the controlled sinks
         vcmout = (V(outp, vss) + V(outn, vss)) / 2;
-        I(vss, cmc) <+ gdda * (vcmout - V(vocm, vss));
+        I(vss, cmc) <+ awake * gdda * (vcmout - V(vocm, vss));
         I(cmc, vss) <+ gcmc * V(cmc, vss) + ccmc * ddt(V(cmc, vss));
         I(outp, cmc) <+ ccx * ddt(V(outp, cmc));
         I(outn, cmc) <+ ccx * ddt(V(outn, cmc));
-        I(outp, vss) <+ gmcm * V(cmc, vss);
-        I(outn, vss) <+ gmcm * V(cmc, vss);
+        I(outp, vss) <+ awake * gmcm * V(cmc, vss);
+        I(outn, vss) <+ awake * gmcm * V(cmc, vss);
     end
 endmodule

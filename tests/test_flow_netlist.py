@@ -39,17 +39,19 @@ def test_known_netlist(tmp_path):
     lines = text.splitlines()
     assert lines[0] == "* Hayslew gain decoder"
     assert "flow/netlist.py" in lines[1]
-    assert ".subckt gain_decode gain1 gain0 sel0 sel6 sel12 vdd vss" in lines
-    # the routed netlist's seven cells, supplies in lower case
-    assert "Xoutput5 sel6 net4 vdd vss sg13g2_buf_1" in lines
-    assert "X_1_ net4 net2 net1 vdd vss sg13g2_nor2b_2" in lines
-    assert sum(line.startswith("X") and "sg13g2_" in line for line in lines) == 7
+    assert ".subckt gain_decode gain1 gain0 pd sel0 sel6 sel12 pdo pdb vdd vss" in lines
+    # the routed netlist's thirteen cells, supplies in lower case
+    assert "Xoutput8 sel6 net7 vdd vss sg13g2_buf_1" in lines
+    assert "X_2_ net6 net3 net2 vdd vss sg13g2_or2_2" in lines
+    assert "Xoutput5 pdo net3 vdd vss sg13g2_buf_1" in lines
+    assert sum(line.startswith("X") and "sg13g2_" in line for line in lines) == 13
     # wire loads in fF, from the SPEF's pF
     found = loads(text)
-    assert found["gain1"] == pytest.approx(5.4, abs=1e-3)
-    assert found["sel6"] == pytest.approx(5.8, abs=1e-3)
-    assert found["net4"] == pytest.approx(0.5, abs=1e-3)
-    assert len(found) == 9
+    assert found["gain1"] == pytest.approx(7.6, abs=1e-3)
+    assert found["pd"] == pytest.approx(4.3, abs=1e-3)
+    assert found["sel6"] == pytest.approx(2.7, abs=1e-3)
+    assert found["net4"] == pytest.approx(0.3, abs=1e-3)
+    assert len(found) == 16
 
 
 def test_spef_in_femtofarads(tmp_path):
@@ -58,7 +60,7 @@ def test_spef_in_femtofarads(tmp_path):
     spef.write_text(text)
     done, out = run(tmp_path, spef=spef)
     assert done.returncode == 0, done.stderr
-    assert loads(out.read_text())["gain1"] == pytest.approx(5.4, abs=1e-3)
+    assert loads(out.read_text())["gain1"] == pytest.approx(7.6, abs=1e-3)
 
 
 def test_fill_cells_are_left_out(tmp_path):
@@ -84,12 +86,12 @@ def test_net_without_capacitance_fails(tmp_path):
 
 def test_wrong_pin_count_fails(tmp_path):
     text = (CASES / "flow_gain_decode.cdl").read_text().replace(
-        "Xoutput5 sel6 net4 VDD VSS", "Xoutput5 sel6 VDD VSS")
+        "Xoutput8 sel6 net7 VDD VSS", "Xoutput8 sel6 VDD VSS")
     cdl = tmp_path / "pins.cdl"
     cdl.write_text(text)
     done, _ = run(tmp_path, cdl=cdl)
     assert done.returncode != 0
-    assert "Xoutput5" in done.stderr
+    assert "Xoutput8" in done.stderr
 
 
 def test_garbled_cdl_fails(tmp_path):
@@ -102,7 +104,7 @@ def test_garbled_cdl_fails(tmp_path):
 
 
 def test_missing_port_fails(tmp_path):
-    text = (CASES / "flow_gain_decode.cdl").read_text().replace("sel6 VDD VSS\n", "VDD VSS\n", 1)
+    text = (CASES / "flow_gain_decode.cdl").read_text().replace("gain1 pd pdb", "gain1 pdb", 1)
     cdl = tmp_path / "ports.cdl"
     cdl.write_text(text)
     done, _ = run(tmp_path, cdl=cdl)

@@ -9,7 +9,11 @@ VSUPPLY vdd 0 {vdd}
 VSEL0 sel0 0 0
 VSEL6 sel6 0 0
 VSEL12 sel12 0 {vdd}
-N1 inp inn outp outn vocm sel0 sel6 sel12 vdd 0 hayslew_card
+N1 inp inn outp outn vocm sel0 sel6 sel12 pd vdd 0 hayslew_card
+
+* power-down held low
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
 
 * source, loads and common-mode reference as in the testbench fixture
 RSP srcp inp 100 noisy=0

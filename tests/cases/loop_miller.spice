@@ -55,12 +55,15 @@ rp vbp vss 1meg
 rn vbn vss 1meg
 .ends bias
 
-.subckt gain_decode gain1 gain0 sel0 sel6 sel12 vdd vss
+.subckt gain_decode gain1 gain0 pd sel0 sel6 sel12 pdo pdb vdd vss
 rs0 sel0 vdd 1k
 rs6 sel6 vss 1k
 rs12 sel12 vss 1k
 rg1 gain1 vss 1meg
 rg0 gain0 vss 1meg
+rpd pd vss 1meg
+rpo pdo vss 1k
+rpb pdb vdd 1k
 .ends gain_decode
 
 * 0 dB taps with a 40 ohm switch; the kit devices only give the bench its switch names

@@ -151,3 +151,39 @@ def test_noise_of_the_pin_terminations(tmp_path):
     boltzmann, kelvin = 1.380649e-23, 300.15
     expected = math.sqrt(2) * 0.1 * math.sqrt(4 * boltzmann * kelvin * 1e3) * 1e9
     assert found["vn_1mhz_nv"] == pytest.approx(expected, rel=0.01)
+
+
+def test_overload_linear_stand_in_recovers_at_once(tmp_path):
+    # the stand-in is linear, so the burst's error ends with the burst
+    found = run(tmp_path, "overload")
+    assert found["overload_linear_vppd"] == pytest.approx(0.225 * 4 * DIVIDER, rel=1e-3)
+    assert found["overload_before_error_v"] < 1e-4
+    assert found["overload_recovery_dm_us"] < 0.005
+    assert found["overload_recovery_cm_us"] == 0
+    assert found["overload_recovery_us"] < 0.005
+    assert found["overload_cm_low_v"] == pytest.approx(0.5, abs=1e-4)
+    assert found["overload_cm_high_v"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_overload_common_mode_judged_on_absolute_values(tmp_path):
+    # 12 mV of common-mode offset is out of the band for the whole window,
+    # though it is the same in the linear run
+    found = run(tmp_path, "overload", cmoff=0.012)
+    assert found["overload_recovery_cm_us"] == pytest.approx(5, abs=0.002)
+    assert found["overload_recovery_us"] == pytest.approx(5, abs=0.002)
+    assert found["overload_recovery_cm_linear_us"] == 0
+    assert found["overload_linear_cm_high_v"] == pytest.approx(0.512, abs=1e-4)
+
+
+def test_overload_slew_limited_stand_in_recovers_late(tmp_path):
+    # at 5 V/us the full-scale tone still follows, the burst does not
+    found = run(tmp_path, "overload", rise=5e6, fall=5e6)
+    assert found["overload_before_error_v"] < 1e-3
+    assert 0.05 < found["overload_recovery_dm_us"] < 5
+    assert found["overload_recovery_us"] == found["overload_recovery_dm_us"]
+
+
+def test_overload_without_full_scale_gives_no_figure(tmp_path):
+    found = run(tmp_path, "overload", g10=2)
+    assert found["overload_linear_vppd"] == pytest.approx(0.225 * 2 * DIVIDER, rel=1e-3)
+    assert "overload_recovery_us" not in found

@@ -22,7 +22,10 @@ XMN8 d8 cmc 0 0 sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.4
 VD7 d7 0 0.5
 VD8 d8 0 0.5
 
-XDUT outp outn vocm cmc vbn vdd 0 cmfb
+XDUT outp outn vocm cmc vbn pd vdd 0 cmfb
+
+* power-down line at its working level
+VPD pd 0 0
 
 .control
 save v(cmc) v(cm) i(VSUPPLY) i(VOCM)

@@ -6,7 +6,11 @@
 .param vdd=1.2 vcm_in=0.3 rvocm=2k
 
 * circuit under test
-XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew
+XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew
+
+* power-down pin held low, on
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
 
 * mixer output resistance, noiseless so noise is referred to the source
 RSP srcp inp 100 noisy=0

@@ -47,7 +47,9 @@ $cells_line
 .include hayslew_top.spice
 
 * circuit under test, inputs at the mixer common mode
-XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew
+XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
 VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 0
 VG0 gain0 0 0

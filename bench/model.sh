@@ -60,15 +60,15 @@ $circuit_lines
 
 * Hold each spare's cmc at the circuit's level and move either its output
 * common mode or cmc by 10 mV.
-XCMA cma_out cma_out vocm cma_cmc xdut.vbn vdd 0 cmfb
+XCMA cma_out cma_out vocm cma_cmc xdut.vbn 0 vdd 0 cmfb
 VCMA_OUT cma_out 0 0.5
 BCMA cma_hold 0 v=v(xdut.cmc)
 VCMA cma_hold cma_cmc 0
-XCMB cmb_out cmb_out vocm cmb_cmc xdut.vbn vdd 0 cmfb
+XCMB cmb_out cmb_out vocm cmb_cmc xdut.vbn 0 vdd 0 cmfb
 VCMB_OUT cmb_out 0 0.51
 BCMB cmb_hold 0 v=v(xdut.cmc)
 VCMB cmb_hold cmb_cmc 0
-XCMC cmc_out cmc_out vocm cmc_cmc xdut.vbn vdd 0 cmfb
+XCMC cmc_out cmc_out vocm cmc_cmc xdut.vbn 0 vdd 0 cmfb
 VCMC_OUT cmc_out 0 0.5
 BCMC cmc_hold 0 v=v(xdut.cmc)+0.01
 VCMC cmc_hold cmc_cmc 0
@@ -127,7 +127,9 @@ EOF
 cat > model_tran_transistors.sp <<EOF
 * Hayslew slew step at $corner, transistors
 $circuit_lines
-XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew
+XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
 VG1 gain1 0 0
 VG0 gain0 0 0
 IREF 0 iref 20u
@@ -197,7 +199,9 @@ EOF
 cat > model_noise_transistors.sp <<EOF
 * Hayslew noise at $corner, transistors
 $circuit_lines
-XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew
+XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
 VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 {vdd}
 VG0 gain0 0 0

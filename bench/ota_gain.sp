@@ -15,7 +15,11 @@ XMB3 vbp vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.35u p
 * ADC sampling capacitors, stage-3 drains tied to the outputs
 CLP outp 0 2p
 CLN outn 0 2p
-XDUT vgp vgn outp outn outp outn cmc vbp vbn vdd 0 ota
+XDUT vgp vgn outp outn outp outn cmc vbp vbn pd pdb vdd 0 ota
+
+* power-down lines at their working levels
+VPD pd 0 0
+VPDB pdb 0 {vdd}
 
 * Hold the output common mode at 0.5 V through cmc and the differential
 * output at zero through the gates, with integrators of 1 nS into 1 F. Both

@@ -81,7 +81,9 @@ $cells_line
 .param vcm_in=0.3
 
 * circuit under test at code 00 (0 dB)
-XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew
+XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
 VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 0
 VG0 gain0 0 0

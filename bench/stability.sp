@@ -15,6 +15,8 @@
 VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 0
 VG0 gain0 0 0
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
 
 * mixer side at 0.3 V through 100 ohm
 VINP srcp 0 {vcm_in}
@@ -31,11 +33,11 @@ RVOCM vocm_ref vocm 2k
 IREF 0 iref 20u
 
 * top level with the stage-3 drains, the gates and the CMFB output kept apart
-XBIAS iref vbp vbn vdd 0 bias
-XDECODE gain1 gain0 sel0 sel6 sel12 vdd 0 gain_decode
+XBIAS iref vbp vbn pd pdo pdb vdd 0 bias
+XDECODE gain1 gain0 pd sel0 sel6 sel12 pdo pdb vdd 0 gain_decode
 XNETWORK inp inn outp outn vgp vgn sel0 sel6 sel12 0 gain_network
-XCMFB outp outn vocm cmc vbn vdd 0 cmfb
-XOTA gate_p gate_n outp outn o3p o3n cmc_ota vbp vbn vdd 0 ota
+XCMFB outp outn vocm cmc vbn pdo vdd 0 cmfb
+XOTA gate_p gate_n outp outn o3p o3n cmc_ota vbp vbn pdo pdb vdd 0 ota
 
 * differential probe at the OTA gates
 * Every probe is a 0 V series source and a 0 A shunt source, so both sides keep

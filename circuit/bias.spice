@@ -1,19 +1,31 @@
 * Hayslew bias
 
-.subckt bias iref vbp vbn vdd vss
+.subckt bias iref vbp vbn pin pd pdb vdd vss
 
 * take the reference current
 XMB1 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA, unit of every NMOS mirror
-XRBN iref vbn vss rhigh w=1u l=13.4u ; 20 kohm filter to the sink gates
+XMSN iref pdb fn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; carries no DC current, so it leaves vbn at the diode's voltage
+XRBN fn vbn vss rhigh w=1u l=13.4u ; 20 kohm filter to the sink gates
 XCBN vbn vss cap_cmim w=25.8u l=25.8u
 
 * make the tail gate line
-XMB2 pb vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 40 uA
+XMB2 pm vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 40 uA
+XMSP pm pd pb vdd sg13_lv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.5u ; as XMB3, its 14 mV at 40 uA takes 0.35 % off the tail current
 XMB3 pb pb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.5u ; twelfth of the stage-1 tail, same fingers
 XRBP pb vbp vss rhigh w=1u l=13.4u
 XCBP vdd vbp cap_cmim w=25.8u l=25.8u
 
+* pull an open pd pin high
+XMPU pin vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.3 to 1.1 uA into a pin held low
+
+* Take both gate lines to their rails in power-down. The series switches
+* open the reference's path to vbn and the tail line's mirror, so iref flows
+* to vss through XMB1 alone and XMB2 leaks no current from vdd.
+XMPDN vbn pd vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nA of leakage, under 0.1 mV across XRBN while on
+XMPDP vbp pdb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts pb with vbp through XRBP
+
 * add estimated wire loads
 XWN vbn vss cparasitic c=20f
 XWP vbp vss cparasitic c=20f
+XWPD pin vss cparasitic c=20f
 .ends bias

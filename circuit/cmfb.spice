@@ -14,24 +14,29 @@ XR9 n8 n9 vss rhigh w=1u l=13.4u
 XR10 n9 b vss rhigh w=1u l=13.4u
 .ends cmfb_string10
 
-.subckt cmfb outp outn vocm cmc vbn vdd vss
+.subckt cmfb outp outn vocm cmc vbn pd vdd vss
 
 * divide the outputs a third of the way to vdd
 XRP1 outp gp vss rhigh w=1u l=13.4u ; 20 kohm, 12 uA of output current at 0.5 V
 XRP2 gp rp vss rhigh w=1u l=13.4u
-XRP3 rp vdd vss rhigh w=1u l=13.4u
+XRP3 rp top vss rhigh w=1u l=13.4u
 XRN1 outn gn vss rhigh w=1u l=13.4u
 XRN2 gn rn vss rhigh w=1u l=13.4u
-XRN3 rn vdd vss rhigh w=1u l=13.4u
+XRN3 rn top vss rhigh w=1u l=13.4u
 
 * Divide vocm with ten times the resistance of the output dividers, from the
 * same units so the ratio still matches, to keep the pin current near 2 uA.
 XRA1 vocm ga vss cmfb_string10
 XRA2 ga ra vss cmfb_string10
-XRA3 ra vdd vss cmfb_string10
+XRA3 ra top vss cmfb_string10
 XRB1 vocm gb vss cmfb_string10
 XRB2 gb rb vss cmfb_string10
-XRB3 rb vdd vss cmfb_string10
+XRB3 rb top vss cmfb_string10
+
+* feed the four dividers from one switch
+* A common switch drops the same voltage on every divider, so the divided
+* outputs and the divided vocm still meet at equal common modes.
+XMSW top pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; PDSWITCH
 
 * compare the outputs with vocm
 XMCT1 tail1 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
@@ -50,6 +55,9 @@ XMCL3 cmc dn vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40
 XMCL4 nm dp vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u
 XMCN1 nm nm vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 um, matched to XMCN2
 XMCN2 cmc nm vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* hold cmc at vss in power-down
+XMCLAMP cmc pd vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leaks pA into cmc while working
 
 * compensate across the controlled sinks, common mode only
 XCXP outp cmc cap_cmim w=31.6u l=31.6u ; 1.5 pF, common-mode crossover near 6 MHz

@@ -1,6 +1,6 @@
 * Hayslew three-stage OTA
 
-.subckt ota vgp vgn outp outn o3p o3n cmc vbp vbn vdd vss
+.subckt ota vgp vgn outp outn o3p o3n cmc vbp vbn pd pdb vdd vss
 
 * amplify at the input pair
 * Keep PMOS fingers at 20 um or less: in the kit's models 40 um fingers raise
@@ -33,6 +33,12 @@ XMN5 o3n vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd
 XMN6 o3p vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 XMN7 o3n cmc vss vss sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; 160 to 200 uA with the code, gm sets the common-mode loop gain
 XMN8 o3p cmc vss vss sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+
+* clamp the stage-2 and stage-3 gates in power-down
+XMX1P x1p pd vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 3 um for the row's three tracks, 1 um long to leak little while on
+XMX1N x1n pd vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMX2P x2p pdb vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMX2N x2n pdb vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * compensate, nested Miller
 XCM1PA outp x1p cap_cmim w=67.1u l=67.1u ; 13.5 pF a side in two halves

@@ -3,7 +3,9 @@
 .param step_in=0.21
 
 * circuit under test at code 00 (0 dB)
-XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew
+XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
 VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 0
 VG0 gain0 0 0
@@ -52,17 +54,17 @@ VSPC_OUTN spc_outn 0 0.5
 * them by their flattened names, which the layout's labels keep. The static
 * network gives the gates somewhat less than the transient does at mid-edge
 * (0.16 against 0.19 V at tt), so the split and the bound err low.
-XSPLIT spc_vgp spc_vgn split_out split_out split_out split_out xdut.cmc xdut.vbp xdut.vbn vdd 0 ota
+XSPLIT spc_vgp spc_vgn split_out split_out split_out split_out xdut.cmc xdut.vbp xdut.vbn 0 vdd vdd 0 ota
 VSPLIT_OUT split_out 0 0.5
 BSPLIT_X1P xsplit.x1p 0 v=(v(xdut.xota.x1p)+v(xdut.xota.x1n))/2
 BSPLIT_X1N xsplit.x1n 0 v=(v(xdut.xota.x1p)+v(xdut.xota.x1n))/2
 
 * steer stage 2 of two more spares fully, one each way, outputs at mid-edge
-XPEAKP xdut.vgp xdut.vgn peakp_out peakp_out peakp_out peakp_out xdut.cmc xdut.vbp xdut.vbn vdd 0 ota
+XPEAKP xdut.vgp xdut.vgn peakp_out peakp_out peakp_out peakp_out xdut.cmc xdut.vbp xdut.vbn 0 vdd vdd 0 ota
 VPEAKP_OUT peakp_out 0 0.5
 BPEAKP_X1P xpeakp.x1p 0 v=(v(xdut.xota.x1p)+v(xdut.xota.x1n))/2+0.2
 BPEAKP_X1N xpeakp.x1n 0 v=(v(xdut.xota.x1p)+v(xdut.xota.x1n))/2-0.2
-XPEAKN xdut.vgp xdut.vgn peakn_out peakn_out peakn_out peakn_out xdut.cmc xdut.vbp xdut.vbn vdd 0 ota
+XPEAKN xdut.vgp xdut.vgn peakn_out peakn_out peakn_out peakn_out xdut.cmc xdut.vbp xdut.vbn 0 vdd vdd 0 ota
 VPEAKN_OUT peakn_out 0 0.5
 BPEAKN_X1P xpeakn.x1p 0 v=(v(xdut.xota.x1p)+v(xdut.xota.x1n))/2-0.2
 BPEAKN_X1N xpeakn.x1n 0 v=(v(xdut.xota.x1p)+v(xdut.xota.x1n))/2+0.2

@@ -14,9 +14,9 @@ PITCH = 1.5
 UNIT = {"w": "1u", "l": "13.4u"}
 UNITS = 68
 
-# M2 tracks below the array
+# M2 tracks below the array; top joins the dividers' switched ends
 Y_VOCM = -1.2
-Y_VDD = -1.9
+Y_TOP = -1.9
 Y_OUT = -2.7
 
 # M2 tracks between the array and the NMOS gates
@@ -31,7 +31,7 @@ Y_PTAP = 28.2
 Y_WELL = 30.5
 Y_NTAP_LOW = 31.0
 Y_PMOS = 33.5
-Y_PMOS_TRACK = {"nm": 37.5, "dn": 39.5, "dp": 41.5, "cmc": 43.5}
+Y_PMOS_TRACK = {"nm": 37.5, "dn": 39.5, "dp": 41.5, "cmc": 43.5, "top": 45.5}
 Y_NTAP = 54.5
 Y_WELL_TOP = 56.5
 
@@ -48,15 +48,19 @@ TRACK = 0.3
 TAB = 0.14
 PAD_DROP = 0.55
 X_VDD = -2.0
+X_PD = 18.5
 
 N_LONG = {"w": "8u", "l": "2u", "ng": 1}
 N_TAIL = {"w": "2u", "l": "1u", "ng": 1}
 N_MIRROR = {"w": "4u", "l": "4u", "ng": 1}
 P_LOAD = {"w": "40u", "l": "4u", "ng": 2}
 P_DUMMY = {"w": "20u", "l": "4u", "ng": 1}
+N_CLAMP = {"w": "1u", "l": "1u", "ng": 1}
+P_SWITCH = {"w": "40u", "l": "0.5u", "ng": 2}
 
 # left strip, gate, right strip; None marks a dummy tied to the rail
 NMOS_ROW = [
+    ("MCLAMP", N_CLAMP, ("vss", "pd", "cmc")),
     ("dummy", N_MIRROR, None),
     ("MCN1", N_MIRROR, ("vss", "nm", "nm")),
     ("MCN2", N_MIRROR, ("vss", "nm", "cmc")),
@@ -75,6 +79,7 @@ NMOS_ROW = [
 
 # strips left to right, gate
 PMOS_ROW = [
+    ("MSW", P_SWITCH, (("vdd", "top", "vdd"), "pd")),
     ("dummy", P_DUMMY, None),
     ("MCL3", P_LOAD, (("vdd", "cmc", "vdd"), "dn")),
     ("MCL1", P_LOAD, (("vdd", "dn", "vdd"), "dn")),
@@ -144,7 +149,7 @@ def draw_array(top):
         taps[gate] = strap(top, pads[index[(side, 1)]][1], pads[index[(side, 2)]][1])
         taps[middle] = strap(top, pads[index[(side, 2)]][0], pads[index[(side, 3)]][0])
 
-    # tie the dummies to the vdd ends beside them
+    # tie the dummies to the switched ends beside them
     for dummy, neighbour in ((0, index[("a", 30)]), (UNITS - 1, index[("b", 30)])):
         bottom, upper = pads[dummy]
         strap(top, bottom, pads[neighbour][0])
@@ -155,8 +160,8 @@ def draw_array(top):
 
     ends = {
         "vocm": [pads[index[("a", 1)]][0], pads[index[("b", 1)]][0]],
-        "vdd_bottom": [pads[index[("a", 30)]][0], pads[index[("b", 30)]][0]],
-        "vdd_top": [pads[index[("p", 3)]][1], pads[index[("n", 3)]][1]],
+        "top_low": [pads[index[("a", 30)]][0], pads[index[("b", 30)]][0]],
+        "top_high": [pads[index[("p", 3)]][1], pads[index[("n", 3)]][1]],
         "outp": pads[index[("p", 1)]][0],
         "outn": pads[index[("n", 1)]][0],
     }
@@ -176,17 +181,17 @@ def draw_array_wiring(top, taps, ends):
     kit.wire(top, "metal2", [(xs[0], Y_VOCM), (xs[1], Y_VOCM)], TRACK)
     kit.pin(top, "metal2", "vocm", xs[0] - 0.15, Y_VOCM - 0.15, xs[0] + 0.85, Y_VOCM + 0.15)
 
-    xs = [down_tab(top, pad, Y_VDD) for pad in ends["vdd_bottom"]]
-    kit.wire(top, "metal2", [(X_VDD, Y_VDD), (xs[1], Y_VDD)], TRACK)
-    kit.pin(top, "metal2", "vdd", xs[1] - 1.0, Y_VDD - 0.15, xs[1], Y_VDD + 0.15)
+    xs = [down_tab(top, pad, Y_TOP) for pad in ends["top_low"]]
+    kit.wire(top, "metal2", [(xs[0], Y_TOP), (xs[1], Y_TOP)], TRACK)
+    kit.label(top, "metal2", "top", xs[1], Y_TOP)
 
-    # take the top ends of the output dividers down to the vdd track
-    for pad in ends["vdd_top"]:
+    # take the top ends of the output dividers down to the same track
+    for pad in ends["top_high"]:
         x = pad.center().x
         y = (pad.bottom + pad.top) / 2
         kit.via(top, "metal1", "metal3", x, y)
-        kit.wire(top, "metal3", [(x, y), (x, Y_VDD)], TRACK)
-        kit.via(top, "metal2", "metal3", x, Y_VDD)
+        kit.wire(top, "metal3", [(x, y), (x, Y_TOP)], TRACK)
+        kit.via(top, "metal2", "metal3", x, Y_TOP)
 
     feeds = {}
     for net in ("outp", "outn"):
@@ -303,7 +308,7 @@ def draw_nmos(top, centre, gate_x):
         if net in RISERS:
             kit.via(top, "metal2", "metal3", centre + RISERS[net], y)
     xs = [x for name, device, nets in row for x in (device.boxes("activ")[0].left, device.boxes("activ")[0].right)]
-    return min(xs), max(xs)
+    return (min(xs), max(xs)), pads["MCLAMP"]
 
 
 def draw_pmos(top, centre):
@@ -337,8 +342,18 @@ def draw_pmos(top, centre):
         (x1, y), (x2, _) = pads[first], pads[second]
         kit.box(top, "metal1", x1, y - 0.1, x2, y + 0.1)
 
+    # take the switch's drain down to the dividers' track below the array
+    x_top = track_x["top"][0]
+    y = Y_PMOS_TRACK["top"]
+    kit.wire(top, "metal2", [(x_top - 0.3, y), (x_top + 0.3, y)], TRACK)
+    kit.via(top, "metal2", "metal3", x_top, y)
+    kit.wire(top, "metal3", [(x_top, Y_TOP), (x_top, y)], TRACK)
+    kit.via(top, "metal2", "metal3", x_top, Y_TOP)
+
     # drain tracks and their risers from the NMOS side; cmc goes on to the capacitors
     for net, y in Y_PMOS_TRACK.items():
+        if net == "top":
+            continue
         x_riser = centre + RISERS[net]
         xs = track_x[net] + [x_riser]
         kit.wire(top, "metal2", [(min(xs), y), (max(xs), y)], TRACK)
@@ -347,7 +362,17 @@ def draw_pmos(top, centre):
         y_high = Y_CAP + 0.5 if net == "cmc" else y
         kit.wire(top, "metal3", [(x_riser, y_low), (x_riser, y_high)], TRACK)
     xs = [x for name, device, nets in row for x in (device.boxes("activ")[0].left, device.boxes("activ")[0].right)]
-    return min(xs), max(xs)
+    return (min(xs), max(xs)), pads["MSW"]
+
+
+def draw_power_down(top, clamp_pad, switch_pad):
+    """Join the gates of the cmc clamp and the divider switch on a riser left of the rows."""
+    for x, y in (clamp_pad, switch_pad):
+        kit.box(top, "metal1", X_PD, y - 0.1, x, y + 0.1)
+        kit.via(top, "metal1", "metal3", X_PD, y)
+    kit.wire(top, "metal3", [(X_PD, clamp_pad[1]), (X_PD, switch_pad[1])], TRACK)
+    y = (clamp_pad[1] + switch_pad[1]) / 2
+    kit.pin(top, "metal3", "pd", X_PD - 0.15, y - 0.5, X_PD + 0.15, y + 0.5)
 
 
 def draw_ties(top, nmos_span, pmos_span):
@@ -363,8 +388,9 @@ def draw_ties(top, nmos_span, pmos_span):
         kit.ntap(top, left, y, round(right - left, 2), 1)
         kit.wire(top, "metal1", [(X_VDD, y + 0.5), (left + 0.5, y + 0.5)], 0.4)
         kit.via(top, "metal1", "metal3", X_VDD, y + 0.5)
-    kit.via(top, "metal2", "metal3", X_VDD, Y_VDD)
-    kit.wire(top, "metal3", [(X_VDD, Y_VDD), (X_VDD, Y_NTAP + 0.5)], TRACK)
+    kit.wire(top, "metal3", [(X_VDD, Y_NTAP_LOW + 0.5), (X_VDD, Y_NTAP + 0.5)], TRACK)
+    y = (Y_NTAP_LOW + Y_NTAP) / 2 + 0.5
+    kit.pin(top, "metal3", "vdd", X_VDD - 0.15, y - 0.5, X_VDD + 0.15, y + 0.5)
 
 
 def draw_capacitors(top, centre, feeds):
@@ -390,8 +416,9 @@ def build(path):
     taps, ends = draw_array(top)
     centre = (unit_x(0) + unit_x(UNITS - 1) + 1.0) / 2
     feeds, gate_x = draw_array_wiring(top, taps, ends)
-    nmos_span = draw_nmos(top, centre, gate_x)
-    pmos_span = draw_pmos(top, centre)
+    nmos_span, clamp_pad = draw_nmos(top, centre, gate_x)
+    pmos_span, switch_pad = draw_pmos(top, centre)
+    draw_power_down(top, clamp_pad, switch_pad)
     draw_ties(top, nmos_span, pmos_span)
     draw_capacitors(top, centre, feeds)
     return kit.write(layout, top, path)

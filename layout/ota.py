@@ -29,11 +29,12 @@ TRUNK = {
     "tail": -31.0, "tail2": 31.0,
     "vbp": -32.2, "vbn": 32.2,
     "vss": -33.4, "vdd": 33.4,
-    "cmc": -34.6,
+    "cmc": -34.6, "pd": 34.6,
+    "pdb": -35.8,
 }
 EDGE = 36.0
 
-PORTS = ["vgp", "vgn", "o3p", "o3n", "cmc", "vbp", "vbn", "vdd", "vss"]
+PORTS = ["vgp", "vgn", "o3p", "o3n", "cmc", "vbp", "vbn", "pd", "pdb", "vdd", "vss"]
 INNER = ["tail", "x1p", "x1n", "m1", "tail2", "x2p", "x2n", "m2"]
 
 
@@ -97,6 +98,10 @@ ROW_SINKS = [
     (nmos(24, 1, 3), "cmc", "vss", "o3p", True),
     N_DUMMY_8,
 ]
+
+# power-down clamps: stage-2 gates to vss, stage-3 gates to vdd
+ROW_CLAMPS_N = [(nmos(3, 1, 1), "pd", "vss", "x1p", False), (nmos(3, 1, 1), "pd", "vss", "x1n", True)]
+ROW_CLAMPS_P = [(pmos(3, 1, 1), "pdb", "vdd", "x2p", False), (pmos(3, 1, 1), "pdb", "vdd", "x2n", True)]
 
 # resistors left to right, bottom and top nets
 RESISTOR = {"w": "1u", "l": "6.65u"}
@@ -377,7 +382,10 @@ def build():
     layout, top = kit.new_layout("ota")
     wiring = Wiring(top)
 
-    # output stage and stage-2 loads, and the tail, in the vdd well
+    # stage-3 gate clamps above the output stage, in the same vdd well
+    clamps_top = 5.5
+    well_tie(top, wiring, clamps_top + 0.5)
+    draw_row(top, wiring, "clamps_p", ROW_CLAMPS_P, clamps_top)
     well_top = 0.0
     well_tie(top, wiring, well_top - 1.5)
     y = draw_row(top, wiring, "output_loads", ROW_OUTPUT_LOADS, well_top - 2.5)
@@ -385,7 +393,7 @@ def build():
     y = draw_row(top, wiring, "tail", ROW_TAIL, y - 3.0)
     well_tie(top, wiring, y - 1.8)
     well_bottom = y - 2.3
-    kit.nwell(top, -EDGE - 0.5, well_bottom, EDGE + 0.5, well_top)
+    kit.nwell(top, -EDGE - 0.5, well_bottom, EDGE + 0.5, clamps_top + 2.0)
 
     # input pair in its own well inside the guard ring
     pair_top = well_bottom - 3.0
@@ -408,6 +416,8 @@ def build():
     y = draw_row(top, wiring, "stage2", ROW_STAGE2, y - 1.5)
     y = substrate_tie(top, wiring, y - 1.0)
     y = draw_row(top, wiring, "sinks", ROW_SINKS, y - 1.5)
+    y = substrate_tie(top, wiring, y - 1.0)
+    y = draw_row(top, wiring, "clamps_n", ROW_CLAMPS_N, y - 1.5)
     y = substrate_tie(top, wiring, y - 1.0)
 
     # Miller capacitors, their buses fed from the trunks

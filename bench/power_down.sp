@@ -133,8 +133,11 @@ foreach code 00 01 10
   let err = errp+(errn-errp)*(errn gt errp)
   meas tran err_edge find err at=1u
   meas tran err_end max err from=3.5u to=4u
-  meas tran t_last when err=0.01 cross=last from=1u
-  let wake_us = (t_last-1u)*1e6
+
+  * Take the last step above 10 mV, within one 5 ns step of the crossing,
+  * because a measure of the crossing fails on a wake that never settles.
+  let late = time*(err gt 0.01)*(time ge 1u)
+  let wake_us = (vecmax(late)-1u)*1e6
   let awake = $state_ok*(err_edge gt 0.01)*(err_end lt 0.01)
   if awake eq 0
     echo "power_down: code $code did not return to the working state, so its wake time is the whole run after the edge"

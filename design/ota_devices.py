@@ -11,22 +11,26 @@ SUPPLIES = ("vdd", "vss")
 
 # each role as (type, gate or None for any, the two channel nets, the drain among them), OTA nets
 ROLES = {
-    "xmpt": ("p", None, ("tail", "vdd"), "tail"),
+    "xmpt": ("p", "vbp", ("tail", "vdd"), "tail"),
     "xmp1": ("p", "vgp", ("x1p", "tail"), "x1p"),
     "xmp2": ("p", "vgn", ("x1n", "tail"), "x1n"),
-    "xmn1l": ("n", None, ("x1p", "vss"), "x1p"),
-    "xmn2l": ("n", None, ("x1n", "vss"), "x1n"),
-    "xmnt2": ("n", None, ("tail2", "vss"), "tail2"),
+    "xmn1l": ("n", "m1", ("x1p", "vss"), "x1p"),
+    "xmn2l": ("n", "m1", ("x1n", "vss"), "x1n"),
+    "xmnt2": ("n", "vbn", ("tail2", "vss"), "tail2"),
     "xmn3": ("n", "x1p", ("x2p", "tail2"), "x2p"),
     "xmn4": ("n", "x1n", ("x2n", "tail2"), "x2n"),
-    "xmp3l": ("p", None, ("x2p", "vdd"), "x2p"),
-    "xmp4l": ("p", None, ("x2n", "vdd"), "x2n"),
+    "xmp3l": ("p", "m2", ("x2p", "vdd"), "x2p"),
+    "xmp4l": ("p", "m2", ("x2n", "vdd"), "x2n"),
     "xmp5": ("p", "x2p", ("o3n", "vdd"), "o3n"),
     "xmp6": ("p", "x2n", ("o3p", "vdd"), "o3p"),
     "xmn5": ("n", "vbn", ("o3n", "vss"), "o3n"),
     "xmn6": ("n", "vbn", ("o3p", "vss"), "o3p"),
     "xmn7": ("n", "cmc", ("o3n", "vss"), "o3n"),
     "xmn8": ("n", "cmc", ("o3p", "vss"), "o3p"),
+    "xmx1p": ("n", "pd", ("x1p", "vss"), "x1p"),
+    "xmx1n": ("n", "pd", ("x1n", "vss"), "x1n"),
+    "xmx2p": ("p", "pdb", ("x2p", "vdd"), "x2p"),
+    "xmx2n": ("p", "pdb", ("x2n", "vdd"), "x2n"),
 }
 MILLER = {"xcm1p": ("outp", "x1p"), "xcm1n": ("outn", "x1n"),
           "xcm2p": ("outn", "x2p"), "xcm2n": ("outp", "x2n")}

@@ -13,7 +13,7 @@ BENCH = ROOT / "bench"
 STANDIN = ROOT / "tests" / "cases" / "bench_standin.spice"
 
 DEFAULTS = {"g00": 1, "g01": 2, "g10": 4, "cubic": 0, "offset": 0, "cmoff": 0, "rise": 1e12, "fall": 1e12,
-            "pole": 1e12, "idd": 1e-3, "settle": 1e-9}
+            "pole": 1e12, "idd": 1e-3, "settle": 1e-9, "ioff": 0, "rpull": 1e9}
 
 # the stand-in's pins end in 1 kohm, behind the testbench's 100 ohm
 DIVIDER = 1000 / 1100
@@ -22,9 +22,11 @@ DIVIDER = 1000 / 1100
 def run(folder, bench, **values):
     """Run a testbench's own lines on the stand-in and return its figures."""
     print(f"running bench/{bench}.sp on the stand-in with {values}")
-    fixture = (BENCH / "fixture.inc").read_text().replace(".include ../circuit/hayslew.spice", f".include {STANDIN}")
+    circuit = ".include ../circuit/hayslew.spice"
+    fixture = (BENCH / "fixture.inc").read_text().replace(circuit, f".include {STANDIN}")
     lines = (BENCH / f"{bench}.sp").read_text().split("\n")[1:]
-    body = "\n".join(fixture if line.strip() == ".include fixture.inc" else line for line in lines)
+    body = "\n".join(fixture if line.strip() == ".include fixture.inc" else
+                     f".include {STANDIN}" if line.strip() == circuit else line for line in lines)
     params = DEFAULTS | values
     lines = [*(f".param {name}={value}" for name, value in params.items()), body]
     done = typical_deck.run(folder, f"{bench} on the stand-in", lines, 300)
@@ -151,3 +153,34 @@ def test_noise_of_the_pin_terminations(tmp_path):
     boltzmann, kelvin = 1.380649e-23, 300.15
     expected = math.sqrt(2) * 0.1 * math.sqrt(4 * boltzmann * kelvin * 1e3) * 1e9
     assert found["vn_1mhz_nv"] == pytest.approx(expected, rel=0.01)
+
+
+# The stand-in draws ioff with pd high, and an open pin rests at vdd through
+# its pull-up; after pd falls the outputs rise from 0 V with the settle time
+# constant, so they are 10 mV from 0.5 V after settle*ln(50).
+def test_power_down_current_and_wake(tmp_path):
+    found = run(tmp_path, "power_down", settle=0.2e-6, idd=1.6e-3, ioff=0.3e-6)
+    for code in ("00", "01", "10"):
+        assert found[f"pd_current_ua_high_{code}"] == pytest.approx(0.3, rel=1e-3)
+        assert found[f"pd_current_ua_open_{code}"] == pytest.approx(0.3, rel=1e-3)
+        # the pins' 0.4 V terminations lift the input common mode by 100 mV / 11
+        assert found[f"pd_output_mv_{code}"] == pytest.approx(300 + 100 / 11, abs=0.1)
+    assert found["pd_current_ua"] == pytest.approx(0.3, rel=1e-3)
+    assert found["pd_wake_us"] == pytest.approx(0.2 * math.log(50), abs=0.01)
+
+
+# An open pin with no pull-up sits low, so that channel stays on.
+def test_power_down_open_pin_without_pull_up(tmp_path):
+    found = run(tmp_path, "power_down", settle=0.2e-6, idd=1.6e-3, ioff=0.3e-6, rpull=1e15)
+    assert found["pd_current_ua_high_00"] == pytest.approx(0.3, rel=1e-3)
+    assert found["pd_current_ua_open_00"] == pytest.approx(1600, rel=1e-3)
+    assert found["pd_current_ua"] == pytest.approx(1600, rel=1e-3)
+
+
+# A wake slower than the run, and a working state that the startup testbench
+# would refuse, both read as the whole run after the edge.
+@pytest.mark.parametrize("values", [{"settle": 1e-6, "idd": 1.6e-3}, {"settle": 0.2e-6, "idd": 1.0e-3},
+                                    {"settle": 0.2e-6, "idd": 1.6e-3, "cmoff": 0.03}])
+def test_power_down_wake_fails(tmp_path, values):
+    found = run(tmp_path, "power_down", **values)
+    assert found["pd_wake_us"] == pytest.approx(3)

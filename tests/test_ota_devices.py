@@ -42,7 +42,8 @@ def test_margins_take_every_finger(tmp_path):
 @pytest.mark.parametrize("wrong, message", [
     (("X4 x1n vgn tail tail", "X4 x1n vgn vdd tail"), "xdut.xota.x4 (pmos, drain x1n, gate vgn, source vdd)"),
     (("X0 tail vbp vdd vdd", "X0 tail vbp vss vdd"), "xdut.xota.x0 (pmos, drain tail, gate vbp, source vss)"),
-    (("vbp vbn vdd vss ota\n.ends hayslew", "vbp vbn vdd vss amp\n.ends hayslew"), "hayslew must hold exactly one ota"),
+    (("X37 x2p pdb vdd vdd", "X37 x2p pd vdd vdd"), "xdut.xota.x37 (pmos, drain x2p, gate pd, source vdd)"),
+    (("vbp vbn pd pdb vdd vss ota\n.ends hayslew", "vbp vbn pd pdb vdd vss amp\n.ends hayslew"), "hayslew must hold exactly one ota"),
 ])
 def test_margins_miswired(tmp_path, wrong, message):
     text = EXTRACTED.read_text()
@@ -65,7 +66,7 @@ def test_margins_least_finger(tmp_path, vgp, vgn):
     models = typical_deck.NGSPICE / "models"
     deck = [f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
             f".include {EXTRACTED}",
-            "XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew",
+            "XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew", "VPD pd 0 0", "VPDB xdut.pdb 0 1.2",
             "VSUPPLY vdd 0 1.2", f"VGP xdut.vgp 0 {vgp}", f"VGN xdut.vgn 0 {vgn}",
             "VBP xdut.vbp 0 0.6", "VBN xdut.vbn 0 0.5", "VCMC xdut.cmc 0 0.5",
             "VOUTP outp 0 0.5", "VOUTN outn 0 0.5",
@@ -105,7 +106,7 @@ def test_source_first_fingers_read_drain_side(tmp_path):
     models = typical_deck.NGSPICE / "models"
     deck = [f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
             f".include {EXTRACTED}",
-            "XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew",
+            "XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew", "VPD pd 0 0", "VPDB xdut.pdb 0 1.2",
             "VSUPPLY vdd 0 1.2", "VGP xdut.vgp 0 0.375", "VGN xdut.vgn 0 0.375",
             "VBP xdut.vbp 0 0.6", "VBN xdut.vbn 0 0.5", "VCMC xdut.cmc 0 0.5",
             "VOUTP outp 0 0.5", "VOUTN outn 0 0.5",

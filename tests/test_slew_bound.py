@@ -234,7 +234,7 @@ def test_probes(tmp_path):
 def test_probes_extracted(tmp_path):
     result, probes = write_probes(tmp_path, CASES / "ota_extracted.spice")
     assert result.returncode == 0, result.stderr
-    assert "29 devices in 20 roles, 2 dummies" in result.stdout
+    assert "33 devices in 24 roles, 2 dummies" in result.stdout
     sums = probe_sums(probes)
     ota = "@n.xdut.xota"
     assert sums["xmpt.ids"] == [f"abs({ota}.x0.nsg13_lv_pmos[ids])", f"abs({ota}.x1.nsg13_lv_pmos[ids])"]
@@ -251,6 +251,7 @@ def test_probes_extracted(tmp_path):
     assert sums["outn.c.xdut.xota.cw2"] == ["@c.xdut.xota.cw2[capacitance]"]
     assert sums["outp.c.xdut.xota.x24.s.junction"] == [
         f"(v(outp) ge 0)*{ota}.x24.nsg13_lv_nmos[cjd]+(1-(v(outp) ge 0))*{ota}.x24.nsg13_lv_nmos[cjs]"]
+    assert "x1p.c.xdut.xota.x35.d.junction" in sums and "x2n.c.xdut.xota.x38.s.junction" in sums
     assert not any(".x6." in vector or ".x9." in vector for found in sums.values() for vector in found)
     assert not any("cw3" in name or "cw4" in name for name in sums)
 

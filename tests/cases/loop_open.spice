@@ -4,7 +4,7 @@
 .param cin=2p gm1=1m r1=1meg c1s=4.547p gm2=1m r2=1k c2s=2.653p
 .param gmc=1m rc=100k ccs=53.05p gm3c=1m r3c=10k c3c=0.1989p
 
-.subckt ota vgp vgn outp outn o3p o3n cmc vbp vbn vdd vss
+.subckt ota vgp vgn outp outn o3p o3n cmc vbp vbn pd pdb vdd vss
 cgp vgp vss {cin}
 cgn vgn vss {cin}
 
@@ -36,19 +36,22 @@ rb1 vbp vss 1meg
 rb2 vbn vss 1meg
 .ends ota
 
-.subckt cmfb outp outn vocm cmc vbn vdd vss
+.subckt cmfb outp outn vocm cmc vbn pd vdd vss
 gcp cmc vss outp vocm {gmc/2}
 gcn cmc vss outn vocm {gmc/2}
 rout cmc vss 100meg
 .ends cmfb
 
-.subckt bias iref vbp vbn vdd vss
+.subckt bias iref vbp vbn pin pd pdb vdd vss
 rd iref vss 10k
 rp vbp vss 1meg
 rn vbn vss 1meg
 .ends bias
 
-.subckt gain_decode gain1 gain0 sel0 sel6 sel12 vdd vss
+.subckt gain_decode gain1 gain0 pd sel0 sel6 sel12 pdo pdb vdd vss
+rpd pd vss 1meg
+rpdo pdo vss 1k
+rpdb pdb vdd 1k
 rs0 sel0 vdd 1k
 rs6 sel6 vss 1k
 rs12 sel12 vss 1k

@@ -1,7 +1,7 @@
 * Hayslew OTA in the extracted style: flat, renumbered, a device a finger, coupling capacitors
 
 * ota, extracted by Magic
-.subckt ota vgp vgn outp outn o3p o3n cmc vbp vbn vdd vss
+.subckt ota vgp vgn outp outn o3p o3n cmc vbp vbn pd pdb vdd vss
 X0 tail vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u pre_layout=0
 X1 vdd vbp tail vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u pre_layout=0
 X2 x1p vgp tail tail sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u pre_layout=0
@@ -27,6 +27,10 @@ X21 o3n vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 X22 o3p vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u pre_layout=0
 X23 o3n cmc vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u pre_layout=0
 X24 vss cmc o3p vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u pre_layout=0
+X35 x1p pd vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u pre_layout=0
+X36 vss pd x1n vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u pre_layout=0
+X37 x2p pdb vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u pre_layout=0
+X38 vdd pdb x2n vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u pre_layout=0
 X25 outp x1p cap_cmim w=60u l=60u
 X26 x1p outp cap_cmim w=60u l=60u
 X27 outn x1n cap_cmim w=60u l=60u
@@ -46,12 +50,12 @@ Rfloat0 net_12_34 0 1e15
 Rtie0 o3p outp 1m
 .ends ota
 
-.subckt cmfb outp outn vocm cmc vbn vdd vss
+.subckt cmfb outp outn vocm cmc vbn pd vdd vss
 XCXP outp cmc cap_cmim w=30u l=30u
 XRP1 outp gp vss rhigh w=1u l=13.4u
 .ends cmfb
 
-.subckt hayslew inp inn outp outn vocm iref gain1 gain0 vdd vss
-XCMFB outp outn vocm cmc vbn vdd vss cmfb
-XOTA vgp vgn outp outn outp outn cmc vbp vbn vdd vss ota
+.subckt hayslew inp inn outp outn vocm iref gain1 gain0 pd vdd vss
+XCMFB outp outn vocm cmc vbn pd vdd vss cmfb
+XOTA vgp vgn outp outn outp outn cmc vbp vbn pd pdb vdd vss ota
 .ends hayslew

@@ -53,9 +53,10 @@ IREF_OPEN 0 open_iref 20u
 
 .options method=gear
 .control
-save v(outp) v(outn) i(VSUPPLY) i(VOPEN) v(pd) v(open_pd)
+save v(outp) v(outn) v(inp) v(inn) i(VSUPPLY) i(VOPEN) v(pd) v(open_pd)
 set worst_current = 0
 set worst_wake = 0
+set worst_shift = 0
 foreach code 00 01 10
   if $code = 00
     alterparam code1=0
@@ -90,6 +91,8 @@ foreach code 00 01 10
   meas tran idd_open_off avg idd_open from=20u to=21u
   meas tran outp_off avg v(outp) from=20u to=21u
   meas tran outn_off avg v(outn) from=20u to=21u
+  meas tran inp_off avg v(inp) from=20u to=21u
+  meas tran inn_off avg v(inn) from=20u to=21u
   meas tran pd_open_v avg v(open_pd) from=20u to=21u
 
   * The working state must be the one the startup testbench accepts,
@@ -104,6 +107,13 @@ foreach code 00 01 10
   echo "pd_current_ua_high_$code = $&current_high"
   echo "pd_current_ua_open_$code = $&current_open"
   echo "pd_output_mv_$code = $&out_off_mv"
+
+  * outputs against the input pins, which an unclamped cmc pulls apart
+  let shift_mv = abs(outp_off+outn_off-inp_off-inn_off)/2*1e3
+  echo "pd_output_shift_mv_$code = $&shift_mv"
+  if shift_mv > $worst_shift
+    set worst_shift = $&shift_mv
+  end
   echo "pd_open_pin_v_$code = $&pd_open_v"
   let pullup_ua = pin_on/1k*1e6
   echo "pd_pullup_ua_$code = $&pullup_ua"
@@ -152,5 +162,6 @@ foreach code 00 01 10
 end
 echo "pd_current_ua = $worst_current"
 echo "pd_wake_us = $worst_wake"
+echo "pd_output_shift_mv = $worst_shift"
 .endc
 .end

@@ -167,6 +167,7 @@ def test_power_down_current_and_wake(tmp_path):
         assert found[f"pd_output_mv_{code}"] == pytest.approx(300 + 100 / 11, abs=0.1)
     assert found["pd_current_ua"] == pytest.approx(0.3, rel=1e-3)
     assert found["pd_wake_us"] == pytest.approx(0.2 * math.log(50), abs=0.01)
+    assert found["pd_output_shift_mv"] == pytest.approx(0, abs=0.01)
 
 
 # An open pin with no pull-up sits low, so that channel stays on.

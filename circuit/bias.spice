@@ -9,8 +9,8 @@ XRBN fn vbn vss rhigh w=1u l=13.4u ; 20 kohm filter to the sink gates
 XCBN vbn vss cap_cmim w=25.8u l=25.8u
 
 * make the tail gate line
-XMB2 pm vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 40 uA
-XMSP pm pd pb vdd sg13_lv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.5u ; as XMB3, its 14 mV at 40 uA takes 0.35 % off the tail current
+XMB2 pb vbn sb vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 40 uA
+XMSB sb pdb vss vss sg13_lv_nmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; 0.35 mV at 40 uA takes 0.4 % off the tail current
 XMB3 pb pb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.5u ; twelfth of the stage-1 tail, same fingers
 XRBP pb vbp vss rhigh w=1u l=13.4u
 XCBP vdd vbp cap_cmim w=25.8u l=25.8u
@@ -20,7 +20,9 @@ XMPU pin vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98
 
 * Take both gate lines to their rails in power-down. The series switches
 * open the reference's path to vbn and the tail line's mirror, so iref flows
-* to vss through XMB1 alone and XMB2 leaks no current from vdd.
+* to vss through XMB1 alone and XMB2 leaks little from vdd. XMB2's switch
+* sits at its source because a PMOS at its drain, whose source is pb, had
+* too little gate drive at ss_cold.
 XMPDN vbn pd vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nA of leakage, under 0.1 mV across XRBN while on
 XMPDP vbp pdb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts pb with vbp through XRBP
 

@@ -4,7 +4,7 @@
 
 * take the reference current
 XMB1 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA, unit of every NMOS mirror
-XMSN iref pdb fn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; carries no DC current, so it leaves vbn at the diode's voltage
+XMSN iref pdb fn vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; carries no DC current, so it leaves vbn at the diode's voltage
 XRBN fn vbn vss rhigh w=1u l=13.4u ; 20 kohm filter to the sink gates
 XCBN vbn vss cap_cmim w=25.8u l=25.8u
 

@@ -3,7 +3,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-CROSSINGS := ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_hot_bcs,ff_cold_wcs
+CROSSINGS := ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_hot_bcs,ff_cold_wcs,sf_hot_hv,sf_hot_lv,fs_cold_lv,fs_cold_hv
 
 .PHONY: function layout model flow decode-netlist logic test pytest signoff crossings slew-currents clean
 

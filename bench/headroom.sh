@@ -9,6 +9,7 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 corner=${SIGNOFF_CORNER:-unnamed}
+vcm_in=${SIGNOFF_VCM_IN:-}
 figures=(tail_margin_mv pair_margin_mv tail2_margin_mv pair2_margin_mv)
 codes=(00 01 10)
 
@@ -25,9 +26,19 @@ fail() {
 source "$root/bench/whole_circuit.sh"
 cells_line=$(kit_cells_line "$header")
 
+# take the input common mode from the row's point, 0.3 V without one
+if [ -n "$vcm_in" ]; then
+    source_of_vcm="SIGNOFF_VCM_IN"
+else
+    vcm_in=0.3
+    source_of_vcm="the default, SIGNOFF_VCM_IN unset"
+fi
+[[ $vcm_in =~ ^[+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "input common mode '$vcm_in' is not a number"
+
 cd "$work"
 rm -f headroom.log headroom_margins.sp
 say "corner $corner, working in $work"
+say "input common mode $vcm_in V ($source_of_vcm)"
 
 write_top "$root"
 
@@ -46,13 +57,13 @@ cat headroom_devices.log
 $cells_line
 .include hayslew_top.spice
 
-* circuit under test, inputs at the mixer common mode
+* circuit under test, inputs at the mixer common mode of the run
 XDUT inp inn outp outn vocm iref gain1 gain0 vdd 0 hayslew
 VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 0
 VG0 gain0 0 0
-VINP srcp 0 0.3
-VINN srcn 0 0.3
+VINP srcp 0 $vcm_in
+VINN srcn 0 $vcm_in
 RSP srcp inp 100
 RSN srcn inn 100
 
@@ -112,4 +123,5 @@ for figure in "${figures[@]}"; do
     done
     echo "$figure = $least"
 done
+echo "vcm_in_v = $vcm_in"
 say "done"

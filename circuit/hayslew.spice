@@ -3,6 +3,7 @@
 .include bias.spice
 .include gain_decode.spice
 .include gain_network.spice
+.include vg_hold.spice
 .include cmfb.spice
 .include ota.spice
 
@@ -11,6 +12,9 @@ XBIAS iref vbp vbn vdd vss bias
 XDECODE gain1 gain0 sel0 sel6 sel12 vdd vss gain_decode
 XNETWORK inp inn outp outn vgp vgn sel0 sel6 sel12 vss gain_network
 XCMFB outp outn vocm cmc vbn vdd vss cmfb
+
+* summing-node hold, always on until the power-down pin is joined
+XHOLD vgp vgn outp outn vbp vss vdd vdd vss vg_hold
 
 * stage-3 drains tied to the outputs here, kept apart on the OTA for loop probes
 XOTA vgp vgn outp outn outp outn cmc vbp vbn vdd vss ota

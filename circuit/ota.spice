@@ -17,16 +17,16 @@ XR1N x1n m1 vss rhigh w=1u l=6.65u
 
 * drive stage 3 from a tailed pair, which passes no common mode from Cm1
 XMNT2 tail2 vbn vss vss sg13_lv_nmos w=52u l=1u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u ; 240 uA at its low drain voltage
-XMN3 x2p x1p tail2 vss sg13_lv_nmos w=144u l=1u ng=12 as=30.96p ad=27.36p ps=173.16u pd=148.56u ; near weak inversion, low VGS leaves the tail its headroom
-XMN4 x2n x1n tail2 vss sg13_lv_nmos w=144u l=1u ng=12 as=30.96p ad=27.36p ps=173.16u pd=148.56u
-XMP3L x2p m2 vdd vdd sg13_lv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u ; 117 uA from the stage 2 tail, gate at the midpoint
-XMP4L x2n m2 vdd vdd sg13_lv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u
+XMN3 x2p x1p tail2 vss sg13_lv_nmos w=216u l=1u ng=18 as=44.64p ad=41.04p ps=247.44u pd=222.84u ; near weak inversion, low VGS leaves the tail 25 mV at ss_cold
+XMN4 x2n x1n tail2 vss sg13_lv_nmos w=216u l=1u ng=18 as=44.64p ad=41.04p ps=247.44u pd=222.84u
+XMP3L x2p m2 vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 as=13.78p ad=9.88p ps=80.12u pd=53.52u ; 117 uA from the stage 2 tail, wide for a high x2 over the pair at ss_hot
+XMP4L x2n m2 vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 as=13.78p ad=9.88p ps=80.12u pd=53.52u
 XR2P x2p m2 vss rhigh w=1u l=6.65u ; 10 kohm a side
 XR2N x2n m2 vss rhigh w=1u l=6.65u
 
 * drive the outputs, crossed, mirrored from the stage 2 loads
-XMP5 o3n x2p vdd vdd sg13_lv_pmos w=96u l=0.5u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u ; 3.7 times the stage 2 load, 420 uA for the node-3 slew bound at ss_cold
-XMP6 o3p x2n vdd vdd sg13_lv_pmos w=96u l=0.5u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u
+XMP5 o3n x2p vdd vdd sg13_lv_pmos w=192u l=0.5u ng=12 as=41.28p ad=36.48p ps=229.16u pd=196.56u ; 3.7 times the stage 2 load in the same fingers, 420 uA for the node-3 slew bound at ss_cold
+XMP6 o3p x2n vdd vdd sg13_lv_pmos w=192u l=0.5u ng=12 as=41.28p ad=36.48p ps=229.16u pd=196.56u
 
 * sink stage 3, fixed part and common-mode controlled part
 XMN5 o3n vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 160 uA, eight times the bias diode

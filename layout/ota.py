@@ -55,12 +55,12 @@ N_DUMMY_8 = (nmos(8, 1, 1), "vss", "vss", "vss", False)
 # stage 3 and the stage-2 loads, common centroid between them
 ROW_OUTPUT_LOADS = [
     P_DUMMY_16,
-    (pmos(96, 0.5, 6), "x2p", "vdd", "o3n", False),
-    (pmos(13, 0.5, 1), "m2", "vdd", "x2p", False),
-    (pmos(13, 0.5, 1), "m2", "vdd", "x2n", False),
-    (pmos(13, 0.5, 1), "m2", "vdd", "x2n", True),
-    (pmos(13, 0.5, 1), "m2", "vdd", "x2p", True),
-    (pmos(96, 0.5, 6), "x2n", "vdd", "o3p", True),
+    (pmos(192, 0.5, 12), "x2p", "vdd", "o3n", False),
+    (pmos(26, 0.5, 2), "m2", "vdd", "x2p", False),
+    (pmos(26, 0.5, 2), "m2", "vdd", "x2n", False),
+    (pmos(26, 0.5, 2), "m2", "vdd", "x2n", True),
+    (pmos(26, 0.5, 2), "m2", "vdd", "x2p", True),
+    (pmos(192, 0.5, 12), "x2n", "vdd", "o3p", True),
     P_DUMMY_16,
 ]
 
@@ -77,7 +77,7 @@ LOADS = {"a": (nmos(6, 2, 1), "m1", "vss", "x1p"), "b": (nmos(6, 2, 1), "m1", "v
 ROW_LOADS = [N_DUMMY_6] + [(*LOADS[unit], index >= 5) for index, unit in enumerate("ababababab")] + [N_DUMMY_6]
 
 # stage-2 pair in common centroid about its tail
-STAGE2 = {"a": (nmos(72, 1, 6), "x1p", "tail2", "x2p"), "b": (nmos(72, 1, 6), "x1n", "tail2", "x2n")}
+STAGE2 = {"a": (nmos(108, 1, 9), "x1p", "tail2", "x2p"), "b": (nmos(108, 1, 9), "x1n", "tail2", "x2n")}
 ROW_STAGE2 = [
     N_DUMMY_12,
     (*STAGE2["a"], False),

@@ -267,7 +267,7 @@ BEGIN {
 
     # The peak is mostly recovery from the input edge, so the row also
     # takes the 10-90 % rate, where the output really slews.
-    printf "sr_error_pct = %.4g\n", peak_error > error_1090 ? peak_error : error_1090
+    printf "sr_error_pct = %.4g\n", (peak_error > error_1090 ? peak_error : error_1090)
     printf "gain_model_db_code00 = %.4g\n", g[1]
     printf "gain_model_db_code01 = %.4g\n", g[2]
     printf "gain_model_db_code10 = %.4g\n", g[3]

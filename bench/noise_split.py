@@ -9,6 +9,7 @@ from pathlib import Path
 GROUPS = (
     ("network", re.compile(r"^onoise_\w\.xdut\.xnetwork\.xs[pn]\.")),
     ("switch", re.compile(r"^onoise_\w\.xdut\.xnetwork\.xms")),
+    ("hold", re.compile(r"^onoise_\w\.xdut\.xhold\.")),
     ("ota", re.compile(r"^onoise_\w\.xdut\.x(ota|cmfb|bias)\.")),
 )
 LINE = re.compile(r"^(\S.*?) = (\S+)$")

@@ -28,6 +28,18 @@ def test_known_answer():
     assert found["vn_network_nv"] == pytest.approx(6 / 2.8, rel=1e-4)
     assert found["vn_switch_nv"] == pytest.approx(3 / 2.8, rel=1e-4)
     assert found["vn_ota_nv"] == pytest.approx(2 / 2.8, rel=1e-4)
+    assert found["vn_hold_nv"] == pytest.approx(0, abs=1e-9)
+    assert found["vn_other_nv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_summing_node_hold_has_its_own_share():
+    # total 10 nV = sqrt(6^2 + 8^2) at the output, 2.5 nV at the input, so the gain is 4
+    done = run(CASES / "noise_terms_hold.txt")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["noise_gain"] == pytest.approx(4, rel=1e-4)
+    assert found["vn_network_nv"] == pytest.approx(6 / 4, rel=1e-4)
+    assert found["vn_hold_nv"] == pytest.approx(8 / 4, rel=1e-4)
     assert found["vn_other_nv"] == pytest.approx(0, abs=1e-9)
 
 

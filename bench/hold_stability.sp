@@ -17,6 +17,8 @@
 VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 {code1*vdd}
 VG0 gain0 0 {code0*vdd}
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
 
 * mixer side through 100 ohm
 VINP srcp 0 {vcm_in}
@@ -33,12 +35,12 @@ RVOCM vocm_ref vocm 2k
 IREF 0 iref 20u
 
 * top level with the hold's summing-node ports kept apart
-XBIAS iref vbp vbn vdd 0 bias
-XDECODE gain1 gain0 sel0 sel6 sel12 vdd 0 gain_decode
+XBIAS iref vbp vbn pd pdo pdb vdd 0 bias
+XDECODE gain1 gain0 pd sel0 sel6 sel12 pdo pdb vdd 0 gain_decode
 XNETWORK inp inn outp outn vgp vgn sel0 sel6 sel12 0 gain_network
-XCMFB outp outn vocm cmc vbn vdd 0 cmfb
-XHOLD hold_p hold_n feed_p feed_n outp outn vbp 0 vdd vdd 0 vg_hold
-XOTA vgp vgn outp outn outp outn cmc vbp vbn vdd 0 ota
+XCMFB outp outn vocm cmc vbn pdo vdd 0 cmfb
+XHOLD hold_p hold_n feed_p feed_n outp outn vbp pdo pdb vdd 0 vg_hold
+XOTA vgp vgn outp outn outp outn cmc vbp vbn pdo pdb vdd 0 ota
 
 * common-mode probe between the summing nodes and the hold's sense, main loop closed
 * A 0 V series source and a 0 A shunt source on each side, driven alike.

@@ -72,3 +72,9 @@ XMS0N dn sel0 dn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=1
 rs6 sel6 vss 1meg
 rs12 sel12 vss 1meg
 .ends gain_network
+
+* the summing-node hold, idle
+.subckt vg_hold sense_p sense_n source_p source_n outp outn vbp pd pdb vdd vss
+rhp source_p vss 1e12
+rhn source_n vss 1e12
+.ends vg_hold

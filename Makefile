@@ -9,7 +9,7 @@ CROSSINGS := ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_hot_bcs,ff_cold_wcs,sf_hot_hv,sf_
 
 # whole circuit at the typical corner: the three gains and the output common mode
 function: layout
-	signoff sim signoff/hayslew.toml function --corner tt --samples 0 --at vdd=1.2 --out build/function
+	signoff sim signoff/hayslew.toml function --corner tt --samples 0 --at vdd=1.2 --at vcm_in=0.3 --out build/function
 	@grep -h -E '^(gain_db_[0-9]+|vocm_error_mv) = ' build/function/spec/function/*/run.log
 
 # drawn core, from its scripts

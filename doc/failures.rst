@@ -258,3 +258,76 @@ A false unknown from a concatenation
    Under Icarus 13, ``$isunknown({sel0, sel6, sel12})`` kept returning 1
    while the bits read 100. The reset test applies ``$isunknown`` to a
    declared vector that holds the three selects.
+
+Power-down, input range and overload
+------------------------------------
+
+Figures of this section come from ``signoff sim`` of the named testbench at
+one corner during the design, with the OTA and the CMFB extracted.
+
+Input pair out of saturation at the input range's low end
+   At 12 dB the summing nodes follow about 0.78 of an input common-mode
+   shift, so with 0.25 V in the input pair kept -10.4 mV of VSD - VDsat with
+   slow NMOS and fast PMOS at 1.32 V and 85 C, and 1.6 mV at 1.08 V. Lowering
+   x1 by the 40 mV that needed would have taken the same 40 mV from the
+   stage-2 tail, which had 43 mV at ss_cold. The summing nodes are now held
+   from below by ``vg_hold``, a loop that senses their common mode at MOS
+   gates and sources current into them until it reaches 0.7 of the outputs'
+   common mode. The pair keeps at least 37.8 mV at every corner, skew and end
+   of the range (headroom testbench).
+
+Hold sources that never turned off
+   The first hold drove its PMOS sources straight from its amplifier, whose
+   output cannot rise above the amplifier's own tail node (about 0.8 V). At
+   1.32 V the sources kept 32 uA flowing with 0.35 V in, and the loop gain
+   was about 4. The amplifier now drives an NMOS into a degenerated PMOS
+   diode that the sources mirror.
+
+A loop probe on a port that senses and sources
+   With the probe of the hold's loop on a port that both senses and sources
+   current, the double injection read a loop gain of -50 dB for a loop that
+   worked. The hold has separate sense and source ports, joined at the top
+   level, and the probe sits on the sense path.
+
+Stage-3 current lost to wider fingers
+   Widening the stage-3 PMOS fingers from 16 to 20 um, to keep their ratio to
+   the re-centred stage-2 loads, raised their threshold and dropped the
+   stage-3 current from 429 to 351 uA at ss_hot. The finger width stays at
+   16 um and the finger count is doubled.
+
+Power-down leakage over budget
+   The first power-down drew 1.08 uA at ff_hot, because vbn sat 15 mV above
+   ground behind its pull-down while iref flowed into it, and the tail-line
+   mirror leaked from vdd. A series switch now opens the path from iref to
+   the vbn filter, and another opens the mirror at its source.
+
+Tail line starved at ss_cold
+   A PMOS switch at the drain of the tail-line mirror had about 0.4 V of
+   gate drive at ss_cold, and the stage-1 tail fell from 449 to 250 uA. The
+   wake testbench's check of the working state caught it. The switch is now
+   a wide NMOS at the mirror's source, which takes 0.4 % off the tail.
+
+Timestep too small at the pd edge
+   With the hold in, the power-down testbench stopped at ff_hot on the pd
+   edge with "timestep too small" at the reference pin and at a decoder
+   node. The testbench gives every node a 1e12 ohm path to ground
+   (``rshunt``), which changes the currents it reads by far less than 1 nA.
+
+Select outputs unseen by the co-simulation
+   Icarus passes an output to ngspice's bridge only when it changes, so pdb
+   never arrived while pd sat low from time zero. The logic testbench starts
+   with pd high for 1 us.
+
+Output common mode off by the vocm pin current
+   At ff_hot the overload testbench's output common mode touched 510.1 mV at
+   every peak of the full-scale tone's 2 MHz ripple, before any burst, so the
+   recovery read 4.6 us against 1 us. The ripple rode on an 8 mV shift from
+   the vocm pin current (4.1 uA) through the 2 kohm vocm source. One vocm
+   divider now feeds both reference gates of the CMFB, which halves the pin
+   current.
+
+Model row with no figure
+   In ``bench/model.sh`` awk read ``printf ..., a > b ? a : b`` as an output
+   redirection, wrote the figure into a file named after it and printed no
+   ``sr_error_pct``, so the row was not measured. The expression is in
+   parentheses.

@@ -24,16 +24,14 @@ XRN1 outn gn vss rhigh w=1u l=13.4u
 XRN2 gn rn vss rhigh w=1u l=13.4u
 XRN3 rn top vss rhigh w=1u l=13.4u
 
-* Divide vocm with ten times the resistance of the output dividers, from the
-* same units so the ratio still matches, to keep the pin current near 2 uA.
+* Divide vocm once for both pairs, with ten times the resistance of the output
+* dividers and from the same units so the ratio still matches. The vocm pin
+* sinks this string's current alone, about 2 uA at ff_hot.
 XRA1 vocm ga vss cmfb_string10
 XRA2 ga ra vss cmfb_string10
 XRA3 ra top vss cmfb_string10
-XRB1 vocm gb vss cmfb_string10
-XRB2 gb rb vss cmfb_string10
-XRB3 rb top vss cmfb_string10
 
-* feed the four dividers from one switch
+* feed the three dividers from one switch
 * A common switch drops the same voltage on every divider, so the divided
 * outputs and the divided vocm still meet at equal common modes.
 XMSW top pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; PDSWITCH
@@ -44,7 +42,7 @@ XMCT2 tail2 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMC1 dn gp tail1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8 by 2 um for the output common mode over mismatch, no degeneration for headroom at ss_cold
 XMC2 dp ga tail1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC3 dn gn tail2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMC4 dp gb tail2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMC4 dp ga tail2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * load the pairs with diodes high enough to keep them saturated
 XMCL1 dn dn vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.8u ; low VSG keeps the pairs saturated

@@ -12,7 +12,7 @@ DEFAULT_GDS = "build/gds/cmfb.gds"
 # resistor array
 PITCH = 1.5
 UNIT = {"w": "1u", "l": "13.4u"}
-UNITS = 68
+UNITS = 38
 
 # M2 tracks below the array; top joins the dividers' switched ends
 Y_VOCM = -1.2
@@ -20,7 +20,7 @@ Y_TOP = -1.9
 Y_OUT = -2.7
 
 # M2 tracks between the array and the NMOS gates
-Y_GATE_TRACK = {"gp": 14.8, "gn": 15.5, "ga": 16.2, "gb": 16.9}
+Y_GATE_TRACK = {"gp": 14.8, "gn": 15.5, "ga": 16.2}
 
 # NMOS row, its drain tracks and its substrate tie
 Y_NMOS = 19.0
@@ -47,8 +47,10 @@ GAP = 1.0
 TRACK = 0.3
 TAB = 0.14
 PAD_DROP = 0.55
-X_VDD = -2.0
-X_PD = 18.5
+
+# vdd and pd risers, left of the array and the rows
+X_VDD = -5.0
+X_PD = -4.0
 
 N_LONG = {"w": "8u", "l": "2u", "ng": 1}
 N_TAIL = {"w": "2u", "l": "1u", "ng": 1}
@@ -68,7 +70,7 @@ NMOS_ROW = [
     ("dummy", N_LONG, None),
     ("MC1", N_LONG, ("dn", "gp", "tail1")),
     ("MC2", N_LONG, ("tail1", "ga", "dp")),
-    ("MC4", N_LONG, ("dp", "gb", "tail2")),
+    ("MC4", N_LONG, ("dp", "ga", "tail2")),
     ("MC3", N_LONG, ("tail2", "gn", "dn")),
     ("dummy", N_LONG, None),
     ("dummy", N_TAIL, None),
@@ -97,12 +99,14 @@ def unit_x(position):
 
 
 def array_order():
-    """Each unit's string and place in it, left to right: a and b divide vocm, p and n the outputs."""
-    order = [("dummy", 0)]
+    """Each unit's string and place in it, left to right: a divides vocm, p and n the outputs.
+
+    The output dividers sit mirrored at both ends of the vocm string, so that the
+    array keeps its symmetry about the centre of the rows above.
+    """
+    order = [("dummy", 0), ("p", 3), ("p", 2), ("p", 1)]
     order += [("a", k) for k in range(30, 0, -1)]
-    order += [("p", 3), ("p", 2), ("p", 1), ("n", 1), ("n", 2), ("n", 3)]
-    order += [("b", k) for k in range(1, 31)]
-    order += [("dummy", 0)]
+    order += [("n", 1), ("n", 2), ("n", 3), ("dummy", 0)]
     return order
 
 
@@ -134,15 +138,13 @@ def draw_array(top):
         last = units[-1].region(name).bbox().to_dtype(top.layout().dbu)
         kit.box(top, name, extent.left, extent.bottom, last.right, extent.top)
 
-    # chain the vocm strings, odd units upward
+    # chain the vocm string, odd units upward
     taps = {}
-    for string in ("a", "b"):
-        for k in range(1, 30):
-            first, second = pads[index[(string, k)]], pads[index[(string, k + 1)]]
-            end = 1 if k % 2 else 0
-            taps[(string, k)] = strap(top, first[end], second[end])
-    taps["ga"], taps["ra"] = taps[("a", 10)], taps[("a", 20)]
-    taps["gb"], taps["rb"] = taps[("b", 10)], taps[("b", 20)]
+    for k in range(1, 30):
+        first, second = pads[index[("a", k)]], pads[index[("a", k + 1)]]
+        end = 1 if k % 2 else 0
+        taps[k] = strap(top, first[end], second[end])
+    taps["ga"], taps["ra"] = taps[10], taps[20]
 
     # chain the output dividers
     for side, gate, middle in (("p", "gp", "rp"), ("n", "gn", "rn")):
@@ -150,17 +152,17 @@ def draw_array(top):
         taps[middle] = strap(top, pads[index[(side, 2)]][0], pads[index[(side, 3)]][0])
 
     # tie the dummies to the switched ends beside them
-    for dummy, neighbour in ((0, index[("a", 30)]), (UNITS - 1, index[("b", 30)])):
+    for dummy, neighbour in ((0, index[("p", 3)]), (UNITS - 1, index[("n", 3)])):
         bottom, upper = pads[dummy]
-        strap(top, bottom, pads[neighbour][0])
+        strap(top, upper, pads[neighbour][1])
         kit.box(top, "metal1", bottom.left, bottom.bottom, bottom.left + 0.3, upper.top)
 
-    for net in ("ra", "rb", "rp", "rn"):
+    for net in ("ra", "rp", "rn"):
         kit.label(top, "metal1", net, *taps[net])
 
     ends = {
-        "vocm": [pads[index[("a", 1)]][0], pads[index[("b", 1)]][0]],
-        "top_low": [pads[index[("a", 30)]][0], pads[index[("b", 30)]][0]],
+        "vocm": pads[index[("a", 1)]][0],
+        "top_low": pads[index[("a", 30)]][0],
         "top_high": [pads[index[("p", 3)]][1], pads[index[("n", 3)]][1]],
         "outp": pads[index[("p", 1)]][0],
         "outn": pads[index[("n", 1)]][0],
@@ -177,21 +179,23 @@ def down_tab(top, pad, y, upper="metal2"):
 
 
 def draw_array_wiring(top, taps, ends):
-    xs = [down_tab(top, pad, Y_VOCM) for pad in ends["vocm"]]
-    kit.wire(top, "metal2", [(xs[0], Y_VOCM), (xs[1], Y_VOCM)], TRACK)
-    kit.pin(top, "metal2", "vocm", xs[0] - 0.15, Y_VOCM - 0.15, xs[0] + 0.85, Y_VOCM + 0.15)
+    x = down_tab(top, ends["vocm"], Y_VOCM)
+    kit.pin(top, "metal2", "vocm", x - 0.15, Y_VOCM - 0.15, x + 0.85, Y_VOCM + 0.15)
 
-    xs = [down_tab(top, pad, Y_TOP) for pad in ends["top_low"]]
-    kit.wire(top, "metal2", [(xs[0], Y_TOP), (xs[1], Y_TOP)], TRACK)
-    kit.label(top, "metal2", "top", xs[1], Y_TOP)
+    x_low = down_tab(top, ends["top_low"], Y_TOP)
+    kit.label(top, "metal2", "top", x_low, Y_TOP)
 
     # take the top ends of the output dividers down to the same track
+    risers = []
     for pad in ends["top_high"]:
         x = pad.center().x
         y = (pad.bottom + pad.top) / 2
         kit.via(top, "metal1", "metal3", x, y)
         kit.wire(top, "metal3", [(x, y), (x, Y_TOP)], TRACK)
         kit.via(top, "metal2", "metal3", x, Y_TOP)
+        risers.append(x)
+    xs = risers + [x_low]
+    kit.wire(top, "metal2", [(min(xs), Y_TOP), (max(xs), Y_TOP)], TRACK)
 
     feeds = {}
     for net in ("outp", "outn"):
@@ -199,7 +203,7 @@ def draw_array_wiring(top, taps, ends):
         kit.pin(top, "metal2", net, x - 0.5, Y_OUT - 0.15, x + 0.5, Y_OUT + 0.15)
         feeds[net] = x
 
-    # gates of the pairs: gp and gn from the top straps, ga and gb from the bottom ones
+    # gates of the pairs: gp and gn from the top straps, ga from a bottom one
     gate_x = {}
     for net in ("gp", "gn"):
         x, y = taps[net]
@@ -207,14 +211,13 @@ def draw_array_wiring(top, taps, ends):
         kit.box(top, "metal1", x - TAB, y - 0.1, x + TAB, y_track + 0.15)
         kit.via(top, "metal1", "metal2", x, y_track)
         gate_x[net] = x
-    for net in ("ga", "gb"):
-        x, y = taps[net]
-        y_track = Y_GATE_TRACK[net]
-        kit.via(top, "metal1", "metal3", x, y)
-        kit.wire(top, "metal3", [(x, y), (x, y_track)], TRACK)
-        kit.via(top, "metal2", "metal3", x, y_track)
-        gate_x[net] = x
-    return feeds, gate_x
+    x, y = taps["ga"]
+    y_track = Y_GATE_TRACK["ga"]
+    kit.via(top, "metal1", "metal3", x, y)
+    kit.wire(top, "metal3", [(x, y), (x, y_track)], TRACK)
+    kit.via(top, "metal2", "metal3", x, y_track)
+    gate_x["ga"] = x
+    return feeds, gate_x, risers
 
 
 def place_row(top, kind, row, y, centre):
@@ -282,7 +285,7 @@ def draw_nmos(top, centre, gate_x):
             strip_down(top, strips[-1], pads[name][1])
 
     # gates of the pairs down to their tracks
-    for name, net in (("MC1", "gp"), ("MC2", "ga"), ("MC4", "gb"), ("MC3", "gn")):
+    for name, net in (("MC1", "gp"), ("MC2", "ga"), ("MC4", "ga"), ("MC3", "gn")):
         x, y = pads[name]
         y_track = Y_GATE_TRACK[net]
         kit.wire(top, "metal3", [(x, y), (x, y_track)], TRACK)
@@ -311,7 +314,7 @@ def draw_nmos(top, centre, gate_x):
     return (min(xs), max(xs)), pads["MCLAMP"]
 
 
-def draw_pmos(top, centre):
+def draw_pmos(top, centre, risers):
     row = place_row(top, "pmos", PMOS_ROW, Y_PMOS, centre)
     track_x = {net: [] for net in Y_PMOS_TRACK}
     pads = {}
@@ -342,13 +345,15 @@ def draw_pmos(top, centre):
         (x1, y), (x2, _) = pads[first], pads[second]
         kit.box(top, "metal1", x1, y - 0.1, x2, y + 0.1)
 
-    # take the switch's drain down to the dividers' track below the array
+    # Take the switch's drain down on the nearest output divider's riser, which
+    # runs to the dividers' track below the array. A riser of its own would pass
+    # closer than the Metal3 space to that one.
     x_top = track_x["top"][0]
+    x_riser = min(risers, key=lambda x: abs(x - x_top))
     y = Y_PMOS_TRACK["top"]
-    kit.wire(top, "metal2", [(x_top - 0.3, y), (x_top + 0.3, y)], TRACK)
-    kit.via(top, "metal2", "metal3", x_top, y)
-    kit.wire(top, "metal3", [(x_top, Y_TOP), (x_top, y)], TRACK)
-    kit.via(top, "metal2", "metal3", x_top, Y_TOP)
+    kit.wire(top, "metal2", [(min(x_top, x_riser) - 0.3, y), (max(x_top, x_riser) + 0.3, y)], TRACK)
+    kit.via(top, "metal2", "metal3", x_riser, y)
+    kit.wire(top, "metal3", [(x_riser, Y_TOP), (x_riser, y)], TRACK)
 
     # drain tracks and their risers from the NMOS side; cmc goes on to the capacitors
     for net, y in Y_PMOS_TRACK.items():
@@ -415,9 +420,9 @@ def build(path):
     layout, top = kit.new_layout("cmfb")
     taps, ends = draw_array(top)
     centre = (unit_x(0) + unit_x(UNITS - 1) + 1.0) / 2
-    feeds, gate_x = draw_array_wiring(top, taps, ends)
+    feeds, gate_x, risers = draw_array_wiring(top, taps, ends)
     nmos_span, clamp_pad = draw_nmos(top, centre, gate_x)
-    pmos_span, switch_pad = draw_pmos(top, centre)
+    pmos_span, switch_pad = draw_pmos(top, centre, risers)
     draw_power_down(top, clamp_pad, switch_pad)
     draw_ties(top, nmos_span, pmos_span)
     draw_capacitors(top, centre, feeds)

@@ -66,7 +66,7 @@ foreach code 00 01 10
     set target = 12
   end
   reset
-  tran 2n 5u 0 2n
+  tran 2n 3u 0 2n
   let vod = v(outp)-v(outn)
   let vid = v(inp)-v(inn)
   let vsd = v(srcp)-v(srcn)
@@ -78,16 +78,16 @@ foreach code 00 01 10
   let sd_c = vsd*cos(w*time)
   let cm = (v(outp)+v(outn))/2
   let i_in = (v(inp)-v(srcp))/100*1e6
-  meas tran o_s integ od_s from=2u to=5u
-  meas tran o_c integ od_c from=2u to=5u
-  meas tran i_s integ id_s from=2u to=5u
-  meas tran i_c integ id_c from=2u to=5u
-  meas tran s_s integ sd_s from=2u to=5u
-  meas tran s_c integ sd_c from=2u to=5u
-  meas tran cm_avg avg cm from=2u to=5u
-  meas tran cm_max max cm from=2u to=5u
-  meas tran cm_min min cm from=2u to=5u
-  meas tran i_in_avg avg i_in from=2u to=5u
+  meas tran o_s integ od_s from=1u to=3u
+  meas tran o_c integ od_c from=1u to=3u
+  meas tran i_s integ id_s from=1u to=3u
+  meas tran i_c integ id_c from=1u to=3u
+  meas tran s_s integ sd_s from=1u to=3u
+  meas tran s_c integ sd_c from=1u to=3u
+  meas tran cm_avg avg cm from=1u to=3u
+  meas tran cm_max max cm from=1u to=3u
+  meas tran cm_min min cm from=1u to=3u
+  meas tran i_in_avg avg i_in from=1u to=3u
 
   * signed gain at the pins, and from the source for the datasheet
   let inphase = o_s*i_s+o_c*i_c

@@ -8,9 +8,9 @@ VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 {vdd}
 VG0 gain0 0 0
 
-* 1 MHz tone for 0.8 Vppd at the outputs, six times that from 4 to 6 us
+* 1 MHz tone for 0.8 Vppd at the outputs, six times that from 3 to 5 us
 * The burst's edges fall on zero crossings of the tone, so the source has no step.
-VENV envelope 0 pwl(0 0 4u 0 4.001u 1 6u 1 6.001u 0)
+VENV envelope 0 pwl(0 0 3u 0 3.001u 1 5u 1 5.001u 0)
 BINP srcp 0 v={vcm_in}+{amp}*(1+{burst}*v(envelope))*sin(2*pi*1meg*time)
 BINN srcn 0 v=2*{vcm_in}-v(srcp)
 
@@ -19,19 +19,19 @@ BINN srcn 0 v=2*{vcm_in}-v(srcp)
 .control
 let band_dm = 4m
 let band_cm = 10m
-let burst_end = 6u
+let burst_end = 5u
 
 * linear response: the full-scale tone alone
 alterparam burst=0
 reset
-tran 1n 11u 0 1n
+tran 1n 8u 0 1n
 linearize v(outp) v(outn)
 let linear_vod = v(outp)-v(outn)
 let linear_cm = (v(outp)+v(outn))/2
 set linear_plot = $curplot
-meas tran linear_pp pp linear_vod from=2u to=4u
-meas tran linear_cm_low min linear_cm from=2u to=11u
-meas tran linear_cm_high max linear_cm from=2u to=11u
+meas tran linear_pp pp linear_vod from=1u to=3u
+meas tran linear_cm_low min linear_cm from=1u to=8u
+meas tran linear_cm_high max linear_cm from=1u to=8u
 set linear_vppd = $&linear_pp
 set linear_cm_low_v = $&linear_cm_low
 set linear_cm_high_v = $&linear_cm_high
@@ -39,7 +39,7 @@ set linear_cm_high_v = $&linear_cm_high
 * the same tone with the burst
 alterparam burst=5
 reset
-tran 1n 11u 0 1n
+tran 1n 8u 0 1n
 linearize v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
 let vod = v(outp)-v(outn)
 let cm = (v(outp)+v(outn))/2
@@ -48,20 +48,20 @@ let error_cm = abs(cm-0.5)
 let error_cm_linear = abs(cm-{$linear_plot}.linear_cm)
 
 * the two runs before the burst, which must agree well inside the band
-meas tran before_error max error_dm from=1u to=4u
+meas tran before_error max error_dm from=1u to=3u
 
 * excursions during the burst
-meas tran burst_error max error_dm from=4u to=6u
-meas tran cm_low min cm from=4u to=6u
-meas tran cm_high max cm from=4u to=6u
-meas tran vgp_low min v(xdut.vgp) from=4u to=6u
-meas tran vgp_high max v(xdut.vgp) from=4u to=6u
-meas tran vgn_low min v(xdut.vgn) from=4u to=6u
-meas tran vgn_high max v(xdut.vgn) from=4u to=6u
-meas tran vod_pp pp vod from=4u to=6u
+meas tran burst_error max error_dm from=3u to=5u
+meas tran cm_low min cm from=3u to=5u
+meas tran cm_high max cm from=3u to=5u
+meas tran vgp_low min v(xdut.vgp) from=3u to=5u
+meas tran vgp_high max v(xdut.vgp) from=3u to=5u
+meas tran vgn_low min v(xdut.vgn) from=3u to=5u
+meas tran vgn_high max v(xdut.vgn) from=3u to=5u
+meas tran vod_pp pp vod from=3u to=5u
 
 * Recovery is the last time after the burst that either figure is out of its
-* band. Out of band at the run's end gives the whole 5 us window, a fail.
+* band. Out of band at the run's end gives the whole 3 us window, a fail.
 let after = time gt burst_end
 let last_dm = vecmax((error_dm gt band_dm)*after*time)
 let last_cm = vecmax((error_cm gt band_cm)*after*time)

@@ -51,11 +51,7 @@ IREF_OPEN 0 open_iref 20u
 
 .nodeset v(outp)=0.5 v(outn)=0.5
 
-* Give every node a 1e12 ohm path to ground. At ff_hot the pd edge once
-* stopped the transient with "timestep too small" at the reference pin, whose
-* only path is the diode while its switch turns; 1 pA a volt is far below the
-* figures read here.
-.options method=gear rshunt=1e12
+.options method=gear
 .control
 save v(outp) v(outn) v(inp) v(inn) i(VSUPPLY) i(VOPEN) v(pd) v(open_pd)
 set worst_current = 0

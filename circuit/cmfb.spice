@@ -34,7 +34,7 @@ XRA3 ra top vss cmfb_string10
 * feed the three dividers from one switch
 * A common switch drops the same voltage on every divider, so the divided
 * outputs and the divided vocm still meet at equal common modes.
-XMSW top pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; PDSWITCH
+XMSW top pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; a few mV at the dividers' 25 uA, alike on each
 
 * compare the outputs with vocm
 XMCT1 tail1 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA

@@ -307,11 +307,14 @@ Tail line starved at ss_cold
    wake testbench's check of the working state caught it. The switch is now
    a wide NMOS at the mirror's source, which takes 0.4 % off the tail.
 
-Timestep too small at the pd edge
-   With the hold in, the power-down testbench stopped at ff_hot on the pd
-   edge with "timestep too small" at the reference pin and at a decoder
-   node. The testbench gives every node a 1e12 ohm path to ground
-   (``rshunt``), which changes the currents it reads by far less than 1 nA.
+Timestep too small with the hold in
+   With the hold in, the power-down testbench stopped on the pd edge with
+   "timestep too small" at the reference pin, a decoder node or the gain
+   strings (ff_hot, tt, ss_hot), and the function testbench's operating point
+   failed at mismatch sample 24 with singular matrices in the shunt strings.
+   Every simulation of ``signoff/hayslew.toml`` and ``signoff/skew.toml`` now
+   gives each node a 1e12 ohm path to ground (``rshunt``), which moves the
+   currents read by far less than 1 nA.
 
 Select outputs unseen by the co-simulation
    Icarus passes an output to ngspice's bridge only when it changes, so pdb
@@ -331,3 +334,9 @@ Model row with no figure
    redirection, wrote the figure into a file named after it and printed no
    ``sr_error_pct``, so the row was not measured. The expression is in
    parentheses.
+
+Metal3 risers too close in the redrawn CMFB
+   With one vocm divider the CMFB's resistor array was redrawn, and a
+   separate Metal3 riser for the divider switch's drain sat 0.15 um from the
+   outp divider's riser (M3.b). The switch's drain now comes down on that
+   riser.

@@ -171,8 +171,8 @@ def test_overload_common_mode_judged_on_absolute_values(tmp_path):
     # 12 mV of common-mode offset is out of the band for the whole window,
     # though it is the same in the linear run
     found = run(tmp_path, "overload", cmoff=0.012)
-    assert found["overload_recovery_cm_us"] == pytest.approx(5, abs=0.002)
-    assert found["overload_recovery_us"] == pytest.approx(5, abs=0.002)
+    assert found["overload_recovery_cm_us"] == pytest.approx(3, abs=0.002)
+    assert found["overload_recovery_us"] == pytest.approx(3, abs=0.002)
     assert found["overload_recovery_cm_linear_us"] == 0
     assert found["overload_linear_cm_high_v"] == pytest.approx(0.512, abs=1e-4)
 
@@ -181,7 +181,7 @@ def test_overload_slew_limited_stand_in_recovers_late(tmp_path):
     # at 5 V/us the full-scale tone still follows, the burst does not
     found = run(tmp_path, "overload", rise=5e6, fall=5e6)
     assert found["overload_before_error_v"] < 1e-3
-    assert 0.05 < found["overload_recovery_dm_us"] < 5
+    assert 0.05 < found["overload_recovery_dm_us"] < 3
     assert found["overload_recovery_us"] == found["overload_recovery_dm_us"]
 
 

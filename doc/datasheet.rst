@@ -6,7 +6,8 @@ receive path of a radio on IHP SG13G2. You place it between the
 downconversion mixer and the ADC. It takes the mixer's output at a 0.3 V
 common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF
 sampling capacitors at a 0.5 V common mode. It runs on sg13_lv devices alone,
-from 1.08 to 1.32 V over -40 to 85 C, and draws about 1.7 mA.
+from 1.08 to 1.32 V over -40 to 85 C, draws about 1.8 mA, and under 1 uA
+when powered down.
 
 The amplifier is a three-stage nested-Miller OTA with a differential-difference
 common-mode feedback. The gain is set by one rsil string a side whose taps are
@@ -42,6 +43,10 @@ Ports
    * - gain1, gain0
      - input
      - static gain code at CMOS levels
+   * - pd
+     - input
+     - power-down at CMOS levels, high is off; a weak pull-up takes an open
+       pin high
 
 Gain codes
 ----------
@@ -51,7 +56,7 @@ exactly one switch is on for every code and the loop is never open. Code 11
 gives 12 dB, as code 10 does. The gain G is defined at the pins. From a source
 with 100 ohm a side the gain is lower by the input divider, by the figure in
 the last column. The input pin current flows out of the amplifier into the
-source. The figures are those of the function testbench at tt, with the least
+source. The figures are those of the function testbench at tt with 0.3 V in, with the least
 and greatest over the five corners in parentheses (sign-off run named under
 Performance).
 
@@ -66,17 +71,17 @@ Performance).
    * - 00
      - sel0
      - 0 dB
-     - 22.4 (17.1 to 32.1) uA
+     - 25.6 (20.0 to 35.6) uA
      - 0.42 dB
    * - 01
      - sel6
      - 6 dB
-     - 33.3 (25.3 to 47.9) uA
+     - 37.7 (29.5 to 52.2) uA
      - 0.62 dB
    * - 10, 11
      - sel12
      - 12 dB
-     - 49.4 (37.3 to 71.4) uA
+     - 58.9 (46.4 to 80.9) uA
      - 1.01 dB
 
 Conditions of use
@@ -92,7 +97,7 @@ Conditions of use
    * - temperature
      - -40 to 85 C
    * - input common mode
-     - 0.3 V
+     - 0.25 to 0.35 V
    * - source resistance
      - 100 ohm a side, the mixer's output (figures assume this)
    * - load
@@ -103,16 +108,186 @@ Conditions of use
      - at most 2 kohm
    * - gain code
      - static; change it only while the output is not in use
+   * - pd
+     - low in use; high or open powers the channel down
 
 Each input pin carries DC current out of the amplifier into the mixer,
-because the OTA's summing nodes sit at 0.345 V against the input's 0.3 V. The
-mixer must take the current of the table above, which grows with the gain
-code and is greatest with fast devices at -40 C and 1.32 V. The vocm pin
-sinks the current of the common-mode feedback's dividers, at most 5 uA.
-Through 2 kohm that moves the output common mode by about 8 mV. Start-up is
-shown with the reference current ramped together with the supply (start-up
-testbench, within 0.15 us of the ramp's end at every corner); other power-up
-sequences were not simulated.
+because the OTA's summing nodes sit above the input's common mode. The mixer
+must take the current of the table above, which grows with the gain code.
+It also grows as the input common mode falls, because the summing-node hold
+then sources more current into the summing nodes: at 0.25 V in and code 10
+it reaches 149.6 uA with fast devices at -40 C. The vocm pin sinks the current of the common-mode
+feedback's vocm divider, 0.66 to 2.05 uA over the corners. Through 2 kohm that
+moves the output common mode by about 4.1 mV at most. Start-up is shown with
+the reference current ramped together with the supply (start-up testbench,
+within 0.48 us of the ramp's end at every corner); other power-up sequences
+were not simulated.
+
+Input common-mode range
+-----------------------
+
+The channel takes an input common mode from 0.25 to 0.35 V, the mixer's
+output tolerance. At 12 dB the summing nodes would follow about 0.78 of an
+input common-mode shift and take the input pair out of saturation at the low
+end. The summing-node hold (``circuit/vg_hold.spice``) senses the common mode
+of the summing nodes at MOS gates and sources current into both until it
+reaches 0.7 of the outputs' common mode, about 0.35 V. It only sources, so
+at the high end it rests off and the stage-1 tail carries the shift. Its own
+supply current is about 46 uA at tt (a development run of the power
+testbench), and its share of the input-referred noise at 12 dB is
+2.98 nV/rtHz at ss_hot and 2.26 at tt, added in power (noise testbench,
+``vn_hold_nv``).
+
+The table gives the least margin VDS - VDsat (or VSD - VDsat) of each stage
+over the three gain codes and the five corners, and over the four skewed
+corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at
+-40 C, each at 1.08 and 1.32 V), from the headroom testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corners
+     - Input common mode
+     - stage-1 tail (mV)
+     - input pair (mV)
+     - stage-2 tail (mV)
+     - stage-2 pair (mV)
+   * - five corners
+     - 0.25 V
+     - 66.9 (ss_hot)
+     - 71.5 (ff_hot)
+     - 42.7 (ss_cold)
+     - 90.8 (ss_hot)
+   * - five corners
+     - 0.3 V
+     - 63.9 (ss_hot)
+     - 76.7 (ff_hot)
+     - 42.5 (ss_cold)
+     - 91.0 (ss_hot)
+   * - five corners
+     - 0.35 V
+     - 38.5 (ss_hot)
+     - 90.8 (ff_hot)
+     - 40.6 (ss_cold)
+     - 91.8 (ss_hot)
+   * - skewed corners
+     - 0.25 V
+     - 93.4 (fs_cold_lv)
+     - 36.7 (sf_hot_hv)
+     - 48.9 (fs_cold_lv)
+     - 151.5 (sf_hot_lv)
+   * - skewed corners
+     - 0.3 V
+     - 90.4 (fs_cold_lv)
+     - 41.3 (sf_hot_hv)
+     - 48.8 (fs_cold_lv)
+     - 151.7 (sf_hot_lv)
+   * - skewed corners
+     - 0.35 V
+     - 60.8 (fs_cold_lv)
+     - 54.3 (sf_hot_hv)
+     - 47.1 (fs_cold_lv)
+     - 152.2 (sf_hot_lv)
+
+The gain error at both ends of the range is at most 0.057 dB at every corner
+(function testbench, ss_hot at 0.35 V).
+
+Power-down
+----------
+
+Pin pd powers the channel down when it is high or left open. The decoder
+then selects the 12 dB tap alone, so the shunts of codes 00 and 01 are open,
+and gives every block pd and its complement. The bias lines go to their
+rails, the CMFB's dividers are opened at their supply end, the CMFB output
+and the stage-2 and stage-3 gates are clamped, and the summing-node hold is
+off. The outputs then rest at the input common mode through the gain
+strings. The reference current into iref still flows, to vss. While pd is
+held low its pull-up draws 0.30 to 1.06 uA.
+
+The figures come from the power-down testbench, which holds the channel in
+power-down for 20 us and averages the supply current over the last
+microsecond, with pd driven high and with pd left open, at each gain code.
+The wake time runs from pd's falling edge until both outputs stay within
+10 mV of the working state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current, pd high or open (uA)
+     - Wake time (us)
+     - Outputs from the input common mode (mV)
+     - Pull-up current, pd low (uA)
+   * - tt
+     - 0.0367
+     - 0.62
+     - 0.55
+     - 0.58
+   * - ss_cold
+     - 0.00448
+     - 0.81
+     - 0.39
+     - 0.45
+   * - ss_hot
+     - 0.0716
+     - 0.71
+     - 0.43
+     - 0.30
+   * - ff_cold
+     - 0.0708
+     - 0.61
+     - 0.50
+     - 1.06
+   * - ff_hot
+     - 0.965
+     - 0.50
+     - 1.93
+     - 0.71
+
+Overload
+--------
+
+At 12 dB a 2 us burst at six times full scale (0.675 V peak differential at
+the source) drives the outputs into clipping, 2.07 to 2.51 V peak to peak
+differential over the corners. The
+overload testbench compares the output after the burst with a run of the
+same full-scale tone without it, and takes the recovery as the time until
+the differential output stays within 1 % of full scale (4 mV) of that run
+and the output common mode within 10 mV of 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential recovery (us)
+     - Common-mode recovery (us)
+     - Output common mode during the burst (V)
+     - Summing nodes during the burst (V)
+   * - tt
+     - 0.039
+     - 0.231
+     - 0.426 to 0.605
+     - 0.303 to 0.601
+   * - ss_cold
+     - 0.049
+     - 0.258
+     - 0.420 to 0.556
+     - 0.253 to 0.564
+   * - ss_hot
+     - 0.062
+     - 0.275
+     - 0.463 to 0.545
+     - 0.251 to 0.592
+   * - ff_cold
+     - 0.023
+     - 0.176
+     - 0.408 to 0.659
+     - 0.317 to 0.600
+   * - ff_hot
+     - 0.035
+     - 0.217
+     - 0.434 to 0.656
+     - 0.322 to 0.635
 
 Performance
 -----------
@@ -131,7 +306,7 @@ decoder" the decoder's layout from the stock OpenROAD flow.
 
 .. results: written by doc/update_results.py
 
-From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose sign-off of hayslew, ota and cmfb ended SIGNOFF PASS. The last column names each figure's source.
+From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The last column names each figure's source.
 
 .. list-table::
    :header-rows: 1
@@ -145,105 +320,105 @@ From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose s
      - Source
    * - closed-loop -3 dB bandwidth at 12 dB
      - at least 5
-     - 7.625
+     - 7.549
      - MHz
      - ss_hot
      - met
      - extracted core
    * - phase margin of the differential loop at 0 dB
      - at least 55
-     - 59.52
+     - 60.42
      - deg
      - ff_hot
      - met
      - extracted core
    * - phase margin of the common-mode feedback loop
      - at least 50
-     - 65.33
+     - 62.48
      - deg
      - ff_cold
      - met
      - extracted core
    * - peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges
      - at least 25
-     - 46.03
+     - 57.69
      - V/us
      - ss_hot
      - met
      - extracted core
    * - input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded
      - at most 12
-     - 10.68
+     - 11.08
      - nV/rtHz
      - ss_hot
      - met
      - extracted core
    * - stretch: input-referred noise at 1 MHz and 12 dB
      - at most 9
-     - 10.68
+     - 11.08
      - nV/rtHz
      - ss_hot
      - missed (stretch)
      - extracted core
    * - HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient
      - at most -45
-     - -80.29
+     - -77.91
      - dBc
-     - ss_hot
+     - ss_cold
      - met
      - extracted core
    * - stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB
      - at most -55
-     - -80.29
+     - -77.91
      - dBc
-     - ss_hot
+     - ss_cold
      - met (stretch)
      - extracted core
    * - input offset sigma, untrimmed, from a schematic mismatch run
      - at most 3
-     - 1.05
+     - 0.9602
      - mV
      - tt, sigma of 30 samples
      - met
      - extracted core
    * - power from the supply at the typical corner
      - at most 2.4
-     - 2.087
+     - 2.147
      - mW
      - tt
      - met
      - extracted core
    * - largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner
      - at most 0.2
-     - 0.0316
+     - 0.02212
      - dB
      - tt
      - met
      - extracted core
    * - largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit
      - at most 0.5
-     - 0.07175
+     - 0.05693
      - dB
      - ss_hot
      - met
      - extracted core
    * - distance of the output common mode from 0.5 V, whole circuit
      - at most 20
-     - 7.288
+     - 3.479
      - mV
      - ff_hot
      - met
      - extracted core
    * - time from the end of the supply ramp until both outputs stay within 10 mV of their final values
      - at most 10
-     - 0.1494
+     - 0.4792
      - us
      - ss_cold
      - met
      - extracted core
    * - the design script's lower-bound slew rate over the transient slew rate
      - at most 1
-     - 0.9127
+     - 0.8997
      - 
      - ss_cold
      - met
@@ -257,9 +432,9 @@ From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose s
      - extracted core
    * - the model's slew rate against the transistors' at the same corner
      - at most 15
-     - 8.955
+     - 4.846
      - %
-     - ss_hot
+     - ff_hot
      - met
      - model against transistors
    * - failures of the self-checking bench and of the reset test, where an unknown output counts
@@ -271,14 +446,14 @@ From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose s
      - RTL and model
    * - worst setup slack of the gain decoder's routed layout, slow and fast corners
      - at least 0
-     - 5.412
+     - 5.233
      - ns
      - tt
      - met
      - routed decoder
    * - worst hold slack of the gain decoder's routed layout, slow and fast corners
      - at least 0
-     - 4.024
+     - 4.02
      - ns
      - tt
      - met
@@ -292,21 +467,21 @@ From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose s
      - routed decoder
    * - stage-1 tail VSD - VDsat, every gain code
      - at least 50
-     - 71.4
+     - 63.92
      - mV
      - ss_hot
      - met
      - extracted core
    * - input-pair VSD - VDsat, every gain code
      - at least 50
-     - 64.04
+     - 76.67
      - mV
      - ff_hot
      - met
      - extracted core
    * - differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges
      - at least 25
-     - 28.85
+     - 27.58
      - V/us
      - ss_hot
      - met
@@ -320,28 +495,28 @@ From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose s
      - extracted core
    * - current that the vocm pin sinks from the CMFB dividers
      - at most 5
-     - 4.125
+     - 2.052
      - uA
      - ff_hot
      - met
      - extracted core
    * - on-resistance of the 0 dB switch
      - at most 60
-     - 44.81
+     - 45.87
      - ohm
      - ss_hot
      - met
      - extracted core
    * - peak positive common-mode loop gain of the Miller paths with the CMFB held
      - at most 0.5
-     - 0.1508
+     - 0.2142
      - 
      - ss_cold
      - met
      - extracted core
    * - DC gain of the common-mode loop
      - at least 40
-     - 44.05
+     - 45.99
      - dB
      - ff_hot
      - met
@@ -353,37 +528,121 @@ From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose s
      - tt
      - met
      - extracted core
+   * - stage-2 pair VDS - VDsat, every gain code
+     - at least 25
+     - 91.04
+     - mV
+     - ss_hot
+     - met
+     - extracted core
+   * - stage-2 tail VDS - VDsat, every gain code
+     - at least 25
+     - 42.53
+     - mV
+     - ss_cold
+     - met
+     - extracted core
+   * - stage-1 tail VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V
+     - at least 25
+     - 38.5
+     - mV
+     - ss_hot vcm_in=0.35
+     - met
+     - extracted core
+   * - input-pair VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V
+     - at least 25
+     - 71.5
+     - mV
+     - ff_hot vcm_in=0.25
+     - met
+     - extracted core
+   * - stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V
+     - at least 25
+     - 40.63
+     - mV
+     - ss_cold vcm_in=0.35
+     - met
+     - extracted core
+   * - stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V
+     - at least 25
+     - 90.78
+     - mV
+     - ss_hot vcm_in=0.25
+     - met
+     - extracted core
+   * - largest error of the 0, 6 and 12 dB steps, input common mode 0.25 and 0.35 V
+     - at most 0.5
+     - 0.05712
+     - dB
+     - ss_hot vcm_in=0.35
+     - met
+     - extracted core
+   * - phase margin of the summing-node hold with the main loop closed, every gain code, zero where a kick into the summing nodes does not die away
+     - at least 50
+     - 76.07
+     - deg
+     - ff_cold vcm_in=0.25
+     - met
+     - extracted core
    * - largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C
      - at most 0.5
-     - 0.05087
+     - 0.04078
      - dB
      - ss_hot vdd=1.32
      - met
      - extracted core
    * - largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples
      - at most 0.5
-     - 0.04001
+     - 0.02874
      - dB
-     - tt sample 13
+     - tt sample 9
      - met
      - extracted core
    * - distance of the output common mode from 0.5 V, every one of 30 mismatch samples
      - at most 20
-     - 11
+     - 7.099
      - mV
-     - tt sample 13
+     - tt sample 5
+     - met
+     - extracted core
+   * - supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down
+     - at most 1
+     - 0.9648
+     - uA
+     - ff_hot
+     - met
+     - extracted core
+   * - time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code
+     - at most 2
+     - 0.8112
+     - us
+     - ss_cold
+     - met
+     - extracted core
+   * - distance of the outputs' common mode from the input pins' in power-down, every gain code
+     - at most 10
+     - 1.93
+     - mV
+     - ff_hot
+     - met
+     - extracted core
+   * - time after a 2 us burst at six times full scale until the differential output is within 1 % of full scale of its linear value and the output common mode within 10 mV of 0.5 V
+     - at most 1
+     - 0.275
+     - us
+     - ss_hot
      - met
      - extracted core
    * - ota: area of the drawn OTA
      - no limit
-     - 44,547
+     - 48,094
      - um2
      - the bounding box of ota
      - measured
      - layout
    * - ota: open-loop differential DC gain of the OTA alone, outputs held at 0.5 V by servos
      - at least 60
-     - 65.92
+     - 69.09
      - dB
      - ff_hot
      - met
@@ -411,7 +670,7 @@ From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose s
      - drawn block
    * - cmfb: area of the drawn CMFB
      - no limit
-     - 9933
+     - 6463
      - um2
      - the bounding box of cmfb
      - measured
@@ -430,6 +689,34 @@ From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose s
      - tt
      - met
      - drawn block
+   * - skew: stage-1 tail VSD - VDsat, every gain code, input common mode 0.25 to 0.35 V
+     - at least 25
+     - 60.78
+     - mV
+     - fs_cold_lv vcm_in=0.35
+     - met
+     - extracted core
+   * - skew: input-pair VSD - VDsat, every gain code, input common mode 0.25 to 0.35 V
+     - at least 25
+     - 36.66
+     - mV
+     - sf_hot_hv vcm_in=0.25
+     - met
+     - extracted core
+   * - skew: stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 to 0.35 V
+     - at least 25
+     - 47.11
+     - mV
+     - fs_cold_lv vcm_in=0.35
+     - met
+     - extracted core
+   * - skew: stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 to 0.35 V
+     - at least 25
+     - 151.5
+     - mV
+     - sf_hot_lv vcm_in=0.25
+     - met
+     - extracted core
 
 .. end of results
 
@@ -439,6 +726,10 @@ Curves
 The curves are drawn by ``doc/curves.py`` from the tables that ``make curves``
 and ``make records`` write, and ``doc/records.rst`` gives the figures read off
 them. Each plot names its source and its run in its lower right corner. The
+plots and the figures quoted in this section come from commit 4a51c00, before
+stage 2 was re-centred and the summing-node hold and power-down were added,
+and were not drawn again since. The table under Performance gives the
+current figures at the corners. The
 gain, noise, step and distortion curves come from the transistors, with the
 OTA and the CMFB taken from their extracted layouts and the other blocks from
 their schematics. The slew rate against load comes from the model, with the
@@ -490,11 +781,13 @@ ngspice with ``pre_osdi`` and place it with an instance whose name begins
 with N::
 
     .model hayslew_card hayslew_model
-    N1 inp inn outp outn vocm sel0 sel6 sel12 vdd vss hayslew_card
+    N1 inp inn outp outn vocm sel0 sel6 sel12 pd vdd vss hayslew_card
 
 The model takes the decoder's selects (sel0, sel6, sel12, high at the supply)
-in place of the gain code, so you drive them from the decoder's RTL or from
-sources. With no parameters it is the typical corner. For another corner, use
+in place of the gain code, and the decoder's pd output, so you drive them
+from the decoder's RTL or from sources. With pd high its stage currents and
+its common-mode feedback are off and the outputs rest at the input common
+mode through the strings. With no parameters it is the typical corner. For another corner, use
 the card that the model testbench writes from the transistors' operating
 point at that corner (``hayslew_card.sp`` in the testbench's run folder of
 ``signoff sim signoff/hayslew.toml model --corner NAME``).
@@ -515,7 +808,8 @@ The model testbench (``bench/model.sh``) runs the same 0.8 V step at 0 dB on
 the transistors and on the model with the card of each corner. The table
 gives its figures from the sign-off run named under Performance. The
 transistor figures come from the extracted core. Every other figure is the
-model's.
+model's. The row ``model_slew_error`` takes the larger of the two errors at
+each corner.
 
 .. list-table::
    :header-rows: 1
@@ -528,53 +822,57 @@ model's.
      - Model gain at 00, 01, 10 (dB)
      - Input noise at 1 MHz, transistors / model (nV/rtHz)
    * - tt
-     - 81.31 / 84.15
-     - 3.5 %
-     - 35.22 / 36.26
-     - 3.0 %
-     - -0.02, 6.00, 12.01
-     - 8.78 / 8.76
+     - 81.41 / 84.12
+     - 3.3 %
+     - 34.95 / 35.92
+     - 2.8 %
+     - -0.01, 6.00, 12.02
+     - 9.066 / 8.766
    * - ss_cold
-     - 86.29 / 84.36
-     - 2.2 %
-     - 28.98 / 27.92
-     - 3.6 %
-     - -0.01, 6.01, 12.02
-     - 7.53 / 7.51
+     - 84.22 / 82.93
+     - 1.5 %
+     - 28.69 / 27.62
+     - 3.7 %
+     - -0.01, 6.01, 12.03
+     - 7.712 / 7.52
    * - ss_hot
-     - 46.03 / 50.15
-     - 9.0 %
-     - 28.85 / 29.50
-     - 2.3 %
-     - -0.03, 5.99, 12.00
-     - 10.68 / 10.64
-   * - ff_cold
-     - 115.5 / 115.4
-     - 0.02 %
-     - 46.75 / 45.92
-     - 1.8 %
+     - 57.69 / 58.96
+     - 2.2 %
+     - 27.57 / 28.49
+     - 3.4 %
      - -0.02, 6.00, 12.01
-     - 6.87 / 6.86
+     - 11.08 / 10.65
+   * - ff_cold
+     - 114.7 / 114.8
+     - 0.081 %
+     - 46.4 / 45.72
+     - 1.5 %
+     - -0.01, 6.01, 12.02
+     - 7.052 / 6.862
    * - ff_hot
-     - 71.93 / 76.26
-     - 6.0 %
-     - 41.10 / 43.56
-     - 6.0 %
-     - -0.05, 5.97, 11.97
-     - 9.76 / 9.70
+     - 75.7 / 79.34
+     - 4.8 %
+     - 41 / 42.99
+     - 4.8 %
+     - -0.03, 5.99, 11.99
+     - 10.13 / 9.703
 
 The model's long records (``doc/records.rst``) give the slew rate against load
 at every corner, the output noise at each code from 1 kHz to 100 MHz and a
 two-tone test at 12 dB (IM3 of -94.1 dBc at 0.8 Vppd in all, tt, a figure of
 the model).
 
-The model does not carry mismatch, supply rejection, start-up or the bias
-block, and its noise above about 20 MHz is lower than the transistors'.
+The model does not carry mismatch, supply rejection, start-up, the bias
+block or the summing-node hold, so its input noise at 12 dB leaves out the
+hold's share (10.65 against the transistors' 11.08 nV/rtHz at ss_hot), and its noise above about 20 MHz is lower than
+the transistors'.
 
 Gain decoder
 ------------
 
-The decoder ``gain_decode`` is combinational. Its RTL is
+The decoder ``gain_decode`` is combinational. While pd is high it drives
+sel12 alone, and it gives the analog blocks pd (pdo) and its complement
+(pdb). Its RTL is
 ``rtl/gain_decode.sv`` and its transistor view ``circuit/gain_decode.spice``,
 written from the routed layout of the kit's stock OpenROAD flow by
 ``flow/netlist.py`` (kit cells with the wire capacitance of the flow's own
@@ -587,24 +885,28 @@ extraction). Every testbench of the whole circuit uses that view.
      - Slow corner
      - Fast corner
    * - setup slack against a 10 ns virtual clock, 5 % derate
-     - 5.41 ns
-     - 5.70 ns
+     - 5.23 ns
+     - 5.63 ns
    * - hold slack, 5 % derate
-     - 4.20 ns
+     - 4.19 ns
      - 4.02 ns
    * - routing and antenna violations
      - 0
      - 0
 
-The flow places seven cells (sg13g2_nor2_1, sg13g2_nor2b_2 and five
-sg13g2_buf_1) in a core that the flow reports as 6,401 um2, on a die of 115.2
-by 115.9 um that the stock power grid needs. The path from the gain
-pins to the selects takes about 0.49 ns at the slow corner with the derate
-(the 10 ns period less the 2 ns input and output budgets, the 0.1 ns
-uncertainty and the setup slack). The logic testbench runs the RTL under Icarus around the model and
-reads -0.02, 5.99, 11.96 and 11.96 dB at codes 00, 01, 10 and 11 with exactly one
-select high, and the reset test finds no unknown output once the inputs are
-defined (no failure in the sign-off run named under Performance).
+The flow places 13 cells (eight sg13g2_buf_1, two sg13g2_inv_1, two
+sg13g2_nor2_2 and one sg13g2_or2_2) in a core that the flow reports as
+6,401 um2, on a die of 115.2 by 115.9 um that the stock power grid needs. The
+path from the inputs to the outputs takes about 0.67 ns at the slow corner
+with the derate (the 10 ns period less the 2 ns input and output budgets, the
+0.1 ns uncertainty and the setup slack). The logic testbench runs the RTL
+under Icarus around the model and reads -0.02, 5.99, 11.96 and 11.96 dB at
+codes 00, 01, 10 and 11 with exactly one select high. With pd high it reads
+sel12 alone and the model's outputs at the input common mode through the
+strings (-1.56 dB, inverted), and after pd falls code 00 reads -0.02 dB
+again. The reset test steps through every state of pd, gain1 and gain0 from
+unknown inputs and finds no unknown output once the inputs are defined (no
+failure in the sign-off run named under Performance).
 
 Layout and area
 ---------------
@@ -617,19 +919,19 @@ Layout and area
      - Area
      - Source
    * - OTA, drawn
-     - 229.6 by 194.0 um
-     - 44,547 um2
+     - 229.6 by 209.5 um
+     - 48,094 um2
      - layout
    * - CMFB, drawn
      - bounding box
-     - 9,933 um2
+     - 6,463 um2
      - layout
    * - decoder, placed and routed
      - core about 80.6 by 80.6 um
      - 6,401 um2
      - the flow's report
 
-The bias block and the gain network are not drawn yet, so the area of the
+The bias block, the gain network and the summing-node hold are not drawn yet, so the area of the
 whole IP is not given. The OTA's input pair is drawn in common centroid with
 dummies and a guard ring, and each Miller capacitor in two halves placed
 crosswise (``doc/layout.rst``).

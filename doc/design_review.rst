@@ -7,11 +7,17 @@ and start-up at the worst corner, with real loads and parasitics) and reported
 only faults they could show. A second review of the plan against the
 specification added four cases (S1 to S4), and a review of the first cut of
 the whole circuit, by reading its netlists and testbenches and working the
-design script by hand, added five more (R1 to R5). The table keeps each
-finding, the fix and the run that covers it. Figures are from the sign-off run
-named in the README, with the OTA and the CMFB simulated from their extracted
-layouts and the other blocks from their schematics, at the five corners (tt,
-ss_cold, ss_hot, ff_cold, ff_hot) unless a corner is named.
+design script by hand, added five more (R1 to R5). A review of the drawn
+channel, by reading its netlists, testbenches and layouts and running single
+testbenches at corners outside the project's set, added R6 to R10, and a
+review of the plan for power-down and the input range added P1 to P4. The
+table keeps each finding, the fix and the run that covers it. The figures of
+R6 to P4 are from the sign-off run named in the README, and those of the rows
+above them from the run of .ci/run on commit bdd15c5, before stage 2 was
+re-centred and the hold added; the README's table gives every row's current
+figure. Both runs simulate the OTA and the CMFB from their extracted layouts
+and the other blocks from their schematics, at the five corners (tt, ss_cold,
+ss_hot, ff_cold, ff_hot) unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +229,106 @@ ss_cold, ss_hot, ff_cold, ff_hot) unless a corner is named.
        ``tail_margin_mv`` at least 71.4 mV (ss_hot), the least over the
        three codes, held by the project's rows ``pair_headroom`` and
        ``tail_headroom`` (at least 50 mV).
+   * - R6
+     - Headroom was never judged at the skewed process corners nor in stage 2:
+       the input pair kept 30.1 mV at sf, 1.32 V, 85 C and code 10, the stage-2
+       pair 20.8 mV at ss_hot and the stage-2 tail 33.9 mV at fs, 1.08 V, -40
+       C, none of them held by a row.
+     - high
+     - Stage 2 re-centred: loads of 52 um and stage-3 mirrors of 192 um, both
+       in their old fingers so the stage-3 current is unchanged, and a 216 um
+       stage-2 pair. Four skewed crossings added to ``make crossings``.
+     - Headroom testbench: rows ``pair2_headroom`` and ``tail2_headroom`` (at
+       least 25 mV) at the five corners, and ``signoff/skew.toml``, whose rows
+       hold the four figures to 25 mV at sf and fs at both supply ends and at
+       0.25, 0.3 and 0.35 V in. Met: stage-2 pair at least 91.0 mV (ss_hot) and
+       stage-2 tail 42.5 mV (ss_cold) at 0.3 V; at the skews stage-1 tail at
+       least 60.8 mV (fs_cold_lv, 0.35 V), input pair at least 36.7 mV
+       (sf_hot_hv, 0.25 V), stage-2 tail at least 47.1 mV (fs_cold_lv, 0.35 V),
+       stage-2 pair at least 151.5 mV (sf_hot_lv, 0.25 V).
+   * - R7
+     - The input common-mode range was neither stated nor held: with 0.25 V in,
+       the input pair left saturation at sf, 1.32 V, 85 C (-8.6 mV), and with
+       0.35 V the tail kept 37.8 mV at ss_hot.
+     - high
+     - The range is 0.25 to 0.35 V. The summing-node hold (``vg_hold``) sources
+       current into vgp and vgn until their common mode reaches 0.7 of the
+       outputs', so the pair keeps its margin at the low end. It only sources,
+       so the tail carries the high end.
+     - Headroom and function testbenches at 0.25 and 0.35 V, every corner: the
+       four ``*_headroom_input_range`` rows (at least 25 mV) and
+       ``gain_error_input_range`` (at most 0.5 dB). Met: stage-1 tail at least
+       38.5 mV (ss_hot, 0.35 V), input pair at least 71.5 mV (ff_hot, 0.25 V),
+       stage-2 tail at least 40.6 mV (ss_cold, 0.35 V), stage-2 pair at least
+       90.8 mV (ss_hot, 0.25 V), gain error at most 0.057 dB. The hold's loop:
+       ``hold_phase_margin`` (at least 50 degrees) at least 76.1 degrees
+       (ff_cold, 0.25 V).
+   * - R8
+     - The model's row compared the peak rate only, which is mostly recovery
+       from feedthrough: with the tail halved the 10-90 % rate fell to 12.7
+       V/us while the peak still agreed.
+     - medium
+     - The row's figure is the larger of the peak and the 10-90 % errors.
+     - Model testbench: ``sr_error_pct``. With node 1's current halved in the
+       card writer, at ss_hot, the peak error read 6.6 % and the 10-90 % error
+       48.4 %, so the row read 48.4 % and missed. Met: at most 4.85 % (ff_hot).
+   * - R9
+     - Overload was not described: a 2 us burst at six times full scale swung
+       the output common mode from 0.284 to 0.591 V.
+     - medium
+     - The overload testbench measures the recovery. It first missed at ff_hot
+       (4.6 us) because the output common mode sat 8 mV high from the vocm pin
+       current through 2 kohm; one vocm divider now feeds both reference gates
+       of the CMFB, which halves that current.
+     - Overload testbench: ``overload_recovery`` (at most 1 us, differential
+       output within 1 % of full scale of the linear run and output common mode
+       within 10 mV of 0.5 V). Met: at most 0.275 us (ss_hot).
+   * - R10
+     - ``make function`` stopped at once on a fresh clone for want of the
+       layouts, and ran 32 simulations when given them.
+     - high
+     - ``make function`` builds the layouts and runs the typical corner alone,
+       without mismatch samples.
+     - A fresh clone's ``make function`` printed the three gains and the output
+       common mode in 32 s.
+   * - P1
+     - Moving the summing node only trades the pair's margin for the tail's:
+       two 50 mV rows over the range would need 178 mV where the worst corner
+       has about 101.
+     - high
+     - Rows of 25 mV at the range's ends and at the skews; the hold holds the
+       low end from below. Its noise and power have their own lines.
+     - As R7. The hold's share of the noise at 12 dB is printed by the noise
+       testbench (``vn_hold_nv``); the noise row (at most 12 nV/rtHz) reads
+       11.08 nV/rtHz at ss_hot, where the hold's share is 2.98, and power at tt
+       2.147 mW.
+   * - P2
+     - The stage-2 pair and tail share one stack of about 80 mV at slow and
+       1.08 V.
+     - medium
+     - Rows of 25 mV on each, and stage 2 re-centred (R6).
+     - ``pair2_headroom`` and ``tail2_headroom``, as R6.
+   * - P3
+     - Power-down would leave the gain shunts on at codes 00 and 01, which
+       would pull the outputs to 0.225 V and draw 36 uA from each input pin.
+     - high
+     - The decoder forces sel12 alone while pd is high.
+     - Logic testbench and reset test over every pd and code (row
+       ``logic_bench``, 0 failures); ``pd_supply_current`` at every code. With
+       pd no longer forcing sel12 in a scratch copy the logic bench counted 520
+       failures.
+   * - P4
+     - Two nodes would float in power-down: cmc, which could pull the outputs
+       low, and an open pd pin, which would sit mid-rail.
+     - high
+     - cmc and the stage-2 and stage-3 gates are clamped, and the pd pin has a
+       weak pull-up.
+     - Power-down testbench, every corner and code, pd high and pd open:
+       ``pd_supply_current`` (at most 1 uA) at most 0.965 uA (ff_hot),
+       ``pd_wake_time`` (at most 2 us) at most 0.81 us (ss_cold), and
+       ``pd_output_rest`` (at most 10 mV) at most 1.93 mV (ff_hot). In
+       development runs on an earlier bias revision, without the pull-up the
+       open pin sat at 0.7 V and drew 31.6 uA at tt, and without the cmc clamp
+       the outputs rested 25.7 mV from the input pins. The planted fault
+       ``tests/faults/pd_divider_switch.patch`` is caught by
+       ``pd_supply_current``.

@@ -30,6 +30,9 @@ between the transistors and the Cm2 row and join every capacitor half.
    * - Row, top to bottom
      - Devices
      - Well or tie
+   * - Power-down clamps of x2p and x2n
+     - two PMOS of 3/1 um, gate pdb
+     - the vdd n-well, tie above
    * - Stage-3 PMOS and stage-2 loads
      - XMP5, XMP3L, XMP4L, XMP6
      - n-well on vdd, ties above and below
@@ -50,6 +53,9 @@ between the transistors and the Cm2 row and join every capacitor half.
      - substrate ties above and below
    * - Stage-3 sinks
      - XMN7, XMN5, XMN6, XMN8
+     - substrate tie below
+   * - Power-down clamps of x1p and x1n
+     - two NMOS of 3/1 um, gate pd
      - substrate tie below
 
 Every row is wired in the same way. The Metal1 strips of the source and drain
@@ -77,10 +83,10 @@ Matching
      - ten units of 6/2 um, 1 finger
    * - XMN3, XMN4
      - common centroid (A B, tail, B A), a dummy at each end
-     - four units of 72/1 um, 6 fingers
+     - four units of 108/1 um, 9 fingers
    * - XMP3L, XMP4L
      - common centroid (A B B A), between XMP5 and XMP6, a dummy at each end of the row
-     - four units of 13/0.5 um, 1 finger
+     - four units of 26/0.5 um, 2 fingers
    * - XMN5 to XMN8
      - mirrored about the centre line, a dummy at each end
      - as listed in circuit/ota.spice
@@ -120,7 +126,7 @@ extracted netlist.
    * - Net
      - Layer
      - Kind
-   * - vgp, vgn, o3p, o3n, cmc, vbp, vbn, vdd, vss
+   * - vgp, vgn, o3p, o3n, cmc, vbp, vbn, pd, pdb, vdd, vss
      - Metal3, on the net's trunk
      - port
    * - outp, outn
@@ -137,8 +143,10 @@ Sign-off
 OTA's open-loop gain on the extracted netlist at the five corners, and plants
 the layout fault ``tests/faults/miller_plates.patch``. In that fault one Cm1
 half has its plates reversed, and LVS catches it. The figures below are from
-the run of ``.ci/run`` named in the README, whose run of ``signoff/ota.toml``
-ended SIGNOFF PASS.
+the run of ``.ci/run`` on commit bdd15c5, before the stage-2 devices were
+resized and the power-down clamps added, whose run of ``signoff/ota.toml``
+ended SIGNOFF PASS. They were not read again from later runs, except the
+bounding box and the gain, which come from the run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +154,7 @@ ended SIGNOFF PASS.
    * - Figure
      - Value
    * - Bounding box
-     - 229.6 by 194.0 um, 44,547 um2
+     - 229.6 by 209.5 um, 48,094 um2
    * - Wiring capacitance, all nets
      - 992 fF
    * - Wiring capacitance on x1p and x1n
@@ -154,7 +162,7 @@ ended SIGNOFF PASS.
    * - Wiring capacitance on vgp and vgn
      - 68 fF each
    * - Open-loop differential DC gain, extracted
-     - 65.9 dB (ff_hot) to 75.5 dB (ss_cold), limit at least 60 dB
+     - 69.1 dB (ff_hot) to 78.6 dB (ss_cold), limit at least 60 dB
    * - N+ Activ farthest from a substrate tie
      - 9.2 um, limit 20 um
 
@@ -163,16 +171,16 @@ side, with vbp and vbn from bias diodes at 20 uA. Two slow integrators hold the
 output common mode at 0.5 V through cmc and the differential output at zero
 through the gates, and stay open above a microhertz. The testbench prints a
 gain of -100 dB when the servos cannot settle the outputs or the output is
-inverted. The limit of 60 dB lies 6 dB under the schematic's worst corner,
-65.9 dB at ff_hot, which the extraction repeats.
+inverted. The limit of 60 dB was set 6 dB under the first drawn OTA's worst
+corner, 65.9 dB at ff_hot. With stage 2 re-centred the extraction reads
+69.1 dB there.
 
-In the same run the whole circuit is simulated with the extracted OTA and
-CMFB (``signoff/hayslew.toml``). The main loop's phase margin at 0 dB is
-59.5 degrees at ff_hot (stability testbench, limit 55), as on the schematic
-with estimated wire loads (59.5 degrees in a development run), and the OTA
-input capacitance is 2.88 pF there. At the typical corner the gains at the
-pins are -0.02, 5.99 and 11.97 dB (function testbench), the largest step
-error is 0.032 dB and the output common mode is 2.8 mV from 0.5 V.
+In the run named in the README the whole circuit is simulated with the
+extracted OTA and CMFB (``signoff/hayslew.toml``). The main loop's phase
+margin at 0 dB is 60.4 degrees at ff_hot (stability testbench, limit 55), and
+the OTA input capacitance is 2.86 pF there. At the typical corner the gains
+at the pins are -0.02, 6.00 and 11.98 dB (function testbench), the largest
+step error is 0.022 dB and the output common mode is 0.8 mV from 0.5 V.
 
 CMFB
 ----
@@ -194,14 +202,16 @@ XMCL3, XMCL1, XMCL2, XMCL4, dummy) stands in its n-well with n+ ties above and
 below. The NMOS row holds the output mirror (XMCN1, XMCN2), the two pairs and
 the tails, each group between dummies. The pairs are placed as XMC1, XMC2,
 XMC4, XMC3, so that the devices on dn and those on dp share one centroid.
-The rhigh dividers form one row of 68 units with a dummy at each end. The
-output dividers (3 units a side) sit in the middle, and the two vocm strings
-of 30 units run outward from them as mirror images, so every divider sees the
-same neighbours on both sides.
+The rhigh dividers form one row of 38 units with a dummy at each end. The one
+vocm string of 30 units sits in the middle, with its tap ga between the gates
+of XMC2 and XMC4, and the output dividers (3 units a side) stand at its ends
+as mirror images, so both output dividers see the same neighbours. The
+power-down switch XMSW feeds the joined supply ends of the three dividers,
+and the clamp of cmc sits in the NMOS row.
 
-Every port (outp, outn, vocm, cmc, vbn, vdd, vss) is a pin on metal in the top
-cell, and the inner nets gp, gn, ga, gb, rp, rn, ra, rb, tail1, tail2, dn, dp
-and nm carry labels, so that probes find them in the extracted netlist.
+Every port (outp, outn, vocm, cmc, vbn, pd, vdd, vss) is a pin on metal in
+the top cell, and the inner nets gp, gn, ga, rp, rn, ra, top, tail1, tail2,
+dn, dp and nm carry labels, so that probes find them in the extracted netlist.
 
 Sign-off
 ~~~~~~~~
@@ -219,7 +229,7 @@ configuration ended SIGNOFF PASS.
    * - Figure
      - Value
    * - Bounding box
-     - 9,933 um2
+     - 6,463 um2
    * - Wiring capacitance, all nets
      - 357 fF
    * - Gain from the output common mode to cmc, extracted

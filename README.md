@@ -1,6 +1,6 @@
 # Hayslew
 
-Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C.
+Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C. It takes an input common mode from 0.25 to 0.35 V, recovers from a six-fold overload within 0.3 us, and powers down to under 1 uA from one pin.
 
 The amplifier is a three-stage nested-Miller OTA whose stage currents are sized with the lower-bound slew-rate method ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Sections II and III), applied by `design/slew_bound.py` to the circuit's own operating point at each corner. The OTA and its common-mode feedback are drawn in KLayout from the kit's PCells, and every row of the specification is judged with both simulated from their extracted layouts.
 
@@ -13,7 +13,10 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain
                         +-----+----+------ vgp --------+
  inn o--/\/\--+--[ inn string, the same ]-------------|--> outp
                         +-----+----+------ vgn ----+   |
+               [vg_hold] sources into vgp, vgn     |   |
+         up to 0.7 of the outputs' common mode     |   |
  gain[1:0] o--[gain_decode]-- sel0, sel6, sel12    |   |
+ pd o---------[           ]-- pdo, pdb             |   |
                                         +----------v---v----------+
  iref o--[bias]-- vbp, vbn ------------>| ota, drawn              |--o outp  2 pF
                                         |  stage 1 PMOS pair      |
@@ -26,79 +29,93 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain
 
 <!-- results: written by doc/update_results.py -->
 
-From the run of .ci/run on a fresh clone of commit bdd15c5 (2026-12-25), whose sign-off of hayslew, ota and cmfb ended SIGNOFF PASS. The OTA and the CMFB are simulated from their extracted layouts, and the bias, the gain network and the decoder (the flow's netlist) from their schematics. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, and the flow rows come from the decoder's routed layout.
+From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25, 16.8 minutes), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The OTA and the CMFB are simulated from their extracted layouts, and the bias, the gain network, the summing-node hold and the decoder (the flow's netlist) from their schematics. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, and the flow rows come from the decoder's routed layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 7.6253 | MHz | ss_hot | 7.6253 | 13.921 | met on the schematic |
-| phase margin of the differential loop at 0 dB | at least 55 | 59.519 | deg | ff_hot | 59.519 | 65.495 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 50 | 65.329 | deg | ff_cold | 65.329 | 95.393 | met on the schematic |
-| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 46.027 | V/us | ss_hot | 46.027 | 115.46 | met on the schematic |
-| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 10.676 | nV/rtHz | ss_hot | 6.8721 | 10.676 | met on the schematic |
-| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 10.676 | nV/rtHz | ss_hot | 6.8721 | 10.676 | missed on the schematic (stretch) |
-| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -80.291 | dBc | ss_hot | -90.984 | -80.291 | met on the schematic |
-| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -80.291 | dBc | ss_hot | -90.984 | -80.291 | met on the schematic (stretch) |
-| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 1.0505 | mV | tt, sigma of 30 samples | 1.0505 | 1.0505 | met on the schematic |
-| power from the supply at the typical corner | at most 2.4 | 2.0867 | mW | tt | 2.0867 | 2.0867 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.031599 | dB | tt | 0.031599 | 0.031599 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.071752 | dB | ss_hot | 0.019662 | 0.071752 | met on the schematic |
-| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 7.2877 | mV | ff_hot | 0.9903 | 7.2877 | met on the schematic |
-| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.14936 | us | ss_cold | 0 | 0.14936 | met on the schematic |
-| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.9127 |  | ss_cold | 0.8303 | 0.9127 | met on the schematic |
+| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 7.5487 | MHz | ss_hot | 7.5487 | 13.796 | met on the schematic |
+| phase margin of the differential loop at 0 dB | at least 55 | 60.416 | deg | ff_hot | 60.416 | 66.094 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 50 | 62.482 | deg | ff_cold | 62.482 | 95.748 | met on the schematic |
+| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 57.694 | V/us | ss_hot | 57.694 | 114.67 | met on the schematic |
+| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 11.076 | nV/rtHz | ss_hot | 7.0522 | 11.076 | met on the schematic |
+| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 11.076 | nV/rtHz | ss_hot | 7.0522 | 11.076 | missed on the schematic (stretch) |
+| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -77.914 | dBc | ss_cold | -97.385 | -77.914 | met on the schematic |
+| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -77.914 | dBc | ss_cold | -97.385 | -77.914 | met on the schematic (stretch) |
+| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 0.96023 | mV | tt, sigma of 30 samples | 0.96023 | 0.96023 | met on the schematic |
+| power from the supply at the typical corner | at most 2.4 | 2.1469 | mW | tt | 2.1469 | 2.1469 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.022116 | dB | tt | 0.022116 | 0.022116 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.056934 | dB | ss_hot | 0.013681 | 0.056934 | met on the schematic |
+| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 3.4791 | mV | ff_hot | 0.4525 | 3.4791 | met on the schematic |
+| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.47919 | us | ss_cold | 0 | 0.47919 | met on the schematic |
+| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.8997 |  | ss_cold | 0.8133 | 0.8997 | met on the schematic |
 | the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 1 |  | tt | 1 | 1 | measured on the schematic (stretch) |
-| the model's slew rate against the transistors' at the same corner | at most 15 | 8.955 | % | ss_hot | 0.01992 | 8.955 | met on the schematic |
+| the model's slew rate against the transistors' at the same corner | at most 15 | 4.846 | % | ff_hot | 1.458 | 4.846 | met on the schematic |
 | failures of the self-checking bench and of the reset test, where an unknown output counts | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 5.4119 | ns | tt | 5.4119 | 5.4119 | met |
-| worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 4.0235 | ns | tt | 4.0235 | 4.0235 | met |
+| worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 5.2327 | ns | tt | 5.2327 | 5.2327 | met |
+| worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 4.0203 | ns | tt | 4.0203 | 4.0203 | met |
 | routing and antenna violations of the gain decoder's layout | at most 0 | 0 |  | tt | 0 | 0 | met |
-| stage-1 tail VSD - VDsat, every gain code | at least 50 | 71.397 | mV | ss_hot | 71.397 | 389.86 | met on the schematic |
-| input-pair VSD - VDsat, every gain code | at least 50 | 64.039 | mV | ff_hot | 64.039 | 228.74 | met on the schematic |
-| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 28.846 | V/us | ss_hot | 28.846 | 46.761 | met on the schematic |
+| stage-1 tail VSD - VDsat, every gain code | at least 50 | 63.922 | mV | ss_hot | 63.922 | 383.5 | met on the schematic |
+| input-pair VSD - VDsat, every gain code | at least 50 | 76.666 | mV | ff_hot | 76.666 | 237.01 | met on the schematic |
+| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 27.577 | V/us | ss_hot | 27.577 | 46.375 | met on the schematic |
 | 1 where the design script's slowest node is not the one that runs out of current in the transient | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| current that the vocm pin sinks from the CMFB dividers | at most 5 | 4.1249 | uA | ff_hot | 1.3274 | 4.1249 | met on the schematic |
-| on-resistance of the 0 dB switch | at most 60 | 44.811 | ohm | ss_hot | 14.431 | 44.811 | met on the schematic |
-| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.15075 |  | ss_cold | 0.015397 | 0.15075 | met on the schematic |
-| DC gain of the common-mode loop | at least 40 | 44.054 | dB | ff_hot | 44.054 | 44.968 | met on the schematic |
+| current that the vocm pin sinks from the CMFB dividers | at most 5 | 2.0516 | uA | ff_hot | 0.66192 | 2.0516 | met on the schematic |
+| on-resistance of the 0 dB switch | at most 60 | 45.868 | ohm | ss_hot | 14.542 | 45.868 | met on the schematic |
+| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.21423 |  | ss_cold | 0.020161 | 0.21423 | met on the schematic |
+| DC gain of the common-mode loop | at least 40 | 45.992 | dB | ff_hot | 45.992 | 47.155 | met on the schematic |
 | 1 where a common-mode current kick does not die away | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C | at most 0.5 | 0.050868 | dB | ss_hot vdd=1.32 | 0.050868 | 0.050868 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.04001 | dB | tt sample 13 | 0.024865 | 0.04001 | met on the schematic |
-| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 11.003 | mV | tt sample 13 | 0.3305 | 11.003 | met on the schematic |
+| stage-2 pair VDS - VDsat, every gain code | at least 25 | 91.036 | mV | ss_hot | 91.036 | 501.88 | met on the schematic |
+| stage-2 tail VDS - VDsat, every gain code | at least 25 | 42.526 | mV | ss_cold | 42.526 | 116.98 | met on the schematic |
+| stage-1 tail VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 38.501 | mV | ss_hot vcm_in=0.35 | 38.501 | 386.39 | met on the schematic |
+| input-pair VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 71.499 | mV | ff_hot vcm_in=0.25 | 71.499 | 253.07 | met on the schematic |
+| stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 40.634 | mV | ss_cold vcm_in=0.35 | 40.634 | 117.06 | met on the schematic |
+| stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 90.783 | mV | ss_hot vcm_in=0.25 | 90.783 | 502.2 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps, input common mode 0.25 and 0.35 V | at most 0.5 | 0.057118 | dB | ss_hot vcm_in=0.35 | 0.013432 | 0.057118 | met on the schematic |
+| phase margin of the summing-node hold with the main loop closed, every gain code, zero where a kick into the summing nodes does not die away | at least 50 | 76.066 | deg | ff_cold vcm_in=0.25 | 76.066 | 100.56 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C | at most 0.5 | 0.040779 | dB | ss_hot vdd=1.32 | 0.040779 | 0.040779 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.028736 | dB | tt sample 9 | 0.012053 | 0.028736 | met on the schematic |
+| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 7.0987 | mV | tt sample 5 | 0.6916 | 7.0987 | met on the schematic |
+| supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down | at most 1 | 0.96483 | uA | ff_hot | 0.0044809 | 0.96483 | met on the schematic |
+| time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code | at most 2 | 0.81118 | us | ss_cold | 0.5017 | 0.81118 | met on the schematic |
+| distance of the outputs' common mode from the input pins' in power-down, every gain code | at most 10 | 1.9296 | mV | ff_hot | 0.3923 | 1.9296 | met on the schematic |
+| time after a 2 us burst at six times full scale until the differential output is within 1 % of full scale of its linear value and the output common mode within 10 mV of 0.5 V | at most 1 | 0.275 | us | ss_hot | 0.176 | 0.275 | met on the schematic |
 
 <!-- end of results -->
 
-signoff marks each row "on the schematic" because the bias, the gain network and the decoder have no layout. The OTA and the CMFB are simulated from their extracted layouts in every row of that run, and their own configurations, `signoff/ota.toml` and `signoff/cmfb.toml`, end SIGNOFF PASS with DRC clean, LVS matched and each block's own row met on its extraction (OTA open-loop gain at least 65.9 dB, CMFB gain from output common mode to `cmc` at least 33.8 dB, both at ss_hot or ff_hot).
+signoff marks each row "on the schematic" because the bias, the gain network, the summing-node hold and the decoder have no layout. The OTA and the CMFB are simulated from their extracted layouts in every row of that run, and their own configurations, `signoff/ota.toml` and `signoff/cmfb.toml`, end SIGNOFF PASS with DRC clean, LVS matched and each block's own row met on its extraction (OTA open-loop gain at least 69.1 dB at ff_hot, CMFB gain from output common mode to `cmc` at least 33.8 dB at ss_hot).
 
-The rows of the project's own design review are in the same table: the tail and input-pair headroom at every gain code, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The model's row compares the Verilog-A model with the transistors, the logic row runs the decoder's RTL, and the three flow rows judge the decoder's routed layout. The missed noise stretch row and a gap in the kit's DRC deck as signoff runs it are listed in `signoff/pending`, which CI prints.
+The rows of the project's own design review are in the same table: the headroom of both stages' pairs and tails at every gain code, also at the ends of the input common-mode range (0.25 and 0.35 V), the gain error there, the summing-node hold's phase margin, the power-down supply current, wake time and rest level, the overload recovery, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The model's row compares the Verilog-A model with the transistors, the logic row runs the decoder's RTL, and the three flow rows judge the decoder's routed layout. A small configuration of kind models, `signoff/skew.toml`, holds the four headroom figures to 25 mV at the skewed process corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at -40 C, each at 1.08 and 1.32 V) and at 0.25, 0.3 and 0.35 V in; it ended SIGNOFF PASS in the run named above. The missed noise stretch row and a gap in the kit's DRC deck as signoff runs it are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, and ground |
-| inp, inn | input | differential input at 0.3 V common mode, driven through 100 ohm per side |
+| inp, inn | input | differential input at 0.25 to 0.35 V common mode (0.3 V nominal), driven through 100 ohm per side |
 | outp, outn | output | 0.5 V common mode, 2 pF per side, outp - outn = +G (inp - inn), G at the pins |
-| vocm | input | output common-mode reference, 0.5 V; it sinks the CMFB dividers' current, at most 5 uA (1.3 to 4.1 uA over the corners in the run named under Results), so drive it from at most 2 kohm, which moves the output common mode by about 8 mV at most |
+| vocm | input | output common-mode reference, 0.5 V; it sinks the current of the CMFB's vocm divider, at most 5 uA (0.66 to 2.05 uA over the corners in the run named under Results), so drive it from at most 2 kohm, which moves the output common mode by about 4.1 mV at most |
 | iref | input | 20 uA, sunk into a diode-connected NMOS |
 | gain1, gain0 | input | static gain code, CMOS levels: 00 is 0 dB, 01 is 6 dB, 10 and 11 are 12 dB |
+| pd | input | power-down, CMOS level, high is off; a weak pull-up powers an open pin down, and draws 0.30 to 1.06 uA while the pin is held low |
 
-The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: by 0.42, 0.62 and 1.01 dB at 0, 6 and 12 dB at the typical corner (function testbench, `gain_source_db_*`, in the run named under Results). Each input pin carries DC current out of the amplifier into the mixer, because the summing nodes sit at 0.345 V against the input's 0.3 V: 22.4, 33.3 and 49.4 uA at codes 00, 01 and 10 at tt, and up to 71.4 uA at code 10 with fast devices at -40 C (`i_inp_ua_*`, same run).
+The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: by 0.42, 0.62 and 1.01 dB at 0, 6 and 12 dB at the typical corner (function testbench, `gain_source_db_*`, in the run named under Results). Each input pin carries DC current out of the amplifier into the mixer, because the summing nodes sit above the input's common mode: 25.6, 37.7 and 58.9 uA at codes 00, 01 and 10 at tt with 0.3 V in (`i_inp_ua_*`, same run). It grows as the input common mode falls, because the summing-node hold then sources more current into the summing nodes, to 149.6 uA at code 10 with 0.25 V in (ff_cold).
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | ota | circuit/ota.spice, drawn by layout/ota.py | PMOS input pair with self-biased NMOS loads, tailed NMOS second stage with self-biased PMOS loads and crossed outputs, class-A PMOS output stage with fixed and CMFB-controlled sinks, cap_cmim Miller capacitors in halves |
-| cmfb | circuit/cmfb.spice, drawn by layout/cmfb.py | differential-difference amplifier with rhigh input dividers, driving the controlled stage-3 sinks |
-| bias | circuit/bias.spice | NMOS and PMOS gate lines from iref |
+| cmfb | circuit/cmfb.spice, drawn by layout/cmfb.py | differential-difference amplifier with rhigh dividers of the outputs and one of vocm, driving the controlled stage-3 sinks; the dividers' supply end is switched off and cmc clamped in power-down |
+| bias | circuit/bias.spice | NMOS and PMOS gate lines from iref, taken to their rails in power-down, and the pd pin's pull-up |
+| vg_hold | circuit/vg_hold.spice | summing-node hold: a PMOS pair senses the summing nodes' common mode and two degenerated PMOS sources feed both until it reaches 0.7 of the outputs' common mode |
 | gain_network | circuit/gain_network.spice | one 30-unit rsil string a side with NMOS tap switches, and switched rsil shunts that hold the summing node at 0.345 V at codes 00 and 01, as at 12 dB |
-| gain_decode | rtl/gain_decode.sv, circuit/gain_decode.spice | gain1 and gain0 to one-hot sel0, sel6, sel12; the netlist is the flow's, written by flow/netlist.py |
+| gain_decode | rtl/gain_decode.sv, circuit/gain_decode.spice | gain1 and gain0 to one-hot sel0, sel6, sel12, sel12 alone while pd is high, and pd with its complement for the blocks; the netlist is the flow's, written by flow/netlist.py |
 | hayslew | circuit/hayslew.spice | top level |
 
-Every analog block is a hand-written SPICE subcircuit with the reason for each size beside the device. The bias and the gain network, which are not drawn, carry estimated wire loads (the kit's `cparasitic`). The decoder's netlist is generated: the flow's routed cells with the wire capacitance of the flow's own extraction. The testbenches are plain ngspice decks under `bench/`, and the command testbenches (`slew_bound`, `headroom`, `model`, `logic`, `flow`, `layout_rules`) are shell scripts that run ngspice, Icarus or the flow, the analog ones through the sign-off command's netlists.
+Every analog block is a hand-written SPICE subcircuit with the reason for each size beside the device. The bias, the gain network and the hold, which are not drawn, carry estimated wire loads (the kit's `cparasitic`). The decoder's netlist is generated: the flow's routed cells with the wire capacitance of the flow's own extraction. The testbenches are plain ngspice decks under `bench/`, and the command testbenches (`slew_bound`, `headroom`, `model`, `logic`, `flow`, `layout_rules`) are shell scripts that run ngspice, Icarus or the flow, the analog ones through the sign-off command's netlists.
 
 ## Layout
 
-`layout/ota.py` and `layout/cmfb.py` draw the core with the kit's SG13_dev PCells and wires typed in the scripts, and write `build/gds/ota.gds` and `build/gds/cmfb.gds` (`make layout`). The OTA's input pair is common-centroid, cross-coupled over two rows with dummies and a guard ring, and each Miller capacitor is split in two halves placed crosswise. The OTA is 229.6 by 194.0 um (44,547 um2) and the CMFB 9,933 um2 (run named under Results). `doc/layout.rst` gives the floor plans and the matching.
+`layout/ota.py` and `layout/cmfb.py` draw the core with the kit's SG13_dev PCells and wires typed in the scripts, and write `build/gds/ota.gds` and `build/gds/cmfb.gds` (`make layout`). The OTA's input pair is common-centroid, cross-coupled over two rows with dummies and a guard ring, and each Miller capacitor is split in two halves placed crosswise. Power-down clamps of the stage-2 and stage-3 gates sit in a row of their own above the output stage and below the sinks. The OTA is 229.6 by 209.5 um (48,094 um2) and the CMFB 6,463 um2 (run named under Results). `doc/layout.rst` gives the floor plans and the matching.
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -108,23 +125,31 @@ Every analog block is a hand-written SPICE subcircuit with the reason for each s
 
 `bench/slew_bound.sh` writes the whole circuit's operating point at code 00 for each corner, and `design/slew_bound.py` takes from it each node's least available current and its equivalent shunt, feedback and nested capacitance ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Section II, equations 3 to 11). Node 1's current is the pair's real split for the step's differential input, taken from a spare OTA whose gates see the step through a spare gain network, the network's current is taken at mid-edge, and the stage-3 driver's peak current comes from spare OTAs with stage 2 fully steered. The script prints the three node rates, the lower bound and the slowest node, and with `--target` the stage currents that reach a target rate. The testbench also runs the step itself and names the node whose devices run out of current, which must be the script's slowest node (row `slowest_node_agreement`). Node 1 is the slowest at every corner.
 
-The bound is compared with the 10-90 % rate of the step, as the paper's Table IX does, and stays 9 to 17 % under it (row `slew_bound_ratio`, 0.83 to 0.91 in the run named under Results). The 10-90 % rate is at least 28.8 V/us (ss_hot). The tail is set at twelve bias units for that transient rate with the headroom rows met. For a bound of 25 V/us the script asks for a tail of 492 uA at ss_hot, where the tail carries 482 uA (`make slew-currents`, same run), and the trial of thirteen units in `doc/failures.rst` shows what more tail current costs in headroom. Stage 3 carries 392 to 466 uA a side against the 258 to 305 uA the script asks for, and stage 2 is set by the main loop's phase margin, far above the 14 to 16 uA that its node needs.
+The bound is compared with the 10-90 % rate of the step, as the paper's Table IX does, and stays 10 to 19 % under it (row `slew_bound_ratio`, 0.81 to 0.90 in the run named under Results). The 10-90 % rate is at least 27.6 V/us (ss_hot). The tail is set at twelve bias units for that transient rate with the headroom rows met. For a bound of 25 V/us the script asks for a tail of 500 uA at ss_hot, where the tail carries 479 uA (`make slew-currents`, same run), and the trial of thirteen units in `doc/failures.rst` shows what more tail current costs in headroom. Stage 3 carries 394 to 471 uA a side against the 259 to 305 uA the script asks for, and stage 2 is set by the main loop's phase margin, far above the 19 to 21 uA that its node needs.
 
 The specification's slew row takes the peak of d(outp - outn)/dt, which includes the recovery from the step that the gain network feeds straight through to the outputs. The testbench prints the 10-90 % rate beside it, and the project's row `slew_rate_1090` holds it to 25 V/us at every corner.
 
 ## Model
 
-`model/hayslew.va` is a Verilog-A model of the whole amplifier, compiled with OpenVAF (`make model`). It carries the gain network with its three steps selected by the select pins, the OTA as three nodes with a limited current into each node's capacitance and the Miller capacitors between them, the common-mode feedback as a loop to vocm, and the noise of the input stage and of every resistor. It uses only continuous-time constructs. Its card is written at each corner by `design/model_card.py` from the same operating point that the design script reads, with the node currents and capacitances that the script takes from the transistors. `bench/model.sh` runs the specification's 0.8 V step on the transistors and on the model at each corner and prints the model's error on the peak rate (row `model_slew_error`) and on the 10-90 % rate, the model's gain at each code and its input noise at 1 MHz beside the transistors'. The model's long records, the slew rate against load, the output noise at each code and a two-tone test, run outside CI (`make records`, `doc/records.rst`).
+`model/hayslew.va` is a Verilog-A model of the whole amplifier, compiled with OpenVAF (`make model`). It carries the gain network with its three steps selected by the select pins, the OTA as three nodes with a limited current into each node's capacitance and the Miller capacitors between them, the common-mode feedback as a loop to vocm, and the noise of the input stage and of every resistor. It takes the decoder's pd, which turns its stage currents and its common-mode feedback off. It does not carry the summing-node hold. It uses only continuous-time constructs. Its card is written at each corner by `design/model_card.py` from the same operating point that the design script reads, with the node currents and capacitances that the script takes from the transistors. `bench/model.sh` runs the specification's 0.8 V step on the transistors and on the model at each corner and prints the model's error on the peak rate and on the 10-90 % rate, the larger of which is the row `model_slew_error`, the model's gain at each code and its input noise at 1 MHz beside the transistors'. The model's long records, the slew rate against load, the output noise at each code and a two-tone test, run outside CI (`make records`, `doc/records.rst`).
 
 ## Decoder logic and flow
 
-`rtl/gain_decode.sv` is the decoder's RTL. `bench/logic.sh` runs its reset test in Icarus, which fails on any unknown output once the inputs are defined, and a testbench in which ngspice's `d_cosim` runs the RTL under Icarus and drives the model's selects, checking the gain at each of the four codes and that exactly one select is high (row `logic_bench`). `flow/run.sh` takes the RTL through the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5 % derate against a virtual clock, prints the worst setup and hold slack and the routing and antenna violations (rows `flow_setup_slack`, `flow_hold_slack`, `flow_violations`), and writes the routed netlist as a transistor view of kit cells with the wire capacitance of the flow's extraction. That view is committed as `circuit/gain_decode.spice` (`make decode-netlist`), and the sign-off's `rebuilt` check compares it with the flow's fresh one, so every testbench of the whole circuit runs the decoder that the flow built.
+`rtl/gain_decode.sv` is the decoder's RTL. `bench/logic.sh` runs its reset test in Icarus, which fails on any unknown output once the inputs are defined, and a testbench in which ngspice's `d_cosim` runs the RTL under Icarus and drives the model's selects, checking the gain at each of the four codes and that exactly one select is high, and with pd high that sel12 alone is high and the outputs rest at the input common mode (row `logic_bench`). `flow/run.sh` takes the RTL through the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5 % derate against a virtual clock, prints the worst setup and hold slack and the routing and antenna violations (rows `flow_setup_slack`, `flow_hold_slack`, `flow_violations`), and writes the routed netlist as a transistor view of kit cells with the wire capacitance of the flow's extraction. That view is committed as `circuit/gain_decode.spice` (`make decode-netlist`), and the sign-off's `rebuilt` check compares it with the flow's fresh one, so every testbench of the whole circuit runs the decoder that the flow built.
+
+## Input range, power-down and overload
+
+The summing-node hold keeps the input pair in saturation down to 0.25 V of input common mode. At 12 dB the summing nodes would otherwise follow about 0.78 of an input shift, and the pair had -10.4 mV of margin at 0.25 V with slow NMOS and fast PMOS at 1.32 V and 85 C. The hold only sources current, so above its floor it rests off and the stage-1 tail carries the shift. Its loop is judged by `bench/hold_stability.sp` with the main loop closed (row `hold_phase_margin`). Its current noise takes 2.98 nV/rtHz of the input-referred noise at 12 dB at ss_hot and 2.26 at tt (noise testbench, `vn_hold_nv`, a share added in power).
+
+With pd high or open, the decoder selects the 12 dB tap alone, the bias lines go to their rails, the CMFB's dividers are opened at their supply end, and cmc and the stage-2 and stage-3 gates are clamped, so the outputs rest at the input common mode through the strings. `bench/power_down.sp` holds the channel in power-down for 20 us at each gain code, with pd driven and with pd open, and reads the supply current over the last microsecond (row `pd_supply_current`, at most 1 uA), the outputs' rest level against the inputs (`pd_output_rest`) and the wake time after pd falls (`pd_wake_time`, at most 2 us), judging the working state on absolute values as the start-up testbench does.
+
+`bench/overload.sp` runs a 2 us burst at six times full scale at 12 dB and measures the time until the differential output is back within 1 % of full scale of a run without the burst and the output common mode within 10 mV of 0.5 V (row `overload_recovery`, at most 1 us). The datasheet gives the figures at each corner.
 
 ## Use
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its `d_cosim` Icarus bridge, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) and the sign-off command `signoff`, which the project uses to check the drawn blocks and to run every testbench at every corner and judge the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-On a fresh machine, run the whole circuit's function testbench at the typical corner (the three gains at the pins and the output common mode):
+On a fresh machine, run the whole circuit's function testbench at the typical corner (the three gains at the pins and the output common mode); it builds the layouts first and took 32 s on a fresh clone:
 
     make function
 
@@ -132,4 +157,4 @@ and the tests and the sign-off run, as CI does:
 
     bash .ci/run
 
-`make test` runs the same without installing anything; it builds the layouts, the model and the decoder's flow first. `make layout` builds only the GDS files, `make model` the compiled model and `make flow` the decoder's routed layout and netlist, and `make logic` runs the decoder's testbenches. `make curves` draws the datasheet's curves and `make records` runs the model's long records; both install matplotlib and NumPy in a virtual environment under `build/`. `make crossings` runs the short testbenches at the crossings of the supply, temperature and process ranges (`doc/crossings.rst`). `make slew-currents` prints the stage currents that the design script asks for at 25 V/us, from the operating points of the last sign-off run.
+`make test` runs the same without installing anything; it builds the layouts, the model and the decoder's flow first. `make layout` builds only the GDS files, `make model` the compiled model and `make flow` the decoder's routed layout and netlist, and `make logic` runs the decoder's testbenches. `make curves` draws the datasheet's curves and `make records` runs the model's long records; both install matplotlib and NumPy in a virtual environment under `build/`. `make crossings` runs the short testbenches at the crossings of the supply, temperature and process ranges, the skewed process corners among them (`doc/crossings.rst`). `make slew-currents` prints the stage currents that the design script asks for at 25 V/us, from the operating points of the last sign-off run.

@@ -6,7 +6,7 @@ import math
 import os
 import sys
 
-CORE = "extracted OTA and CMFB, schematic bias, gain network and decoder"
+CORE = "extracted OTA and CMFB, schematic bias, gain network, hold and decoder"
 MODEL = "Verilog-A model hayslew_model"
 
 

@@ -726,40 +726,40 @@ Curves
 The curves are drawn by ``doc/curves.py`` from the tables that ``make curves``
 and ``make records`` write, and ``doc/records.rst`` gives the figures read off
 them. Each plot names its source and its run in its lower right corner. The
-plots and the figures quoted in this section come from commit 4a51c00, before
-stage 2 was re-centred and the summing-node hold and power-down were added,
-and were not drawn again since. The table under Performance gives the
-current figures at the corners. The
-gain, noise, step and distortion curves come from the transistors, with the
-OTA and the CMFB taken from their extracted layouts and the other blocks from
-their schematics. The slew rate against load comes from the model, with the
-transistors at three loads beside it.
+gain, noise, step and distortion curves come from ``make curves`` on a fresh
+clone of commit 15dd535, the commit of the run named under Performance, with
+the OTA and the CMFB taken from their extracted layouts and the other blocks
+from their schematics, and the figures below are read from the same run
+(``curves.py`` prints them). The slew rate against load comes from the model,
+with the transistors at three loads beside it, from commit 4a51c00, before
+stage 2 was re-centred and the hold and power-down were added; it was not
+drawn again.
 
-The gain at the pins is flat to within 0.001 dB up to its edge at every code.
-The -3 dB bandwidth at 12 dB is 10.1 MHz at tt and 7.62 MHz at ss_hot, the
-slowest corner, and 27.5 MHz at 0 dB (tt).
+The gain at the pins at 100 kHz is -0.015, 6.004 and 12.018 dB at tt. The
+-3 dB bandwidth at 12 dB is 10.0 MHz at tt and 7.55 MHz at ss_hot, the
+slowest corner, and 26.7 MHz at 0 dB (tt).
 
 .. image:: gain_frequency.png
    :alt: gain at the pins against frequency at codes 00, 01 and 10, tt, ss_hot and ff_cold
 
 The input-referred noise at 12 dB, gain network included and source
-excluded, is 8.78 nV/rtHz at 1 MHz at tt and 10.68 nV/rtHz at ss_hot. Below
-about 300 kHz the flicker noise of the input stage takes over.
+excluded, is 9.07 nV/rtHz at 1 MHz at tt and 11.08 nV/rtHz at ss_hot. At low
+frequencies the flicker noise of the input stage takes over.
 
 .. image:: noise_frequency.png
    :alt: input-referred noise density against frequency at 12 dB, tt and ss_hot
 
 The 0.8 V differential step at 0 dB first moves the wrong way by the part of
 the input edge that the gain network passes straight to the outputs, then
-slews and settles within 1 % in 34 to 62 ns. Its 10-90 % rate is at least
-28.8 V/us (ss_hot) and its peak rate, the specification's figure, at least
-46.0 V/us.
+slews and settles well inside the 120 ns shown at every corner. Its 10-90 %
+rate is at least 27.6 V/us (ss_hot) and its peak rate, the specification's
+figure, at least 57.7 V/us (Performance).
 
 .. image:: step_corners.png
    :alt: differential output against time after a rising input edge at the five corners
 
-HD3 of a 1 MHz output at 12 dB stays under -84 dBc up to 1.2 Vppd at tt, and
-is -91.0 dBc at the specification's 0.8 Vppd.
+HD3 of a 1 MHz output at 12 dB at tt is -85.0 dBc at the specification's
+0.8 Vppd and stays under -77 dBc up to 1.2 Vppd.
 
 .. image:: hd3_level.png
    :alt: HD3 against differential output amplitude at 1 MHz and 12 dB, tt

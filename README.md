@@ -107,7 +107,7 @@ The gain is defined at the pins. From a source with 100 ohm per side it is lower
 | cmfb | circuit/cmfb.spice, drawn by layout/cmfb.py | differential-difference amplifier with rhigh dividers of the outputs and one of vocm, driving the controlled stage-3 sinks; the dividers' supply end is switched off and cmc clamped in power-down |
 | bias | circuit/bias.spice | NMOS and PMOS gate lines from iref, taken to their rails in power-down, and the pd pin's pull-up |
 | vg_hold | circuit/vg_hold.spice | summing-node hold: a PMOS pair senses the summing nodes' common mode and two degenerated PMOS sources feed both until it reaches 0.7 of the outputs' common mode |
-| gain_network | circuit/gain_network.spice | one 30-unit rsil string a side with NMOS tap switches, and switched rsil shunts that hold the summing node at 0.345 V at codes 00 and 01, as at 12 dB |
+| gain_network | circuit/gain_network.spice | one 30-unit rsil string a side with NMOS tap switches, and switched rsil shunts that pull the summing node at codes 00 and 01 down to its level at 12 dB |
 | gain_decode | rtl/gain_decode.sv, circuit/gain_decode.spice | gain1 and gain0 to one-hot sel0, sel6, sel12, sel12 alone while pd is high, and pd with its complement for the blocks; the netlist is the flow's, written by flow/netlist.py |
 | hayslew | circuit/hayslew.spice | top level |
 

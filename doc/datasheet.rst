@@ -136,7 +136,10 @@ at the high end it rests off and the stage-1 tail carries the shift. Its own
 supply current is about 46 uA at tt (a development run of the power
 testbench), and its share of the input-referred noise at 12 dB is
 2.98 nV/rtHz at ss_hot and 2.26 at tt, added in power (noise testbench,
-``vn_hold_nv``).
+``vn_hold_nv``). With the hold in, the channel draws 2.15 mW at tt, 1.71 and
+1.86 mW at ss_cold and ss_hot, and 2.45 and 2.58 mW at ff_cold and ff_hot
+(power testbench at the five corners on the clone of the run named under
+Performance; the specification's power row applies at tt alone).
 
 The table gives the least margin VDS - VDsat (or VSD - VDsat) of each stage
 over the three gain codes and the five corners, and over the four skewed

@@ -59,8 +59,7 @@ $cells_line
 
 * circuit under test, inputs at the mixer common mode of the run
 XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew
-VPD pd_drive 0 0
-RPD pd_drive pd 1k
+$pd_lines
 VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 0
 VG0 gain0 0 0

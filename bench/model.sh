@@ -35,10 +35,6 @@ CLN outn 0 2p
 VOCM vocm_ref 0 0.5
 RVOCM vocm_ref vocm 2k"
 
-# power-down pin of the model held low
-pd_lines="VPD pd_drive 0 0
-RPD pd_drive pd 1k"
-
 [ -s "$osdi" ] || fail "no compiled model at $osdi (make model)"
 cd "$work"
 rm -f slew_bound.op hayslew_card.sp model_*.log
@@ -132,8 +128,7 @@ cat > model_tran_transistors.sp <<EOF
 * Hayslew slew step at $corner, transistors
 $circuit_lines
 XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew
-VPD pd_drive 0 0
-RPD pd_drive pd 1k
+$pd_lines
 VG1 gain1 0 0
 VG0 gain0 0 0
 IREF 0 iref 20u
@@ -206,8 +201,7 @@ cat > model_noise_transistors.sp <<EOF
 * Hayslew noise at $corner, transistors
 $circuit_lines
 XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew
-VPD pd_drive 0 0
-RPD pd_drive pd 1k
+$pd_lines
 VSUPPLY vdd 0 {vdd}
 VG1 gain1 0 {vdd}
 VG0 gain0 0 0

@@ -18,6 +18,10 @@ kit_cells_line() {
     fi
 }
 
+# Tie the pd pin of a deck's hayslew or model low through a real source.
+pd_lines="VPD pd_drive 0 0
+RPD pd_drive pd 1k"
+
 # Take the top level without its includes, so that the netlist's cells,
 # extracted ones among them, are the only copies.
 write_top() {

@@ -17,7 +17,7 @@ XR1N x1n m1 vss rhigh w=1u l=6.65u
 
 * drive stage 3 from a tailed pair, which passes no common mode from Cm1
 XMNT2 tail2 vbn vss vss sg13_lv_nmos w=52u l=1u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u ; 240 uA at its low drain voltage
-XMN3 x2p x1p tail2 vss sg13_lv_nmos w=216u l=1u ng=18 as=44.64p ad=41.04p ps=247.44u pd=222.84u ; near weak inversion, low VGS leaves the tail 25 mV at ss_cold
+XMN3 x2p x1p tail2 vss sg13_lv_nmos w=216u l=1u ng=18 as=44.64p ad=41.04p ps=247.44u pd=222.84u ; near weak inversion, low VGS leaves the tail about 40 mV at ss_cold
 XMN4 x2n x1n tail2 vss sg13_lv_nmos w=216u l=1u ng=18 as=44.64p ad=41.04p ps=247.44u pd=222.84u
 XMP3L x2p m2 vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 as=13.78p ad=9.88p ps=80.12u pd=53.52u ; 117 uA from the stage 2 tail, wide for a high x2 over the pair at ss_hot
 XMP4L x2n m2 vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 as=13.78p ad=9.88p ps=80.12u pd=53.52u

@@ -39,7 +39,7 @@ XBIAS iref vbp vbn pd pdo pdb vdd 0 bias
 XDECODE gain1 gain0 pd sel0 sel6 sel12 pdo pdb vdd 0 gain_decode
 XNETWORK inp inn outp outn vgp vgn sel0 sel6 sel12 0 gain_network
 XCMFB outp outn vocm cmc vbn pdo vdd 0 cmfb
-XHOLD hold_p hold_n feed_p feed_n outp outn vbp pdo pdb vdd 0 vg_hold
+XHOLD hold_p hold_n feed_p feed_n vbp vbn pdo pdb vdd 0 vg_hold
 XOTA vgp vgn outp outn outp outn cmc vbp vbn pdo pdb vdd 0 ota
 
 * common-mode probe between the summing nodes and the hold's sense, main loop closed
@@ -58,7 +58,12 @@ IKP 0 vgp 0 pulse(0 {ikick} 20n 1n 1n 20n)
 IKN 0 vgn 0 pulse(0 {ikick} 20n 1n 1n 20n)
 
 .control
-save v(vgp) v(vgn) v(hold_p) v(hold_n) i(vphp) i(vphn) i(vfp) i(vfn)
+save v(srcp) v(vgp) v(vgn) v(hold_p) v(hold_n) i(vphp) i(vphn) i(vfp) i(vfn)
+
+* input common mode of the row, from a first operating point
+op
+let vcm_row = v(srcp)
+set vcm_row = $&vcm_row
 
 * worst of the three codes, kept in the constant plot
 setplot const
@@ -83,9 +88,43 @@ foreach code 00 01 10
   end
   reset
 
-  * source current of the hold into each summing node at rest
+  * Step the input common mode down from the row's point, 25 mV at a time,
+  * until the hold's return ratio at 1 Hz exceeds one. The hold rests off
+  * wherever the input pair has its headroom, and a hold that never turns
+  * on gets no margin.
+  set vcm_next = $vcm_row
+  repeat 10
+    set vcm_hold = $vcm_next
+    alter VINP dc=$vcm_hold
+    alter VINN dc=$vcm_hold
+    alter @vphp[acmag]=1
+    alter @vphn[acmag]=1
+    ac lin 1 1 1
+    set low_plot = $curplot
+    alter @vphp[acmag]=0
+    alter @vphn[acmag]=0
+    alter @iphp[acmag]=1
+    alter @iphn[acmag]=1
+    ac lin 1 1 1
+    alter @iphp[acmag]=0
+    alter @iphn[acmag]=0
+    let va = {$low_plot}.vgp+{$low_plot}.vgn
+    let vb = {$low_plot}.hold_p+{$low_plot}.hold_n
+    let ib = -(vphp#branch+vphn#branch)
+    let ia = 2-ib
+    let loop_low = real((-va*ia-vb*ib)/(ia*vb-va*ib+2*vb*ib))
+    set low_gain = $&loop_low
+    if $low_gain gt 1
+      break
+    end
+    let next = $vcm_hold - 0.025
+    set vcm_next = $&next
+  end
+
+  * source current of the hold into each summing node there
   op
   let hold_now = (i(vfp)+i(vfn))/2*1e6
+  echo "vcm_hold_v_$code = $vcm_hold"
   let const.hold_now = hold_now
 
   * kick the summing nodes' common mode and compare two equal windows after it
@@ -101,13 +140,13 @@ foreach code 00 01 10
   * hold loop, voltage then current injection
   alter @vphp[acmag]=1
   alter @vphn[acmag]=1
-  ac dec 40 10 10g
+  ac dec 40 1 10g
   set voltage_plot = $curplot
   alter @vphp[acmag]=0
   alter @vphn[acmag]=0
   alter @iphp[acmag]=1
   alter @iphn[acmag]=1
-  ac dec 40 10 10g
+  ac dec 40 1 10g
   alter @iphp[acmag]=0
   alter @iphn[acmag]=0
 

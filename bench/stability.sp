@@ -38,7 +38,7 @@ XBIAS iref vbp vbn pd pdo pdb vdd 0 bias
 XDECODE gain1 gain0 pd sel0 sel6 sel12 pdo pdb vdd 0 gain_decode
 XNETWORK inp inn outp outn vgp vgn sel0 sel6 sel12 0 gain_network
 XCMFB outp outn vocm cmc vbn pdo vdd 0 cmfb
-XHOLD vgp vgn vgp vgn outp outn vbp pdo pdb vdd 0 vg_hold
+XHOLD vgp vgn vgp vgn vbp vbn pdo pdb vdd 0 vg_hold
 XOTA gate_p gate_n outp outn o3p o3n cmc_ota vbp vbn pdo pdb vdd 0 ota
 
 * differential probe at the OTA gates

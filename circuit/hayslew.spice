@@ -14,7 +14,7 @@ XNETWORK inp inn outp outn vgp vgn sel0 sel6 sel12 vss gain_network
 XCMFB outp outn vocm cmc vbn pdo vdd vss cmfb
 
 * summing-node hold
-XHOLD vgp vgn vgp vgn outp outn vbp pdo pdb vdd vss vg_hold
+XHOLD vgp vgn vgp vgn vbp vbn pdo pdb vdd vss vg_hold
 
 * stage-3 drains tied to the outputs here, kept apart on the OTA for loop probes
 XOTA vgp vgn outp outn outp outn cmc vbp vbn pdo pdb vdd vss ota

@@ -78,7 +78,7 @@ rs12 sel12 vss 1meg
 .ends gain_network
 
 * the summing-node hold, idle
-.subckt vg_hold sense_p sense_n source_p source_n outp outn vbp pd pdb vdd vss
+.subckt vg_hold sense_p sense_n source_p source_n vbp vbn pd pdb vdd vss
 rhp source_p vss 1e12
 rhn source_n vss 1e12
 .ends vg_hold

@@ -3,7 +3,11 @@
 .include ../circuit/hayslew.spice
 
 * defaults for a run by hand; the corner sets vdd
-.param vdd=1.2 vcm_in=0.3 rvocm=2k
+.param vdd=1.2 vcm_in=0.3 vocm=0.5 rvocm=2k
+
+* both common modes for the control blocks
+.csparam vcm_in_v={vcm_in}
+.csparam vocm_v={vocm}
 
 * circuit under test
 XDUT inp inn outp outn vocm iref gain1 gain0 pd vdd 0 hayslew
@@ -21,7 +25,7 @@ CLP outp 0 2p
 CLN outn 0 2p
 
 * ADC common-mode reference at its highest source resistance
-VOCM vocm_ref 0 0.5
+VOCM vocm_ref 0 {vocm}
 RVOCM vocm_ref vocm {rvocm}
 
 * bias current into the diode
@@ -30,4 +34,4 @@ IREF 0 iref 20u
 * Start every operating point near the outputs' common mode. At ss, 1.32 V and
 * 85 C the operating point of code 01 once landed on a non-physical point
 * (x1p and x1n at 0 V, m1 far out of range) and the transient stopped.
-.nodeset v(outp)=0.5 v(outn)=0.5
+.nodeset v(outp)={vocm} v(outn)={vocm}

@@ -28,19 +28,26 @@ let i_vocm_ua = i(VOCM)*1e6
 print i_inp_ua i_inn_ua vgate_cm i_vocm_ua
 
 * polarity: 10 mV differential at the source must give a positive output
-alter VINP dc=0.305
+let vinp_step = vcm_in_v+0.005
+alter VINP dc=$&vinp_step
 op
 let polarity_vod_mv = (v(outp)-v(outn))*1e3
 print polarity_vod_mv
-alter VINP dc=0.3
-dc VINP 0.1 0.5 0.01
+
+* sweep 0.2 V either side of the input common mode
+alter VINP dc=$&vcm_in_v
+let sweep_low = vcm_in_v-0.2
+let sweep_high = vcm_in_v+0.2
+set sweep_low = $&sweep_low
+set sweep_high = $&sweep_high
+dc VINP $sweep_low $sweep_high 0.01
 let vocm_out = (v(outp)+v(outn))/2
-let vocm_dev = abs(vocm_out-0.5)*1e3
+let vocm_dev = abs(vocm_out-vocm_v)*1e3
 meas dc vocm_swing max vocm_dev
 set vocm_swing = $&vocm_swing
 let vod_dc = v(outp)-v(outn)
-meas dc vod_low find vod_dc at=0.1
-meas dc vod_high find vod_dc at=0.5
+meas dc vod_low find vod_dc at=$sweep_low
+meas dc vod_high find vod_dc at=$sweep_high
 print vod_low vod_high
 
 * each gain code in turn: 00, 01, 10
@@ -95,7 +102,7 @@ foreach code 00 01 10
   let gain_db = 20*log10(sqrt(o_s^2+o_c^2)/sqrt(i_s^2+i_c^2))
   let gain_src_db = 20*log10(sqrt(o_s^2+o_c^2)/sqrt(s_s^2+s_c^2))
   let err = abs(gain_db-$target)+100*(gsign lt 0)
-  let cm_err = abs(cm_avg-0.5)*1e3
+  let cm_err = abs(cm_avg-vocm_v)*1e3
   echo gain_db_$code = $&gain_db
   echo gain_sign_$code = $&gsign
   echo gain_source_db_$code = $&gain_src_db
@@ -111,5 +118,6 @@ end
 echo gain_error_db = $worst_err
 echo vocm_error_mv = $worst_cm
 echo vocm_swing_mv = $vocm_swing
+echo vocm_v = $&vocm_v
 .endc
 .end

@@ -10,6 +10,7 @@ netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 corner=${SIGNOFF_CORNER:-unnamed}
 vcm_in=${SIGNOFF_VCM_IN:-}
+vocm=${SIGNOFF_VOCM:-}
 figures=(tail_margin_mv pair_margin_mv tail2_margin_mv pair2_margin_mv)
 codes=(00 01 10)
 
@@ -35,10 +36,20 @@ else
 fi
 [[ $vcm_in =~ ^[+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "input common mode '$vcm_in' is not a number"
 
+# take the output common mode from the row's point, 0.5 V without one
+if [ -n "$vocm" ]; then
+    source_of_vocm="SIGNOFF_VOCM"
+else
+    vocm=0.5
+    source_of_vocm="the default, SIGNOFF_VOCM unset"
+fi
+[[ $vocm =~ ^[+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "output common mode '$vocm' is not a number"
+
 cd "$work"
 rm -f headroom.log headroom_margins.sp
 say "corner $corner, working in $work"
 say "input common mode $vcm_in V ($source_of_vcm)"
+say "output common mode $vocm V ($source_of_vocm)"
 
 write_top "$root"
 
@@ -71,8 +82,8 @@ RSN srcn inn 100
 * ADC sampling capacitors, reference and bias
 CLP outp 0 2p
 CLN outn 0 2p
-.nodeset v(outp)=0.5 v(outn)=0.5
-VOCM vocm_ref 0 0.5
+.nodeset v(outp)=$vocm v(outn)=$vocm
+VOCM vocm_ref 0 $vocm
 RVOCM vocm_ref vocm 2k
 IREF 0 iref 20u
 
@@ -101,16 +112,17 @@ say "running the operating points at codes ${codes[*]}"
 run_ngspice headroom_run.sp headroom.log
 
 # A wrong operating point voids its margins, so each code's outputs must sit
-# within 50 mV of the 0.5 V common mode.
+# within 20 mV of vocm, the output common-mode row's limit. A wider window
+# passes a reference left at 0.5 V when vocm is 0.55 V.
 for code in "${codes[@]}"; do
     read -r outp outn < <(awk -v name="outputs_$code" '$1 == name && $2 == "=" { print $3, $4 }' headroom.log) || true
     [[ ${outp:-x} =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ && ${outn:-x} =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] \
         || fail "no output voltages for code $code in headroom.log"
-    awk -v p="$outp" -v n="$outn" -v code="$code" 'BEGIN {
+    awk -v p="$outp" -v n="$outn" -v code="$code" -v vocm="$vocm" 'BEGIN {
         cm = (p + n) / 2
-        printf "out_cm_mv_%s = %.4g\n", code, (cm - 0.5) * 1e3
-        exit (cm < 0.45 || cm > 0.55) ? 1 : 0
-    }' || fail "code $code: the outputs sit at $outp and $outn V, not near 0.5 V (a wrong operating point)"
+        printf "out_cm_mv_%s = %.4g\n", code, (cm - vocm) * 1e3
+        exit (cm < vocm - 0.02 || cm > vocm + 0.02) ? 1 : 0
+    }' || fail "code $code: the outputs sit at $outp and $outn V, not near $vocm V (a wrong operating point)"
 done
 
 # print each code and the least of the three
@@ -125,4 +137,5 @@ for figure in "${figures[@]}"; do
     echo "$figure = $least"
 done
 echo "vcm_in_v = $vcm_in"
+echo "vocm_v = $vocm"
 say "done"

@@ -11,7 +11,7 @@
 .include ../circuit/ota.spice
 
 * defaults for a run by hand; the corner sets vdd
-.param vdd=1.2 vcm_in=0.3 ikick=20u code1=0 code0=0
+.param vdd=1.2 vcm_in=0.3 vocm=0.5 ikick=20u code1=0 code0=0
 
 * supply and gain pins, the code set in the control block
 VSUPPLY vdd 0 {vdd}
@@ -29,8 +29,8 @@ RSN srcn inn 100
 * ADC side and bias current
 CLP outp 0 2p
 CLN outn 0 2p
-.nodeset v(outp)=0.5 v(outn)=0.5
-VOCM vocm_ref 0 0.5
+.nodeset v(outp)={vocm} v(outn)={vocm}
+VOCM vocm_ref 0 {vocm}
 RVOCM vocm_ref vocm 2k
 IREF 0 iref 20u
 

@@ -44,7 +44,7 @@ linearize v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
 let vod = v(outp)-v(outn)
 let cm = (v(outp)+v(outn))/2
 let error_dm = abs(vod-{$linear_plot}.linear_vod)
-let error_cm = abs(cm-0.5)
+let error_cm = abs(cm-vocm_v)
 let error_cm_linear = abs(cm-{$linear_plot}.linear_cm)
 
 * the two runs before the burst, which must agree well inside the band

@@ -3,7 +3,7 @@
 .include ../circuit/hayslew.spice
 
 * defaults for a run by hand; the corner sets vdd
-.param vdd=1.2 vcm_in=0.3 code1=0 code0=0 pd_start=0 t_fall=30u
+.param vdd=1.2 vcm_in=0.3 vocm=0.5 code1=0 code0=0 pd_start=0 t_fall=30u
 
 * One channel has its pd pin driven, the other has it left open throughout.
 * Each has its own supply, reference and bias current, so their currents
@@ -41,7 +41,7 @@ CLP outp 0 2p
 CLN outn 0 2p
 CLP_OPEN open_outp 0 2p
 CLN_OPEN open_outn 0 2p
-VOCM vocm_ref 0 0.5
+VOCM vocm_ref 0 {vocm}
 RVOCM vocm_ref vocm 2k
 RVOCM_OPEN vocm_ref open_vocm 2k
 
@@ -49,7 +49,8 @@ RVOCM_OPEN vocm_ref open_vocm 2k
 IREF 0 iref 20u
 IREF_OPEN 0 open_iref 20u
 
-.nodeset v(outp)=0.5 v(outn)=0.5
+.nodeset v(outp)={vocm} v(outn)={vocm}
+.csparam vocm_v={vocm}
 
 .options method=gear
 .control
@@ -97,7 +98,7 @@ foreach code 00 01 10
 
   * The working state must be the one the startup testbench accepts,
   * because a dead channel powers down and wakes just as quickly.
-  let cm_on_mv = ((outp_on+outn_on)/2-0.5)*1e3
+  let cm_on_mv = ((outp_on+outn_on)/2-vocm_v)*1e3
   let vod_on_mv = (outp_on-outn_on)*1e3
   let idd_on_ma = idd_on*1e3
   let state_ok = (abs(cm_on_mv) le 20)*(abs(vod_on_mv) le 50)*(idd_on_ma ge 1.3)*(idd_on_ma le 2.2)

@@ -10,7 +10,7 @@
 .include ../circuit/ota.spice
 
 * defaults for a run by hand; the corner sets vdd
-.param vdd=1.2 vcm_in=0.3 ikick=100u
+.param vdd=1.2 vcm_in=0.3 vocm=0.5 ikick=100u
 
 * supply, gain code 00 (0 dB)
 VSUPPLY vdd 0 {vdd}
@@ -19,7 +19,7 @@ VG0 gain0 0 0
 VPD pd_drive 0 0
 RPD pd_drive pd 1k
 
-* mixer side at 0.3 V through 100 ohm
+* mixer side at the input common mode through 100 ohm
 VINP srcp 0 {vcm_in}
 VINN srcn 0 {vcm_in}
 RSP srcp inp 100
@@ -28,8 +28,8 @@ RSN srcn inn 100
 * ADC side and bias current
 CLP outp 0 2p
 CLN outn 0 2p
-.nodeset v(outp)=0.5 v(outn)=0.5
-VOCM vocm_ref 0 0.5
+.nodeset v(outp)={vocm} v(outn)={vocm}
+VOCM vocm_ref 0 {vocm}
 RVOCM vocm_ref vocm 2k
 IREF 0 iref 20u
 

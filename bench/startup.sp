@@ -31,12 +31,12 @@ let settle_us = (t_last gt 1u)*abs(t_last-1u)*1e6
 
 * The final state must be the working one, whatever the settling, because a
 * dead or stuck bias settles too. The output common mode must be within
-* 20 mV of 0.5 V, and the supply current within 1.3 to 2.2 mA (the power
+* 20 mV of vocm, and the supply current within 1.3 to 2.2 mA (the power
 * testbench gives 1.54 to 1.90 mA at the corners). The outputs must be
 * within 50 mV of each other: the inputs are equal, and 50 mV is four times
 * the 12 dB output of the 3 mV offset sigma, while a latched loop holds
 * them hundreds of mV apart.
-let vocm_final_mv = ((outp_final+outn_final)/2-0.5)*1e3
+let vocm_final_mv = ((outp_final+outn_final)/2-vocm_v)*1e3
 let vod_final_mv = (outp_final-outn_final)*1e3
 let idd_final_ma = idd_final*1e3
 let state_ok = (abs(vocm_final_mv) le 20)*(abs(vod_final_mv) le 50)*(idd_final_ma ge 1.3)*(idd_final_ma le 2.2)

@@ -15,18 +15,20 @@ VINN srcn 0 dc {vcm_in}
 * output offset with the inputs shorted
 op
 let vout_short = v(outp)-v(outn)
-let vocm_mv = ((v(outp)+v(outn))/2-0.5)*1e3
+let vocm_mv = ((v(outp)+v(outn))/2-vocm_v)*1e3
 print vocm_mv
 set vout_short = $&vout_short
 
 * gain from the source, with 10 mV differential
-alter VINP dc=0.305
-alter VINN dc=0.295
+let vinp_step = vcm_in_v+0.005
+let vinn_step = vcm_in_v-0.005
+alter VINP dc=$&vinp_step
+alter VINN dc=$&vinn_step
 op
 let gain = (v(outp)-v(outn)-$vout_short)/0.01
 
 * offset referred to the source
 let vos_mv = $vout_short/gain*1e3
-print vos_mv gain
+print vos_mv gain vcm_in_v
 .endc
 .end

@@ -20,11 +20,17 @@ XMPU pin vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98
 
 * Take both gate lines to their rails in power-down. The series switches
 * open the reference's path to vbn and the tail line's mirror, so iref flows
-* to vss through XMB1 alone and XMB2 leaks little from vdd. XMB2's switch
+* to vss through XMB1 and the open switches alone. XMB2's switch
 * sits at its source because a PMOS at its drain, whose source is pb, had
 * too little gate drive at ss_cold.
 XMPDN vbn pd vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nA of leakage, under 0.1 mV across XRBN while on
 XMPDP vbp pdb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts pb with vbp through XRBP
+
+* Lift XMB2's source to the reference diode in power-down. With its gate and
+* source both at vss it leaked 45 nA from vdd at ff_hot, which the wide, short
+* XMSB below it could not stack away. With sb at the diode's 0.35 V its gate
+* sits below its source, and what XMSB leaks comes from iref, not from vdd.
+XMSL iref pd sb vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off while working, nA from iref into sb
 
 * add estimated wire loads
 XWN vbn vss cparasitic c=20f

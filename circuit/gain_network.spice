@@ -60,9 +60,12 @@ XSP inp tp6 tp10 tp15 outn vss gain_string
 XSN inn tn6 tn10 tn15 outp vss gain_string
 
 * tap switches, exactly one pair on
-XMS12P tp6 sel12 vgp vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u ; 12 dB, 56 ohm at ss_hot for the noise budget
-XMS12N tn6 sel12 vgn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u
-XMS6P tp10 sel6 vgp vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u ; same size as the others for equal gate loading
+* The 12 dB pair is the one on in power-down, and its gate tunnelling drew
+* 143 nA from sel12 at ff_hot with 0.5 um gates. Gates of 0.25 um at the same
+* on-resistance at ss_hot have a third of the area and draw 45 nA.
+XMS12P tp6 sel12 vgp vss sg13_lv_nmos w=66u l=0.25u ng=6 as=15.84p ad=12.54p ps=90.4u pd=68.4u ; 12 dB, 41 ohm against the 0.5 um pair's 44 at ss_hot (tap at 0.34 V), for the noise budget
+XMS12N tn6 sel12 vgn vss sg13_lv_nmos w=66u l=0.25u ng=6 as=15.84p ad=12.54p ps=90.4u pd=68.4u
+XMS6P tp10 sel6 vgp vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u ; off in power-down, so kept at the first size
 XMS6N tn10 sel6 vgn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u
 XMS0P tp15 sel0 vgp vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u ; 0 dB, 39 ohm at ss_cold with 0.68 V of gate drive
 XMS0N tn15 sel0 vgn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u

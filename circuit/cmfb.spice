@@ -54,6 +54,13 @@ XMCL4 nm dp vdd vdd sg13_lv_pmos w=40u l=4u ng=2 as=8.8p ad=7.6p ps=48.8u pd=40.
 XMCN1 nm nm vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 um, matched to XMCN2
 XMCN2 cmc nm vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* Pull the load diodes to vdd in power-down, on the dividers' switched end,
+* which sits at vdd while working and falls to the outputs' level when the
+* switch opens. Left alone, dp sat 0.12 V under vdd on the tails' leakage and
+* XMCL4 mirrored it once more into nm, 32 nA at ff_hot.
+XMPUN dn top vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small gate, so little tunnelling into top
+XMPUP dp top vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * hold cmc at vss in power-down
 XMCLAMP cmc pd vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leaks pA into cmc while working
 

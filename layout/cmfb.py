@@ -59,6 +59,7 @@ P_LOAD = {"w": "40u", "l": "4u", "ng": 2}
 P_DUMMY = {"w": "20u", "l": "4u", "ng": 1}
 N_CLAMP = {"w": "1u", "l": "1u", "ng": 1}
 P_SWITCH = {"w": "40u", "l": "0.5u", "ng": 2}
+P_PULLUP = {"w": "1u", "l": "0.5u", "ng": 1}
 
 # left strip, gate, right strip; None marks a dummy tied to the rail
 NMOS_ROW = [
@@ -82,6 +83,8 @@ NMOS_ROW = [
 # strips left to right, gate
 PMOS_ROW = [
     ("MSW", P_SWITCH, (("vdd", "top", "vdd"), "pd")),
+    ("MPUN", P_PULLUP, (("vdd", "dn"), "top")),
+    ("MPUP", P_PULLUP, (("vdd", "dp"), "top")),
     ("dummy", P_DUMMY, None),
     ("MCL3", P_LOAD, (("vdd", "cmc", "vdd"), "dn")),
     ("MCL1", P_LOAD, (("vdd", "dn", "vdd"), "dn")),
@@ -335,7 +338,10 @@ def draw_pmos(top, centre, risers):
                 strip_up(top, strip, y_tie, via=False)
                 continue
             y_track = Y_PMOS_TRACK[net]
-            kit.via(top, "metal1", "metal2", strip.center().x, y_track)
+            if strip.top < y_track:
+                strip_up(top, strip, y_track)
+            else:
+                kit.via(top, "metal1", "metal2", strip.center().x, y_track)
             track_x[net].append(strip.center().x)
             if net == gate:
                 strip_down(top, strip, y)
@@ -354,6 +360,15 @@ def draw_pmos(top, centre, risers):
     kit.wire(top, "metal2", [(min(x_top, x_riser) - 0.3, y), (max(x_top, x_riser) + 0.3, y)], TRACK)
     kit.via(top, "metal2", "metal3", x_riser, y)
     kit.wire(top, "metal3", [(x_riser, Y_TOP), (x_riser, y)], TRACK)
+
+    # take the pull-up gates up to the same track on risers of their own
+    gates = [pads[name][0] for name in ("MPUN", "MPUP")]
+    for x, y_pad in (pads[name] for name in ("MPUN", "MPUP")):
+        kit.box(top, "metal1", x - 0.15, y_pad - 0.2, x + 0.15, y_pad + 0.2)
+        kit.via(top, "metal1", "metal3", x, y_pad)
+        kit.wire(top, "metal3", [(x, y_pad), (x, y)], TRACK)
+        kit.via(top, "metal2", "metal3", x, y)
+    kit.wire(top, "metal2", [(min(gates + [x_top]) - 0.3, y), (max(gates + [x_top]) + 0.3, y)], TRACK)
 
     # drain tracks and their risers from the NMOS side; cmc goes on to the capacitors
     for net, y in Y_PMOS_TRACK.items():

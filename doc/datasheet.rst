@@ -201,10 +201,10 @@ Power-down
 Pin pd powers the channel down when it is high or left open. The decoder
 then selects the 12 dB tap alone, so the shunts of codes 00 and 01 are open,
 and gives every block pd and its complement. The bias lines go to their
-rails, the CMFB's dividers are opened at their supply end, the CMFB output
-and the stage-2 and stage-3 gates are clamped, and the summing-node hold is
-off. The outputs then rest at the input common mode through the gain
-strings. The reference current into iref still flows, to vss. While pd is
+rails, the CMFB's dividers are opened at their supply end and its load
+diodes pulled to vdd, the CMFB output and the stage-2 and stage-3 gates are
+clamped, and the summing-node hold is off. The outputs then rest at the input
+common mode through the gain strings. The reference current into iref still flows, to vss. While pd is
 held low its pull-up draws 0.30 to 1.06 uA.
 
 The figures come from the power-down testbench, which holds the channel in

@@ -340,3 +340,41 @@ Metal3 risers too close in the redrawn CMFB
    separate Metal3 riser for the divider switch's drain sat 0.15 um from the
    outp divider's riser (M3.b). The switch's drain now comes down on that
    riser.
+
+Power-down current at the limit at ff_hot
+   With the hold in, the power-down testbench read 0.999 uA at ff_hot with
+   0.25 V in, against 1 uA. The split testbench (``pd_leakage``) put 552 nA
+   in the OTA, 259 nA in the decoder and its lines, 70 nA each in the CMFB and
+   the hold, and 48 nA in the bias. Most of the OTA's share flows through
+   devices at zero gate drive that carry the working currents: the stage-2
+   tail (352 nA), the stage-1 tail (117 nA) and the stage-3 PMOS (83 nA). A
+   source switch under any of them would need a width whose own leakage
+   stacks nothing away, and would take its drop from the tail's headroom, so
+   they are left as they are. The four smaller paths below were cut, and the
+   testbench now reads 0.808 uA at ff_hot with 0.25 V in.
+
+A source switch that stacked little
+   The tail-line mirror of the bias leaked 45 nA from vdd with its source
+   switch open. The switch is 80 by 0.13 um for a small drop while working,
+   so its own leakage held the mirror's source only 32 mV above ground. In
+   power-down the source is now taken to the reference diode, about 0.35 V,
+   which puts the mirror's gate below its source, and the bias draws 3 nA.
+
+Gate tunnelling of the switches that are on
+   The 12 dB tap switches, which the decoder turns on in power-down, drew
+   143 nA from sel12 through their 100 by 0.5 um gates, and the stage-2 gate
+   clamps drew 27 nA from pdo through 3 by 1 um gates. The 12 dB switches are
+   now 66 by 0.25 um, with 41 ohm at ss_hot against 44, and draw 45 nA. The
+   clamps are 0.35 um long and draw 10 nA. The smaller gates also take
+   capacitance off the summing nodes, so the 12 dB closed-loop bandwidth at
+   ss_hot went from 7.55 to 7.43 MHz and the gain error there from 0.057 to
+   0.060 dB, while the main loop's phase margin at ff_hot rose from 60.4 to
+   60.5 degrees.
+
+CMFB leakage mirrored twice
+   With the dividers open, the CMFB tails leaked 31 nA through the dp load
+   diode, which then sat 0.12 V under vdd, and XMCL4 mirrored the same
+   current again into nm. Two small PMOS now pull dn and dp to vdd in
+   power-down. Their gates sit on the dividers' switched end, which is at vdd
+   while working and falls to the outputs' level when the switch opens, so
+   the CMFB needs no new port. The CMFB draws 40 nA instead of 70 nA.

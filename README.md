@@ -104,7 +104,7 @@ The gain is defined at the pins. From a source with 100 ohm per side it is lower
 | Block | File | Contents |
 |---|---|---|
 | ota | circuit/ota.spice, drawn by layout/ota.py | PMOS input pair with self-biased NMOS loads, tailed NMOS second stage with self-biased PMOS loads and crossed outputs, class-A PMOS output stage with fixed and CMFB-controlled sinks, cap_cmim Miller capacitors in halves |
-| cmfb | circuit/cmfb.spice, drawn by layout/cmfb.py | differential-difference amplifier with rhigh dividers of the outputs and one of vocm, driving the controlled stage-3 sinks; the dividers' supply end is switched off and cmc clamped in power-down |
+| cmfb | circuit/cmfb.spice, drawn by layout/cmfb.py | differential-difference amplifier with rhigh dividers of the outputs and one of vocm, driving the controlled stage-3 sinks; the dividers' supply end is switched off, the load diodes pulled to vdd and cmc clamped in power-down |
 | bias | circuit/bias.spice | NMOS and PMOS gate lines from iref, taken to their rails in power-down, and the pd pin's pull-up |
 | vg_hold | circuit/vg_hold.spice | summing-node hold: a PMOS pair senses the summing nodes' common mode and two degenerated PMOS sources feed both until it reaches 0.7 of the outputs' common mode |
 | gain_network | circuit/gain_network.spice | one 30-unit rsil string a side with NMOS tap switches, and switched rsil shunts that pull the summing node at codes 00 and 01 down to its level at 12 dB |
@@ -141,7 +141,9 @@ The specification's slew row takes the peak of d(outp - outn)/dt, which includes
 
 The summing-node hold keeps the input pair in saturation down to 0.25 V of input common mode. At 12 dB the summing nodes would otherwise follow about 0.78 of an input shift, and the pair had -10.4 mV of margin at 0.25 V with slow NMOS and fast PMOS at 1.32 V and 85 C. The hold only sources current, so above its floor it rests off and the stage-1 tail carries the shift. Its loop is judged by `bench/hold_stability.sp` with the main loop closed (row `hold_phase_margin`). Its current noise takes 2.98 nV/rtHz of the input-referred noise at 12 dB at ss_hot and 2.26 at tt (noise testbench, `vn_hold_nv`, a share added in power).
 
-With pd high or open, the decoder selects the 12 dB tap alone, the bias lines go to their rails, the CMFB's dividers are opened at their supply end, and cmc and the stage-2 and stage-3 gates are clamped, so the outputs rest at the input common mode through the strings. `bench/power_down.sp` holds the channel in power-down for 20 us at each gain code, with pd driven and with pd open, and reads the supply current over the last microsecond (row `pd_supply_current`, at most 1 uA), the outputs' rest level against the inputs (`pd_output_rest`) and the wake time after pd falls (`pd_wake_time`, at most 2 us), judging the working state on absolute values as the start-up testbench does.
+With pd high or open, the decoder selects the 12 dB tap alone, the bias lines go to their rails, the CMFB's dividers are opened at their supply end, and cmc and the stage-2 and stage-3 gates are clamped, so the outputs rest at the input common mode through the strings. `bench/power_down.sp` holds the channel in power-down for 20 us at each gain code, with pd driven and with pd open, and reads the supply current over the last microsecond (row `pd_supply_current`, at most 1 uA, and `pd_supply_current_input_range` at 0.25 and 0.35 V in), the outputs' rest level against the inputs (`pd_output_rest`) and the wake time after pd falls (`pd_wake_time`, at most 2 us), judging the working state on absolute values as the start-up testbench does.
+
+`bench/pd_leakage.sp` splits the power-down supply current by block at the operating point with pd high: each block on a supply of its own, and the decoder's pd and select lines through ammeters, so the gate tunnelling that those lines feed reads apart. It runs the whole top level beside the split and stops with an error where the two disagree. No row reads it; run it with `signoff sim signoff/hayslew.toml pd_leakage --corner ff_hot --samples 0 --at vcm_in=0.25`.
 
 `bench/overload.sp` runs a 2 us burst at six times full scale at 12 dB and measures the time until the differential output is back within 1 % of full scale of a run without the burst and the output common mode within 10 mV of 0.5 V (row `overload_recovery`, at most 1 us). The datasheet gives the figures at each corner.
 

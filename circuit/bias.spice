@@ -22,15 +22,18 @@ XMPU pin vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98
 * open the reference's path to vbn and the tail line's mirror, so iref flows
 * to vss through XMB1 and the open switches alone. XMB2's switch
 * sits at its source because a PMOS at its drain, whose source is pb, had
-* too little gate drive at ss_cold.
-XMPDN vbn pd vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nA of leakage, under 0.1 mV across XRBN while on
+* too little gate drive at ss_cold. The NMOS switches are 0.13 um long
+* because in this kit that length leaks less at zero gate drive than 1 um
+* (0.8 against 7.1 nA at ff_hot for 1 um of width), and its small gate
+* tunnels less while on.
+XMPDN vbn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; under 0.1 mV across XRBN while working
 XMPDP vbp pdb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts pb with vbp through XRBP
 
 * Lift XMB2's source to the reference diode in power-down. With its gate and
 * source both at vss it leaked 45 nA from vdd at ff_hot, which the wide, short
 * XMSB below it could not stack away. With sb at the diode's 0.35 V its gate
 * sits below its source, and what XMSB leaks comes from iref, not from vdd.
-XMSL iref pd sb vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off while working, nA from iref into sb
+XMSL iref pd sb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tunnels 0.3 nA from pd
 
 * add estimated wire loads
 XWN vbn vss cparasitic c=20f

@@ -62,7 +62,7 @@ XMPUN dn top vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMPUP dp top vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold cmc at vss in power-down
-XMCLAMP cmc pd vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leaks pA into cmc while working
+XMCLAMP cmc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.13 um leaks less than 1 um in this kit, and tunnels less while on
 
 * compensate across the controlled sinks, common mode only
 XCXP outp cmc cap_cmim w=31.6u l=31.6u ; 1.5 pF, common-mode crossover near 6 MHz

@@ -35,8 +35,8 @@ XMN7 o3n cmc vss vss sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd
 XMN8 o3p cmc vss vss sg13_lv_nmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 
 * clamp the stage-2 and stage-3 gates in power-down
-XMX1P x1p pd vss vss sg13_lv_nmos w=3u l=0.35u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 3 um for the row's three tracks, 0.35 um long for 5 nA of gate tunnelling in power-down
-XMX1N x1n pd vss vss sg13_lv_nmos w=3u l=0.35u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMX1P x1p pd vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 3 um for the row's three tracks, 0.13 um to leak less than 1 um would in this kit and tunnel 1 nA while on
+XMX1N x1n pd vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMX2P x2p pdb vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMX2N x2n pdb vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 

@@ -350,8 +350,9 @@ Power-down current at the limit at ff_hot
    tail (352 nA), the stage-1 tail (117 nA) and the stage-3 PMOS (83 nA). A
    source switch under any of them would need a width whose own leakage
    stacks nothing away, and would take its drop from the tail's headroom, so
-   they are left as they are. The four smaller paths below were cut, and the
-   testbench now reads 0.808 uA at ff_hot with 0.25 V in.
+   they are left as they are. The smaller paths below were cut, and the
+   testbench now reads 0.789, 0.778 and 0.769 uA at ff_hot with 0.25, 0.3 and
+   0.35 V in.
 
 A source switch that stacked little
    The tail-line mirror of the bias leaked 45 nA from vdd with its source
@@ -362,14 +363,15 @@ A source switch that stacked little
 
 Gate tunnelling of the switches that are on
    The 12 dB tap switches, which the decoder turns on in power-down, drew
-   143 nA from sel12 through their 100 by 0.5 um gates, and the stage-2 gate
-   clamps drew 27 nA from pdo through 3 by 1 um gates. The 12 dB switches are
-   now 66 by 0.25 um, with 41 ohm at ss_hot against 44, and draw 45 nA. The
-   clamps are 0.35 um long and draw 10 nA. The smaller gates also take
-   capacitance off the summing nodes, so the 12 dB closed-loop bandwidth at
-   ss_hot went from 7.55 to 7.43 MHz and the gain error there from 0.057 to
-   0.060 dB, while the main loop's phase margin at ff_hot rose from 60.4 to
-   60.5 degrees.
+   143 nA from sel12 through their 100 by 0.5 um gates, and the NMOS clamps
+   on pdo drew 42 nA, most of it through the 3 by 1 um stage-2 gate clamps.
+   The 12 dB switches are now 66 by 0.25 um, with 41 ohm at ss_hot against
+   44, and draw 45 nA. The clamps and the bias's pd switches are 0.13 um
+   long, which in this kit also leaks less at zero gate drive than 1 um, and
+   pdo now feeds 8 nA. The smaller switch gates take capacitance off the
+   summing nodes, so the 12 dB closed-loop bandwidth at ss_hot went from 7.55
+   to 7.43 MHz and the gain error there from 0.057 to 0.060 dB, while the
+   main loop's phase margin at ff_hot rose from 60.4 to 60.5 degrees.
 
 CMFB leakage mirrored twice
    With the dividers open, the CMFB tails leaked 31 nA through the dp load

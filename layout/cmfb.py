@@ -57,7 +57,7 @@ N_TAIL = {"w": "2u", "l": "1u", "ng": 1}
 N_MIRROR = {"w": "4u", "l": "4u", "ng": 1}
 P_LOAD = {"w": "40u", "l": "4u", "ng": 2}
 P_DUMMY = {"w": "20u", "l": "4u", "ng": 1}
-N_CLAMP = {"w": "1u", "l": "1u", "ng": 1}
+N_CLAMP = {"w": "1u", "l": "0.13u", "ng": 1}
 P_SWITCH = {"w": "40u", "l": "0.5u", "ng": 2}
 P_PULLUP = {"w": "1u", "l": "0.5u", "ng": 1}
 

@@ -100,7 +100,7 @@ ROW_SINKS = [
 ]
 
 # power-down clamps: stage-2 gates to vss, stage-3 gates to vdd
-ROW_CLAMPS_N = [(nmos(3, 0.35, 1), "pd", "vss", "x1p", False), (nmos(3, 0.35, 1), "pd", "vss", "x1n", True)]
+ROW_CLAMPS_N = [(nmos(3, 0.13, 1), "pd", "vss", "x1p", False), (nmos(3, 0.13, 1), "pd", "vss", "x1n", True)]
 ROW_CLAMPS_P = [(pmos(3, 1, 1), "pdb", "vdd", "x2p", False), (pmos(3, 1, 1), "pdb", "vdd", "x2n", True)]
 
 # resistors left to right, bottom and top nets

@@ -29,6 +29,6 @@ let gain = (v(outp)-v(outn)-$vout_short)/0.01
 
 * offset referred to the source
 let vos_mv = $vout_short/gain*1e3
-print vos_mv gain vcm_in_v
+print vos_mv gain
 .endc
 .end

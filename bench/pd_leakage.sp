@@ -3,7 +3,7 @@
 .include ../circuit/hayslew.spice
 
 * defaults for a run by hand; the corner sets vdd
-.param vdd=1.2 vcm_in=0.3 code1=0 code0=0
+.param vdd=1.2 vcm_in=0.3 vocm=0.5 code1=0 code0=0
 
 * The blocks are wired as in circuit/hayslew.spice, each on its own supply,
 * with the decoder's pd and select lines through ammeters so their gate
@@ -13,7 +13,7 @@ XBIAS iref vbp vbn pd pdo pdb vdd_bias 0 bias
 XDECODE gain1 gain0 pd sel0 sel6 sel12_out pdo_out pdb_out vdd_decode 0 gain_decode
 XNETWORK inp inn outp outn vgp vgn sel0 sel6 sel12 0 gain_network
 XCMFB outp outn vocm cmc vbn pdo vdd_cmfb 0 cmfb
-XHOLD vgp vgn vgp vgn outp outn vbp pdo pdb vdd_hold 0 vg_hold
+XHOLD vgp vgn vgp vgn vbp vbn pdo pdb vdd_hold 0 vg_hold
 XOTA vgp vgn outp outn outp outn cmc vbp vbn pdo pdb vdd_ota 0 ota
 XDUT dut_inp dut_inn dut_outp dut_outn dut_vocm dut_iref gain1 gain0 pd vdd 0 hayslew
 
@@ -49,7 +49,7 @@ CLP outp 0 2p
 CLN outn 0 2p
 CLP_DUT dut_outp 0 2p
 CLN_DUT dut_outn 0 2p
-VOCM vocm_ref 0 0.5
+VOCM vocm_ref 0 {vocm}
 RVOCM vocm_ref vocm 2k
 RVOCM_DUT vocm_ref dut_vocm 2k
 IREF 0 iref 20u

@@ -309,7 +309,7 @@ decoder" the decoder's layout from the stock OpenROAD flow.
 
 .. results: written by doc/update_results.py
 
-From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The last column names each figure's source.
+From the run of .ci/run on a fresh clone of commit 20dff22 (2026-12-25), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The last column names each figure's source.
 
 .. list-table::
    :header-rows: 1
@@ -323,105 +323,105 @@ From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose s
      - Source
    * - closed-loop -3 dB bandwidth at 12 dB
      - at least 5
-     - 7.549
+     - 7.466
      - MHz
      - ss_hot
      - met
      - extracted core
    * - phase margin of the differential loop at 0 dB
      - at least 55
-     - 60.42
+     - 59.99
      - deg
      - ff_hot
      - met
      - extracted core
    * - phase margin of the common-mode feedback loop
      - at least 50
-     - 62.48
+     - 64.54
      - deg
      - ff_cold
      - met
      - extracted core
    * - peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges
      - at least 25
-     - 57.69
+     - 56.9
      - V/us
      - ss_hot
      - met
      - extracted core
    * - input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded
      - at most 12
-     - 11.08
+     - 11.05
      - nV/rtHz
      - ss_hot
      - met
      - extracted core
    * - stretch: input-referred noise at 1 MHz and 12 dB
      - at most 9
-     - 11.08
+     - 11.05
      - nV/rtHz
      - ss_hot
      - missed (stretch)
      - extracted core
    * - HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient
      - at most -45
-     - -77.91
+     - -80.33
      - dBc
      - ss_cold
      - met
      - extracted core
    * - stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB
      - at most -55
-     - -77.91
+     - -80.33
      - dBc
      - ss_cold
      - met (stretch)
      - extracted core
    * - input offset sigma, untrimmed, from a schematic mismatch run
      - at most 3
-     - 0.9602
+     - 0.7994
      - mV
      - tt, sigma of 30 samples
      - met
      - extracted core
    * - power from the supply at the typical corner
      - at most 2.4
-     - 2.147
+     - 2.137
      - mW
      - tt
      - met
      - extracted core
    * - largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner
      - at most 0.2
-     - 0.02212
+     - 0.02316
      - dB
      - tt
      - met
      - extracted core
    * - largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit
      - at most 0.5
-     - 0.05693
+     - 0.05882
      - dB
      - ss_hot
      - met
      - extracted core
    * - distance of the output common mode from 0.5 V, whole circuit
      - at most 20
-     - 3.479
+     - 3.366
      - mV
      - ff_hot
      - met
      - extracted core
    * - time from the end of the supply ramp until both outputs stay within 10 mV of their final values
      - at most 10
-     - 0.4792
+     - 0.4875
      - us
      - ss_cold
      - met
      - extracted core
    * - the design script's lower-bound slew rate over the transient slew rate
      - at most 1
-     - 0.8997
+     - 0.8985
      - 
      - ss_cold
      - met
@@ -435,7 +435,7 @@ From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose s
      - extracted core
    * - the model's slew rate against the transistors' at the same corner
      - at most 15
-     - 4.846
+     - 7.267
      - %
      - ff_hot
      - met
@@ -470,21 +470,21 @@ From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose s
      - routed decoder
    * - stage-1 tail VSD - VDsat, every gain code
      - at least 50
-     - 63.92
+     - 64.18
      - mV
      - ss_hot
      - met
      - extracted core
    * - input-pair VSD - VDsat, every gain code
      - at least 50
-     - 76.67
+     - 67.32
      - mV
      - ff_hot
      - met
      - extracted core
    * - differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges
      - at least 25
-     - 27.58
+     - 27.68
      - V/us
      - ss_hot
      - met
@@ -505,23 +505,23 @@ From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose s
      - extracted core
    * - on-resistance of the 0 dB switch
      - at most 60
-     - 45.87
+     - 45.85
      - ohm
      - ss_hot
      - met
      - extracted core
    * - peak positive common-mode loop gain of the Miller paths with the CMFB held
      - at most 0.5
-     - 0.2142
+     - 0.2146
      - 
      - ss_cold
      - met
      - extracted core
    * - DC gain of the common-mode loop
      - at least 40
-     - 45.99
+     - 42.72
      - dB
-     - ff_hot
+     - ss_hot
      - met
      - extracted core
    * - 1 where a common-mode current kick does not die away
@@ -533,28 +533,28 @@ From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose s
      - extracted core
    * - stage-2 pair VDS - VDsat, every gain code
      - at least 25
-     - 91.04
+     - 90.97
      - mV
      - ss_hot
      - met
      - extracted core
    * - stage-2 tail VDS - VDsat, every gain code
      - at least 25
-     - 42.53
+     - 42.83
      - mV
      - ss_cold
      - met
      - extracted core
    * - stage-1 tail VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V
      - at least 25
-     - 38.5
+     - 38.54
      - mV
      - ss_hot vcm_in=0.35
      - met
      - extracted core
    * - input-pair VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V
      - at least 25
-     - 71.5
+     - 56.71
      - mV
      - ff_hot vcm_in=0.25
      - met
@@ -568,72 +568,149 @@ From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose s
      - extracted core
    * - stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V
      - at least 25
-     - 90.78
+     - 90.57
      - mV
      - ss_hot vcm_in=0.25
      - met
      - extracted core
    * - largest error of the 0, 6 and 12 dB steps, input common mode 0.25 and 0.35 V
      - at most 0.5
-     - 0.05712
+     - 0.05904
      - dB
      - ss_hot vcm_in=0.35
      - met
      - extracted core
-   * - phase margin of the summing-node hold with the main loop closed, every gain code, zero where a kick into the summing nodes does not die away
+   * - input offset sigma, untrimmed, from a schematic mismatch run, input common mode 0.25 and 0.35 V
+     - at most 3
+     - 0.8033
+     - mV
+     - tt vcm_in=0.25, sigma of 30 samples
+     - met
+     - extracted core
+   * - phase margin of the differential loop at 0 dB, input common mode 0.25 and 0.35 V
+     - at least 55
+     - 59.99
+     - deg
+     - ff_hot vcm_in=0.25
+     - met
+     - extracted core
+   * - phase margin of the common-mode feedback loop, input common mode 0.25 and 0.35 V
      - at least 50
-     - 76.07
+     - 62.54
      - deg
      - ff_cold vcm_in=0.25
      - met
      - extracted core
+   * - input-referred differential noise at 1 MHz and 12 dB, input common mode 0.25 and 0.35 V
+     - at most 12
+     - 11.32
+     - nV/rtHz
+     - ss_hot vcm_in=0.25
+     - met
+     - extracted core
+   * - phase margin of the summing-node hold with the main loop closed, every gain code, zero where a kick into the summing nodes does not die away
+     - at least 50
+     - 100.1
+     - deg
+     - ss_hot vcm_in=0.25
+     - met
+     - extracted core
+   * - stage-1 tail VSD - VDsat, every gain code, vocm 0.45 and 0.55 V
+     - at least 25
+     - 51.65
+     - mV
+     - ss_hot vocm=0.55
+     - met
+     - extracted core
+   * - input-pair VSD - VDsat, every gain code, vocm 0.45 and 0.55 V
+     - at least 25
+     - 61.38
+     - mV
+     - ff_hot vocm=0.45
+     - met
+     - extracted core
+   * - stage-2 tail VDS - VDsat, every gain code, vocm 0.45 and 0.55 V
+     - at least 25
+     - 41.61
+     - mV
+     - ss_cold vocm=0.55
+     - met
+     - extracted core
+   * - stage-2 pair VDS - VDsat, every gain code, vocm 0.45 and 0.55 V
+     - at least 25
+     - 90.82
+     - mV
+     - ss_hot vocm=0.45
+     - met
+     - extracted core
+   * - distance of the output common mode from vocm, whole circuit, vocm 0.45 and 0.55 V
+     - at most 20
+     - 4.401
+     - mV
+     - ss_hot vocm=0.55
+     - met
+     - extracted core
    * - largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C
      - at most 0.5
-     - 0.04078
+     - 0.04174
      - dB
      - ss_hot vdd=1.32
      - met
      - extracted core
    * - largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples
      - at most 0.5
-     - 0.02874
+     - 0.02933
      - dB
-     - tt sample 9
+     - tt sample 5
      - met
      - extracted core
    * - distance of the output common mode from 0.5 V, every one of 30 mismatch samples
      - at most 20
-     - 7.099
+     - 9.264
      - mV
-     - tt sample 5
+     - tt sample 25
      - met
      - extracted core
    * - supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down
      - at most 1
-     - 0.9648
+     - 0.7263
      - uA
      - ff_hot
      - met
      - extracted core
+   * - supply current with pd high and with pd open, every gain code, input common mode 0.25 and 0.35 V
+     - at most 1
+     - 0.7378
+     - uA
+     - ff_hot vcm_in=0.25
+     - met
+     - extracted core
    * - time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code
      - at most 2
-     - 0.8112
+     - 0.8256
      - us
      - ss_cold
      - met
      - extracted core
    * - distance of the outputs' common mode from the input pins' in power-down, every gain code
      - at most 10
-     - 1.93
+     - 1.891
      - mV
      - ff_hot
      - met
      - extracted core
    * - time after a 2 us burst at six times full scale until the differential output is within 1 % of full scale of its linear value and the output common mode within 10 mV of 0.5 V
      - at most 1
-     - 0.275
+     - 0.269
      - us
      - ss_hot
+     - met
+     - extracted core
+   * - rejection of a common-mode sine on both mixer outputs at 100 kHz and 1 MHz, referred to the gain at the pins, 12 dB, least of 10 mismatch samples
+     - at least 60
+     - 70.51
+     - dB
+     - tt sample 9
      - met
      - extracted core
    * - ota: area of the drawn OTA
@@ -666,7 +743,7 @@ From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose s
      - drawn block
    * - cmfb: DC gain from the output common mode to cmc, CMFB alone into the stage-3 sink gates
      - at least 30
-     - 33.84
+     - 33.85
      - dB
      - ss_hot
      - met
@@ -701,9 +778,9 @@ From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose s
      - extracted core
    * - skew: input-pair VSD - VDsat, every gain code, input common mode 0.25 to 0.35 V
      - at least 25
-     - 36.66
+     - 83.5
      - mV
-     - sf_hot_hv vcm_in=0.25
+     - sf_hot_lv vcm_in=0.25
      - met
      - extracted core
    * - skew: stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 to 0.35 V
@@ -715,7 +792,7 @@ From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25), whose s
      - extracted core
    * - skew: stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 to 0.35 V
      - at least 25
-     - 151.5
+     - 152.8
      - mV
      - sf_hot_lv vcm_in=0.25
      - met

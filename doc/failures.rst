@@ -380,3 +380,68 @@ CMFB leakage mirrored twice
    power-down. Their gates sit on the dividers' switched end, which is at vdd
    while working and falls to the outputs' level when the switch opens, so
    the CMFB needs no new port. The CMFB draws 40 nA instead of 70 nA.
+
+Common-mode rejection and the hold
+----------------------------------
+
+Figures of this section come from ``signoff sim`` of the named testbench,
+with the OTA and the CMFB extracted, or from development decks of the whole
+channel's schematic that were not kept.
+
+Hold that turned common mode into differential output
+   The first hold answered a common-mode swing at the summing nodes within
+   its 2 to 3 MHz loop with about 9 uA a side, and its two sources differ by
+   about 2 %. The cmrr testbench read 33.2 to 58.2 dB over 10 mismatch
+   samples at tt, against 60 dB. The hold's error amplifier now runs on
+   about 70 nA into 10 pF, so the loop crosses over near 1 kHz and answers
+   a 100 kHz sine with about 1 % of the current. The same 10 samples read
+   70.5 to 92.1 dB. The price is the hold's settling after power-up or
+   wake: the loop's time constant is about 0.2 ms.
+
+Floor that followed vocm
+   The first hold raised the summing nodes to 0.7 of the outputs' common
+   mode, so with vocm at 0.55 V it held them 35 mV higher than needed and
+   the stage-1 tail kept 33 mV at ss_hot. The hold now compares the tail
+   node and load of a copy of one half of stage 1, whose gates sit on the
+   summing nodes, and acts when the copy's tail node falls below 1.52 times
+   its load's gate. That keeps the input pair's own VSD whatever vocm or
+   the process skew, and the hold rests off at the five corners wherever the
+   pair has its headroom.
+
+Error amplifier that could not turn the hold off
+   The first comparator of the copy's levels was an NMOS pair at about
+   0.8 V, whose output could fall no lower than its tail node, about
+   0.5 V. That left the hold's driver on, and the hold sourced 4 to 59 uA at
+   every corner with nothing to hold. The levels are now divided to about
+   0.38 V and compared by a PMOS pair, whose NMOS mirror takes the output to
+   within 0.1 V of ground.
+
+Driver on at zero gate drive at ff_hot
+   At ff_hot a 1 um NMOS in this kit conducts 2.9 uA at 78 mV of gate
+   voltage, so the driver of the hold's diode stayed on at the comparator's
+   lowest output, and the input pair kept 25 mV instead of the hold's
+   target. The driver is now 8 by 0.3 um, whose higher threshold turns it
+   off, with a 5 kohm source resistor, and the comparator's load is 4 um
+   long. The pair keeps 53.5 mV at ff_hot with 0.25 V in.
+
+Driver leakage in power-down
+   With the diode's gate pulled to vdd in power-down, the short driver
+   leaked 140 nA at ff_hot and took the power-down current to 1.09 uA. A
+   series switch on pdb under the driver cuts the path, and the hold draws
+   23 nA in power-down (``pd_leakage`` testbench, ff_hot, 0.25 V in).
+
+Hold margin zero where the hold rests off
+   The hold's stability testbench gave no margin where the loop's gain
+   never reaches one, which was right for the first hold, on at 0.25 and
+   0.3 V everywhere. The new hold rests off wherever the input pair has its
+   headroom, so the row read 0 degrees at tt with 0.25 V in at codes 00
+   and 01. The testbench now steps the input common mode down 25 mV at a
+   time until the return ratio at 1 Hz exceeds one, prints the input common
+   mode where it judged the loop (``vcm_hold_v_*``), and still gives 0 for a
+   hold that never turns on within ten steps. With the comparator's
+   tail cut in a scratch copy, it read 0 degrees.
+
+Offset figure lost to a plot prefix
+   With the input common mode printed on the same line, ngspice named the
+   offset ``op2.vos_mv``, which the stand-in test's reader could not match.
+   The figures are printed apart.

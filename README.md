@@ -1,6 +1,6 @@
 # Hayslew
 
-Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C. It takes an input common mode from 0.25 to 0.35 V, recovers from a six-fold overload within 0.3 us, and powers down to under 1 uA from one pin.
+Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C. It takes an input common mode from 0.25 to 0.35 V and a vocm from 0.45 to 0.55 V, rejects a common-mode sine on its inputs by at least 60 dB, recovers from a six-fold overload within 0.3 us, and powers down to under 0.8 uA from one pin.
 
 The amplifier is a three-stage nested-Miller OTA whose stage currents are sized with the lower-bound slew-rate method ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Sections II and III), applied by `design/slew_bound.py` to the circuit's own operating point at each corner. The OTA and its common-mode feedback are drawn in KLayout from the kit's PCells, and every row of the specification is judged with both simulated from their extracted layouts.
 
@@ -14,7 +14,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain
  inn o--/\/\--+--[ inn string, the same ]-------------|--> outp
                         +-----+----+------ vgn ----+   |
                [vg_hold] sources into vgp, vgn     |   |
-         up to 0.7 of the outputs' common mode     |   |
+      while a copy of stage 1 runs short of VSD    |   |
  gain[1:0] o--[gain_decode]-- sel0, sel6, sel12    |   |
  pd o---------[           ]-- pdo, pdb             |   |
                                         +----------v---v----------+
@@ -29,61 +29,72 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain
 
 <!-- results: written by doc/update_results.py -->
 
-From the run of .ci/run on a fresh clone of commit 15dd535 (2026-12-25, 16.8 minutes), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The OTA and the CMFB are simulated from their extracted layouts, and the bias, the gain network, the summing-node hold and the decoder (the flow's netlist) from their schematics. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, and the flow rows come from the decoder's routed layout.
+From the run of .ci/run on a fresh clone of commit 20dff22 (2026-12-25, 16.0 minutes), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The OTA and the CMFB are simulated from their extracted layouts, and the bias, the gain network, the summing-node hold and the decoder (the flow's netlist) from their schematics. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, and the flow rows come from the decoder's routed layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 7.5487 | MHz | ss_hot | 7.5487 | 13.796 | met on the schematic |
-| phase margin of the differential loop at 0 dB | at least 55 | 60.416 | deg | ff_hot | 60.416 | 66.094 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 50 | 62.482 | deg | ff_cold | 62.482 | 95.748 | met on the schematic |
-| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 57.694 | V/us | ss_hot | 57.694 | 114.67 | met on the schematic |
-| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 11.076 | nV/rtHz | ss_hot | 7.0522 | 11.076 | met on the schematic |
-| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 11.076 | nV/rtHz | ss_hot | 7.0522 | 11.076 | missed on the schematic (stretch) |
-| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -77.914 | dBc | ss_cold | -97.385 | -77.914 | met on the schematic |
-| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -77.914 | dBc | ss_cold | -97.385 | -77.914 | met on the schematic (stretch) |
-| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 0.96023 | mV | tt, sigma of 30 samples | 0.96023 | 0.96023 | met on the schematic |
-| power from the supply at the typical corner | at most 2.4 | 2.1469 | mW | tt | 2.1469 | 2.1469 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.022116 | dB | tt | 0.022116 | 0.022116 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.056934 | dB | ss_hot | 0.013681 | 0.056934 | met on the schematic |
-| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 3.4791 | mV | ff_hot | 0.4525 | 3.4791 | met on the schematic |
-| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.47919 | us | ss_cold | 0 | 0.47919 | met on the schematic |
-| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.8997 |  | ss_cold | 0.8133 | 0.8997 | met on the schematic |
+| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 7.466 | MHz | ss_hot | 7.466 | 13.635 | met on the schematic |
+| phase margin of the differential loop at 0 dB | at least 55 | 59.993 | deg | ff_hot | 59.993 | 65.711 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 50 | 64.545 | deg | ff_cold | 64.545 | 97.358 | met on the schematic |
+| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 56.899 | V/us | ss_hot | 56.899 | 113.26 | met on the schematic |
+| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 11.052 | nV/rtHz | ss_hot | 6.8698 | 11.052 | met on the schematic |
+| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 11.052 | nV/rtHz | ss_hot | 6.8698 | 11.052 | missed on the schematic (stretch) |
+| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -80.329 | dBc | ss_cold | -92.742 | -80.329 | met on the schematic |
+| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -80.329 | dBc | ss_cold | -92.742 | -80.329 | met on the schematic (stretch) |
+| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 0.79945 | mV | tt, sigma of 30 samples | 0.79945 | 0.79945 | met on the schematic |
+| power from the supply at the typical corner | at most 2.4 | 2.1366 | mW | tt | 2.1366 | 2.1366 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.023156 | dB | tt | 0.023156 | 0.023156 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.05882 | dB | ss_hot | 0.013298 | 0.05882 | met on the schematic |
+| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 3.3657 | mV | ff_hot | 0.5114 | 3.3657 | met on the schematic |
+| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.48748 | us | ss_cold | 0 | 0.48748 | met on the schematic |
+| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.8985 |  | ss_cold | 0.8127 | 0.8985 | met on the schematic |
 | the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 1 |  | tt | 1 | 1 | measured on the schematic (stretch) |
-| the model's slew rate against the transistors' at the same corner | at most 15 | 4.846 | % | ff_hot | 1.458 | 4.846 | met on the schematic |
+| the model's slew rate against the transistors' at the same corner | at most 15 | 7.267 | % | ff_hot | 1.752 | 7.267 | met on the schematic |
 | failures of the self-checking bench and of the reset test, where an unknown output counts | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 5.2327 | ns | tt | 5.2327 | 5.2327 | met |
 | worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 4.0203 | ns | tt | 4.0203 | 4.0203 | met |
 | routing and antenna violations of the gain decoder's layout | at most 0 | 0 |  | tt | 0 | 0 | met |
-| stage-1 tail VSD - VDsat, every gain code | at least 50 | 63.922 | mV | ss_hot | 63.922 | 383.5 | met on the schematic |
-| input-pair VSD - VDsat, every gain code | at least 50 | 76.666 | mV | ff_hot | 76.666 | 237.01 | met on the schematic |
-| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 27.577 | V/us | ss_hot | 27.577 | 46.375 | met on the schematic |
+| stage-1 tail VSD - VDsat, every gain code | at least 50 | 64.175 | mV | ss_hot | 64.175 | 389.72 | met on the schematic |
+| input-pair VSD - VDsat, every gain code | at least 50 | 67.318 | mV | ff_hot | 67.318 | 228.84 | met on the schematic |
+| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 27.68 | V/us | ss_hot | 27.68 | 46.551 | met on the schematic |
 | 1 where the design script's slowest node is not the one that runs out of current in the transient | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | current that the vocm pin sinks from the CMFB dividers | at most 5 | 2.0516 | uA | ff_hot | 0.66192 | 2.0516 | met on the schematic |
-| on-resistance of the 0 dB switch | at most 60 | 45.868 | ohm | ss_hot | 14.542 | 45.868 | met on the schematic |
-| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.21423 |  | ss_cold | 0.020161 | 0.21423 | met on the schematic |
-| DC gain of the common-mode loop | at least 40 | 45.992 | dB | ff_hot | 45.992 | 47.155 | met on the schematic |
+| on-resistance of the 0 dB switch | at most 60 | 45.845 | ohm | ss_hot | 14.405 | 45.845 | met on the schematic |
+| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.21461 |  | ss_cold | 0.020184 | 0.21461 | met on the schematic |
+| DC gain of the common-mode loop | at least 40 | 42.716 | dB | ss_hot | 42.716 | 45.032 | met on the schematic |
 | 1 where a common-mode current kick does not die away | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| stage-2 pair VDS - VDsat, every gain code | at least 25 | 91.036 | mV | ss_hot | 91.036 | 501.88 | met on the schematic |
-| stage-2 tail VDS - VDsat, every gain code | at least 25 | 42.526 | mV | ss_cold | 42.526 | 116.98 | met on the schematic |
-| stage-1 tail VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 38.501 | mV | ss_hot vcm_in=0.35 | 38.501 | 386.39 | met on the schematic |
-| input-pair VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 71.499 | mV | ff_hot vcm_in=0.25 | 71.499 | 253.07 | met on the schematic |
-| stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 40.634 | mV | ss_cold vcm_in=0.35 | 40.634 | 117.06 | met on the schematic |
-| stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 90.783 | mV | ss_hot vcm_in=0.25 | 90.783 | 502.2 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps, input common mode 0.25 and 0.35 V | at most 0.5 | 0.057118 | dB | ss_hot vcm_in=0.35 | 0.013432 | 0.057118 | met on the schematic |
-| phase margin of the summing-node hold with the main loop closed, every gain code, zero where a kick into the summing nodes does not die away | at least 50 | 76.066 | deg | ff_cold vcm_in=0.25 | 76.066 | 100.56 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C | at most 0.5 | 0.040779 | dB | ss_hot vdd=1.32 | 0.040779 | 0.040779 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.028736 | dB | tt sample 9 | 0.012053 | 0.028736 | met on the schematic |
-| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 7.0987 | mV | tt sample 5 | 0.6916 | 7.0987 | met on the schematic |
-| supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down | at most 1 | 0.96483 | uA | ff_hot | 0.0044809 | 0.96483 | met on the schematic |
-| time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code | at most 2 | 0.81118 | us | ss_cold | 0.5017 | 0.81118 | met on the schematic |
-| distance of the outputs' common mode from the input pins' in power-down, every gain code | at most 10 | 1.9296 | mV | ff_hot | 0.3923 | 1.9296 | met on the schematic |
-| time after a 2 us burst at six times full scale until the differential output is within 1 % of full scale of its linear value and the output common mode within 10 mV of 0.5 V | at most 1 | 0.275 | us | ss_hot | 0.176 | 0.275 | met on the schematic |
+| stage-2 pair VDS - VDsat, every gain code | at least 25 | 90.968 | mV | ss_hot | 90.968 | 501.7 | met on the schematic |
+| stage-2 tail VDS - VDsat, every gain code | at least 25 | 42.831 | mV | ss_cold | 42.831 | 117.18 | met on the schematic |
+| stage-1 tail VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 38.536 | mV | ss_hot vcm_in=0.35 | 38.536 | 411.09 | met on the schematic |
+| input-pair VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 56.707 | mV | ff_hot vcm_in=0.25 | 56.707 | 253.08 | met on the schematic |
+| stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 40.633 | mV | ss_cold vcm_in=0.35 | 40.633 | 117.34 | met on the schematic |
+| stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 90.569 | mV | ss_hot vcm_in=0.25 | 90.569 | 502.2 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps, input common mode 0.25 and 0.35 V | at most 0.5 | 0.059038 | dB | ss_hot vcm_in=0.35 | 0.013134 | 0.059038 | met on the schematic |
+| input offset sigma, untrimmed, from a schematic mismatch run, input common mode 0.25 and 0.35 V | at most 3 | 0.80333 | mV | tt vcm_in=0.25, sigma of 30 samples | 0.79671 | 0.80333 | met on the schematic |
+| phase margin of the differential loop at 0 dB, input common mode 0.25 and 0.35 V | at least 55 | 59.985 | deg | ff_hot vcm_in=0.25 | 59.985 | 65.829 | met on the schematic |
+| phase margin of the common-mode feedback loop, input common mode 0.25 and 0.35 V | at least 50 | 62.541 | deg | ff_cold vcm_in=0.25 | 62.541 | 98.445 | met on the schematic |
+| input-referred differential noise at 1 MHz and 12 dB, input common mode 0.25 and 0.35 V | at most 12 | 11.318 | nV/rtHz | ss_hot vcm_in=0.25 | 6.8701 | 11.318 | met on the schematic |
+| phase margin of the summing-node hold with the main loop closed, every gain code, zero where a kick into the summing nodes does not die away | at least 50 | 100.11 | deg | ss_hot vcm_in=0.25 | 100.11 | 110.27 | met on the schematic |
+| stage-1 tail VSD - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 51.646 | mV | ss_hot vocm=0.55 | 51.646 | 403.05 | met on the schematic |
+| input-pair VSD - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 61.385 | mV | ff_hot vocm=0.45 | 61.385 | 240.3 | met on the schematic |
+| stage-2 tail VDS - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 41.608 | mV | ss_cold vocm=0.55 | 41.608 | 117.32 | met on the schematic |
+| stage-2 pair VDS - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 90.816 | mV | ss_hot vocm=0.45 | 90.816 | 501.96 | met on the schematic |
+| distance of the output common mode from vocm, whole circuit, vocm 0.45 and 0.55 V | at most 20 | 4.401 | mV | ss_hot vocm=0.55 | 0.244 | 4.401 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C | at most 0.5 | 0.041737 | dB | ss_hot vdd=1.32 | 0.041737 | 0.041737 | met on the schematic |
+| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.029335 | dB | tt sample 5 | 0.015156 | 0.029335 | met on the schematic |
+| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 9.2635 | mV | tt sample 25 | 0.7211 | 9.2635 | met on the schematic |
+| supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down | at most 1 | 0.72627 | uA | ff_hot | 0.0017829 | 0.72627 | met on the schematic |
+| supply current with pd high and with pd open, every gain code, input common mode 0.25 and 0.35 V | at most 1 | 0.73782 | uA | ff_hot vcm_in=0.25 | 0.0017222 | 0.73782 | met on the schematic |
+| time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code | at most 2 | 0.82564 | us | ss_cold | 0.50458 | 0.82564 | met on the schematic |
+| distance of the outputs' common mode from the input pins' in power-down, every gain code | at most 10 | 1.8908 | mV | ff_hot | 0.3921 | 1.8908 | met on the schematic |
+| time after a 2 us burst at six times full scale until the differential output is within 1 % of full scale of its linear value and the output common mode within 10 mV of 0.5 V | at most 1 | 0.269 | us | ss_hot | 0.169 | 0.269 | met on the schematic |
+| rejection of a common-mode sine on both mixer outputs at 100 kHz and 1 MHz, referred to the gain at the pins, 12 dB, least of 10 mismatch samples | at least 60 | 70.509 | dB | tt sample 9 | 70.509 | 92.073 | met on the schematic |
 
 <!-- end of results -->
 
 signoff marks each row "on the schematic" because the bias, the gain network, the summing-node hold and the decoder have no layout. The OTA and the CMFB are simulated from their extracted layouts in every row of that run, and their own configurations, `signoff/ota.toml` and `signoff/cmfb.toml`, end SIGNOFF PASS with DRC clean, LVS matched and each block's own row met on its extraction (OTA open-loop gain at least 69.1 dB at ff_hot, CMFB gain from output common mode to `cmc` at least 33.8 dB at ss_hot).
 
-The rows of the project's own design review are in the same table: the headroom of both stages' pairs and tails at every gain code, also at the ends of the input common-mode range (0.25 and 0.35 V), the gain error there, the summing-node hold's phase margin, the power-down supply current, wake time and rest level, the overload recovery, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The model's row compares the Verilog-A model with the transistors, the logic row runs the decoder's RTL, and the three flow rows judge the decoder's routed layout. A small configuration of kind models, `signoff/skew.toml`, holds the four headroom figures to 25 mV at the skewed process corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at -40 C, each at 1.08 and 1.32 V) and at 0.25, 0.3 and 0.35 V in; it ended SIGNOFF PASS in the run named above. The missed noise stretch row and a gap in the kit's DRC deck as signoff runs it are listed in `signoff/pending`, which CI prints.
+The rows of the project's own design review are in the same table: the headroom of both stages' pairs and tails at every gain code, also at the ends of the input common-mode range (0.25 and 0.35 V) and of the vocm range (0.45 and 0.55 V), the gain error, offset, noise and both loops' phase margins at the ends of the input range, the output common mode at the ends of the vocm range, the rejection of input common mode over 10 mismatch samples, the summing-node hold's phase margin, the power-down supply current (also at the ends of the input range), wake time and rest level, the overload recovery, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The model's row compares the Verilog-A model with the transistors, the logic row runs the decoder's RTL, and the three flow rows judge the decoder's routed layout. A small configuration of kind models, `signoff/skew.toml`, holds the four headroom figures to 25 mV at the skewed process corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at -40 C, each at 1.08 and 1.32 V) and at 0.25, 0.3 and 0.35 V in; it ended SIGNOFF PASS in the run named above. The missed noise stretch row and a gap in the kit's DRC deck as signoff runs it are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -92,12 +103,12 @@ The rows of the project's own design review are in the same table: the headroom 
 | vdd, vss | supply | 1.08 to 1.32 V, and ground |
 | inp, inn | input | differential input at 0.25 to 0.35 V common mode (0.3 V nominal), driven through 100 ohm per side |
 | outp, outn | output | 0.5 V common mode, 2 pF per side, outp - outn = +G (inp - inn), G at the pins |
-| vocm | input | output common-mode reference, 0.5 V; it sinks the current of the CMFB's vocm divider, at most 5 uA (0.66 to 2.05 uA over the corners in the run named under Results), so drive it from at most 2 kohm, which moves the output common mode by about 4.1 mV at most |
+| vocm | input | output common-mode reference, 0.45 to 0.55 V (0.5 V nominal); it sinks the current of the CMFB's vocm divider, at most 5 uA (0.66 to 2.05 uA over the corners in the run named under Results), so drive it from at most 2 kohm, which moves the output common mode by about 4.1 mV at most |
 | iref | input | 20 uA, sunk into a diode-connected NMOS |
 | gain1, gain0 | input | static gain code, CMOS levels: 00 is 0 dB, 01 is 6 dB, 10 and 11 are 12 dB |
 | pd | input | power-down, CMOS level, high is off; a weak pull-up powers an open pin down, and draws 0.30 to 1.06 uA while the pin is held low |
 
-The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: by 0.42, 0.62 and 1.01 dB at 0, 6 and 12 dB at the typical corner (function testbench, `gain_source_db_*`, in the run named under Results). Each input pin carries DC current out of the amplifier into the mixer, because the summing nodes sit above the input's common mode: 25.6, 37.7 and 58.9 uA at codes 00, 01 and 10 at tt with 0.3 V in (`i_inp_ua_*`, same run). It grows as the input common mode falls, because the summing-node hold then sources more current into the summing nodes, to 149.6 uA at code 10 with 0.25 V in (ff_cold).
+The gain is defined at the pins. From a source with 100 ohm per side it is lower by the input divider: by 0.42, 0.62 and 1.01 dB at 0, 6 and 12 dB at the typical corner (function testbench, `gain_source_db_*`, in the run named under Results). Each input pin carries DC current out of the amplifier into the mixer, because the summing nodes sit above the input's common mode: 22.0, 32.8 and 48.9 uA at codes 00, 01 and 10 at tt with 0.3 V in (`i_inp_ua_*`, same run). It grows as the input common mode falls, and where the summing-node hold sources current into the summing nodes, to 94.2 uA at code 10 with 0.25 V in (ff_hot), the most over every run of the function testbench in that run. A development run of the whole channel's schematic at slow NMOS with fast PMOS, 1.32 V and 85 C gave 127 uA with 0.25 V in.
 
 ## Blocks
 
@@ -106,7 +117,7 @@ The gain is defined at the pins. From a source with 100 ohm per side it is lower
 | ota | circuit/ota.spice, drawn by layout/ota.py | PMOS input pair with self-biased NMOS loads, tailed NMOS second stage with self-biased PMOS loads and crossed outputs, class-A PMOS output stage with fixed and CMFB-controlled sinks, cap_cmim Miller capacitors in halves |
 | cmfb | circuit/cmfb.spice, drawn by layout/cmfb.py | differential-difference amplifier with rhigh dividers of the outputs and one of vocm, driving the controlled stage-3 sinks; the dividers' supply end is switched off, the load diodes pulled to vdd and cmc clamped in power-down |
 | bias | circuit/bias.spice | NMOS and PMOS gate lines from iref, taken to their rails in power-down, and the pd pin's pull-up |
-| vg_hold | circuit/vg_hold.spice | summing-node hold: a PMOS pair senses the summing nodes' common mode and two degenerated PMOS sources feed both until it reaches 0.7 of the outputs' common mode |
+| vg_hold | circuit/vg_hold.spice | summing-node hold: a copy of one half of stage 1 with its gates on the summing nodes, a slow comparator of the copy's tail node with its load's gate, and two degenerated PMOS sources that feed both summing nodes while the copy runs short of VSD |
 | gain_network | circuit/gain_network.spice | one 30-unit rsil string a side with NMOS tap switches, and switched rsil shunts that pull the summing node at codes 00 and 01 down to its level at 12 dB |
 | gain_decode | rtl/gain_decode.sv, circuit/gain_decode.spice | gain1 and gain0 to one-hot sel0, sel6, sel12, sel12 alone while pd is high, and pd with its complement for the blocks; the netlist is the flow's, written by flow/netlist.py |
 | hayslew | circuit/hayslew.spice | top level |
@@ -125,7 +136,7 @@ Every analog block is a hand-written SPICE subcircuit with the reason for each s
 
 `bench/slew_bound.sh` writes the whole circuit's operating point at code 00 for each corner, and `design/slew_bound.py` takes from it each node's least available current and its equivalent shunt, feedback and nested capacitance ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Section II, equations 3 to 11). Node 1's current is the pair's real split for the step's differential input, taken from a spare OTA whose gates see the step through a spare gain network, the network's current is taken at mid-edge, and the stage-3 driver's peak current comes from spare OTAs with stage 2 fully steered. The script prints the three node rates, the lower bound and the slowest node, and with `--target` the stage currents that reach a target rate. The testbench also runs the step itself and names the node whose devices run out of current, which must be the script's slowest node (row `slowest_node_agreement`). Node 1 is the slowest at every corner.
 
-The bound is compared with the 10-90 % rate of the step, as the paper's Table IX does, and stays 10 to 19 % under it (row `slew_bound_ratio`, 0.81 to 0.90 in the run named under Results). The 10-90 % rate is at least 27.6 V/us (ss_hot). The tail is set at twelve bias units for that transient rate with the headroom rows met. For a bound of 25 V/us the script asks for a tail of 500 uA at ss_hot, where the tail carries 479 uA (`make slew-currents`, same run), and the trial of thirteen units in `doc/failures.rst` shows what more tail current costs in headroom. Stage 3 carries 394 to 471 uA a side against the 259 to 305 uA the script asks for, and stage 2 is set by the main loop's phase margin, far above the 19 to 21 uA that its node needs.
+The bound is compared with the 10-90 % rate of the step, as the paper's Table IX does, and stays 10 to 19 % under it (row `slew_bound_ratio`, 0.81 to 0.90 in the run named under Results). The 10-90 % rate is at least 27.7 V/us (ss_hot). The tail is set at twelve bias units for that transient rate with the headroom rows met. For a bound of 25 V/us the script asks for a tail of 500 uA at ss_hot, where the tail carries 479 uA (`make slew-currents`, same run), and the trial of thirteen units in `doc/failures.rst` shows what more tail current costs in headroom. Stage 3 carries 394 to 471 uA a side against the 259 to 305 uA the script asks for, and stage 2 is set by the main loop's phase margin, far above the 19 to 21 uA that its node needs.
 
 The specification's slew row takes the peak of d(outp - outn)/dt, which includes the recovery from the step that the gain network feeds straight through to the outputs. The testbench prints the 10-90 % rate beside it, and the project's row `slew_rate_1090` holds it to 25 V/us at every corner.
 
@@ -139,7 +150,9 @@ The specification's slew row takes the peak of d(outp - outn)/dt, which includes
 
 ## Input range, power-down and overload
 
-The summing-node hold keeps the input pair in saturation down to 0.25 V of input common mode. At 12 dB the summing nodes would otherwise follow about 0.78 of an input shift, and the pair had -10.4 mV of margin at 0.25 V with slow NMOS and fast PMOS at 1.32 V and 85 C. The hold only sources current, so above its floor it rests off and the stage-1 tail carries the shift. Its loop is judged by `bench/hold_stability.sp` with the main loop closed (row `hold_phase_margin`). Its current noise takes 2.98 nV/rtHz of the input-referred noise at 12 dB at ss_hot and 2.26 at tt (noise testbench, `vn_hold_nv`, a share added in power).
+The summing-node hold keeps the input pair in saturation down to 0.25 V of input common mode. At 12 dB the summing nodes would otherwise follow about 0.78 of an input shift, and the pair had -10.4 mV of margin at 0.25 V with slow NMOS and fast PMOS at 1.32 V and 85 C. The hold carries a copy of one half of stage 1 (a tail of three stage-1 tail fingers, two input-pair fingers with their gates on the summing nodes, and a load at the stage-1 load's current density), so the copy's tail node and load sit where the input pair's do. A comparator with a 10 pF capacitor sets the two sources' current until the copy's tail node stands at 1.52 times its load's gate, which keeps about 55 to 100 mV of VSD - VDsat on the input pair over corners and skews. The level depends on no pin, so it does not follow vocm, and the hold rests off wherever the input pair has its headroom. It only sources current, so at the high end the stage-1 tail carries the shift.
+
+The hold's loop crosses over near 1 kHz, far below the band, because its two sources differ by about 2 % and would turn any common-mode current that they answer into differential output. `bench/cmrr.sp` drives the same sine on both mixer outputs at 12 dB and prints the rejection at 100 kHz and 1 MHz, referred to the gain at the pins, with the differential PSRR beside it; the row `cmrr` holds the least of 10 mismatch samples at tt to 60 dB. The price of the slow loop is the hold's settling: after power-up or wake it reaches its level with a time constant of about 0.2 ms, and until then the input pair has the headroom it has without the hold. The loop is judged by `bench/hold_stability.sp` with the main loop closed (row `hold_phase_margin`); where the hold rests off at the row's input common mode, the testbench steps the input down 25 mV at a time until the loop is active. The hold's current noise takes 2.93 nV/rtHz of the input-referred noise at 12 dB at ss_hot with 0.3 V in and 3.88 with 0.25 V in (noise testbench, `vn_hold_nv`, a share added in power, in the run named under Results).
 
 With pd high or open, the decoder selects the 12 dB tap alone, the bias lines go to their rails, the CMFB's dividers are opened at their supply end, and cmc and the stage-2 and stage-3 gates are clamped, so the outputs rest at the input common mode through the strings. `bench/power_down.sp` holds the channel in power-down for 20 us at each gain code, with pd driven and with pd open, and reads the supply current over the last microsecond (row `pd_supply_current`, at most 1 uA, and `pd_supply_current_input_range` at 0.25 and 0.35 V in), the outputs' rest level against the inputs (`pd_output_rest`) and the wake time after pd falls (`pd_wake_time`, at most 2 us), judging the working state on absolute values as the start-up testbench does.
 

@@ -6,7 +6,7 @@ receive path of a radio on IHP SG13G2. You place it between the
 downconversion mixer and the ADC. It takes the mixer's output at a 0.3 V
 common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF
 sampling capacitors at a 0.5 V common mode. It runs on sg13_lv devices alone,
-from 1.08 to 1.32 V over -40 to 85 C, draws about 1.8 mA, and under 1 uA
+from 1.08 to 1.32 V over -40 to 85 C, draws about 1.8 mA, and under 0.8 uA
 when powered down.
 
 The amplifier is a three-stage nested-Miller OTA with a differential-difference
@@ -30,13 +30,13 @@ Ports
      - 1.08 to 1.32 V, and ground
    * - inp, inn
      - input
-     - differential input at a 0.3 V common mode
+     - differential input at a 0.25 to 0.35 V common mode (0.3 V nominal)
    * - outp, outn
      - output
      - differential output at a 0.5 V common mode, outp - outn = +G (inp - inn)
    * - vocm
      - input
-     - output common-mode reference, 0.5 V
+     - output common-mode reference, 0.45 to 0.55 V (0.5 V nominal)
    * - iref
      - input
      - 20 uA bias current, sunk into a diode-connected NMOS
@@ -71,17 +71,17 @@ Performance).
    * - 00
      - sel0
      - 0 dB
-     - 25.6 (20.0 to 35.6) uA
+     - 22.0 (19.9 to 31.3) uA
      - 0.42 dB
    * - 01
      - sel6
      - 6 dB
-     - 37.7 (29.5 to 52.2) uA
+     - 32.8 (29.4 to 46.9) uA
      - 0.62 dB
    * - 10, 11
      - sel12
      - 12 dB
-     - 58.9 (46.4 to 80.9) uA
+     - 48.9 (45.9 to 70.4) uA
      - 1.01 dB
 
 Conditions of use
@@ -98,6 +98,8 @@ Conditions of use
      - -40 to 85 C
    * - input common mode
      - 0.25 to 0.35 V
+   * - vocm
+     - 0.45 to 0.55 V
    * - source resistance
      - 100 ohm a side, the mixer's output (figures assume this)
    * - load
@@ -114,9 +116,13 @@ Conditions of use
 Each input pin carries DC current out of the amplifier into the mixer,
 because the OTA's summing nodes sit above the input's common mode. The mixer
 must take the current of the table above, which grows with the gain code.
-It also grows as the input common mode falls, because the summing-node hold
-then sources more current into the summing nodes: at 0.25 V in and code 10
-it reaches 149.6 uA with fast devices at -40 C. The vocm pin sinks the current of the common-mode
+It also grows as the input common mode falls, and where the summing-node
+hold sources current into the summing nodes. Over every run of the function
+testbench in the sign-off run named under Performance (the five corners, the
+input common mode at 0.25, 0.3 and 0.35 V, and vocm at 0.45 and 0.55 V) the
+most is 94.2 uA, at code 10 with 0.25 V in at ff_hot. A development run of the
+whole channel's schematic with slow NMOS and fast PMOS at 1.32 V and 85 C,
+where the hold sources most, gave 127 uA with 0.25 V in. The vocm pin sinks the current of the common-mode
 feedback's vocm divider, 0.66 to 2.05 uA over the corners. Through 2 kohm that
 moves the output common mode by about 4.1 mV at most. Start-up is shown with
 the reference current ramped together with the supply (start-up testbench,
@@ -129,22 +135,45 @@ Input common-mode range
 The channel takes an input common mode from 0.25 to 0.35 V, the mixer's
 output tolerance. At 12 dB the summing nodes would follow about 0.78 of an
 input common-mode shift and take the input pair out of saturation at the low
-end. The summing-node hold (``circuit/vg_hold.spice``) senses the common mode
-of the summing nodes at MOS gates and sources current into both until it
-reaches 0.7 of the outputs' common mode, about 0.35 V. It only sources, so
-at the high end it rests off and the stage-1 tail carries the shift. Its own
-supply current is about 46 uA at tt (a development run of the power
-testbench), and its share of the input-referred noise at 12 dB is
-2.98 nV/rtHz at ss_hot and 2.26 at tt, added in power (noise testbench,
-``vn_hold_nv``). With the hold in, the channel draws 2.15 mW at tt, 1.71 and
-1.86 mW at ss_cold and ss_hot, and 2.45 and 2.58 mW at ff_cold and ff_hot
-(power testbench at the five corners on the clone of the run named under
-Performance; the specification's power row applies at tt alone).
+end. The summing-node hold (``circuit/vg_hold.spice``) holds it there. It
+carries a copy of one half of stage 1: a tail of three stage-1 tail fingers,
+two input-pair fingers whose gates sit on the summing nodes, and a load at the
+stage-1 load's current density, so the copy's tail node and load sit where
+the input pair's do. A comparator sets the current of two degenerated PMOS
+sources, one into each summing node, until the copy's tail node stands at 1.52
+times its load's gate. That keeps about 55 to 100 mV of VSD - VDsat on the
+input pair over the corners and skews, and the level depends on no pin, so it
+does not follow vocm. The hold only sources, so it rests off wherever the
+input pair has its headroom, and at the high end the stage-1 tail carries
+the shift. The copy draws about 32 uA (a development run of the whole
+channel's schematic at tt). The hold's share of the input-referred noise at
+12 dB is 2.93 nV/rtHz at ss_hot with 0.3 V in and 3.88 with 0.25 V in, added
+in power (noise testbench, ``vn_hold_nv``). The channel draws 2.137 mW at tt
+with 0.3 V in and 2.161 mW with 0.25 V in (power testbench, ``power_mw`` and
+``power_low_input_mw``). Both figures are from the sign-off run named under
+Performance.
+
+The hold's loop crosses over at 0.4 to 2.6 kHz wherever it is active (hold
+stability testbench, ``fc_hold_mhz_*``), far below the band. Its two sources
+differ by about 2 % over mismatch, so a loop that answered an input
+common-mode sine with current would turn it into differential output. The
+rejection of a common-mode sine on both inputs, referred to the gain at the
+pins at 12 dB, is at least 70.5 dB at 100 kHz and 1 MHz over 10 mismatch
+samples at tt, and the differential PSRR at least 84.1 dB at 100 kHz and
+77.9 dB at 1 MHz over the same samples (cmrr testbench). The slow loop has a
+cost you should plan for: after power-up or wake the hold reaches its level
+with a time constant of about 0.2 ms. Until then the input pair has the
+headroom it has without the hold, at least 25 mV at the five corners with
+0.25 V in, and close to zero with slow NMOS and fast PMOS at 1.32 V and 85 C
+(development runs of the whole channel's schematic). The output common mode
+and the differential output settle within the start-up and wake rows' times
+regardless.
 
 The table gives the least margin VDS - VDsat (or VSD - VDsat) of each stage
 over the three gain codes and the five corners, and over the four skewed
 corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at
--40 C, each at 1.08 and 1.32 V), from the headroom testbench.
+-40 C, each at 1.08 and 1.32 V), from the headroom testbench in the sign-off
+run named under Performance. vocm is 0.5 V unless the row names it.
 
 .. list-table::
    :header-rows: 1
@@ -157,43 +186,56 @@ corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at
      - stage-2 pair (mV)
    * - five corners
      - 0.25 V
-     - 66.9 (ss_hot)
-     - 71.5 (ff_hot)
-     - 42.7 (ss_cold)
-     - 90.8 (ss_hot)
+     - 68.3 (ss_hot)
+     - 56.7 (ff_hot)
+     - 43.9 (ss_cold)
+     - 90.6 (ss_hot)
    * - five corners
      - 0.3 V
-     - 63.9 (ss_hot)
-     - 76.7 (ff_hot)
-     - 42.5 (ss_cold)
+     - 64.2 (ss_hot)
+     - 67.3 (ff_hot)
+     - 42.8 (ss_cold)
      - 91.0 (ss_hot)
    * - five corners
      - 0.35 V
      - 38.5 (ss_hot)
-     - 90.8 (ff_hot)
+     - 89.2 (ff_hot)
      - 40.6 (ss_cold)
      - 91.8 (ss_hot)
+   * - five corners, vocm 0.45 V
+     - 0.3 V
+     - 67.5 (ss_hot)
+     - 61.4 (ff_hot)
+     - 43.6 (ss_cold)
+     - 90.8 (ss_hot)
+   * - five corners, vocm 0.55 V
+     - 0.3 V
+     - 51.6 (ss_hot)
+     - 76.2 (ff_hot)
+     - 41.6 (ss_cold)
+     - 91.2 (ss_hot)
    * - skewed corners
      - 0.25 V
-     - 93.4 (fs_cold_lv)
-     - 36.7 (sf_hot_hv)
-     - 48.9 (fs_cold_lv)
-     - 151.5 (sf_hot_lv)
+     - 93.0 (sf_hot_lv)
+     - 83.5 (sf_hot_lv)
+     - 50.1 (fs_cold_lv)
+     - 152.8 (sf_hot_lv)
    * - skewed corners
      - 0.3 V
-     - 90.4 (fs_cold_lv)
-     - 41.3 (sf_hot_hv)
-     - 48.8 (fs_cold_lv)
-     - 151.7 (sf_hot_lv)
+     - 90.4 (sf_hot_lv)
+     - 95.7 (sf_hot_lv)
+     - 49.1 (fs_cold_lv)
+     - 153.3 (sf_hot_lv)
    * - skewed corners
      - 0.35 V
      - 60.8 (fs_cold_lv)
-     - 54.3 (sf_hot_hv)
+     - 101.1 (sf_hot_lv)
      - 47.1 (fs_cold_lv)
-     - 152.2 (sf_hot_lv)
+     - 153.6 (sf_hot_lv)
 
-The gain error at both ends of the range is at most 0.057 dB at every corner
-(function testbench, ss_hot at 0.35 V).
+The gain error at both ends of the range is at most 0.059 dB at every corner
+(function testbench, ss_hot at 0.35 V), and the output common mode is at most
+4.4 mV from vocm at both ends of the vocm range (ss_hot, vocm 0.55 V).
 
 Power-down
 ----------
@@ -207,9 +249,11 @@ clamped, and the summing-node hold is off. The outputs then rest at the input
 common mode through the gain strings. The reference current into iref still flows, to vss. While pd is
 held low its pull-up draws 0.30 to 1.06 uA.
 
-The figures come from the power-down testbench, which holds the channel in
-power-down for 20 us and averages the supply current over the last
-microsecond, with pd driven high and with pd left open, at each gain code.
+The figures come from the power-down testbench in the sign-off run named
+under Performance, which holds the channel in power-down for 20 us and
+averages the supply current over the last microsecond, with pd driven high
+and with pd left open, at each gain code, with 0.3 V in unless the column
+names the ends of the input range.
 The wake time runs from pd's falling edge until both outputs stay within
 10 mV of the working state.
 
@@ -218,41 +262,48 @@ The wake time runs from pd's falling edge until both outputs stay within
 
    * - Corner
      - Supply current, pd high or open (uA)
+     - Same, 0.25 or 0.35 V in (uA)
      - Wake time (us)
      - Outputs from the input common mode (mV)
      - Pull-up current, pd low (uA)
    * - tt
-     - 0.0367
-     - 0.62
+     - 0.0205
+     - 0.0216
+     - 0.63
      - 0.55
      - 0.58
    * - ss_cold
-     - 0.00448
-     - 0.81
+     - 0.00178
+     - 0.00186
+     - 0.83
      - 0.39
      - 0.45
    * - ss_hot
-     - 0.0716
+     - 0.0590
+     - 0.0596
      - 0.71
-     - 0.43
+     - 0.44
      - 0.30
    * - ff_cold
-     - 0.0708
-     - 0.61
-     - 0.50
+     - 0.0243
+     - 0.0289
+     - 0.62
+     - 0.49
      - 1.06
    * - ff_hot
-     - 0.965
+     - 0.726
+     - 0.738
      - 0.50
-     - 1.93
+     - 1.89
      - 0.71
 
 Overload
 --------
 
 At 12 dB a 2 us burst at six times full scale (0.675 V peak differential at
-the source) drives the outputs into clipping, 2.07 to 2.51 V peak to peak
-differential over the corners. The
+the source) drives the outputs into clipping, 2.06 to 2.51 V peak to peak
+differential over the corners (overload testbench in the sign-off run named
+under Performance). The
 overload testbench compares the output after the burst with a run of the
 same full-scale tone without it, and takes the recovery as the time until
 the differential output stays within 1 % of full scale (4 mV) of that run
@@ -267,30 +318,33 @@ and the output common mode within 10 mV of 0.5 V.
      - Output common mode during the burst (V)
      - Summing nodes during the burst (V)
    * - tt
-     - 0.039
-     - 0.231
-     - 0.426 to 0.605
-     - 0.303 to 0.601
+     - 0.044
+     - 0.223
+     - 0.426 to 0.603
+     - 0.224 to 0.506
    * - ss_cold
-     - 0.049
-     - 0.258
-     - 0.420 to 0.556
-     - 0.253 to 0.564
+     - 0.050
+     - 0.255
+     - 0.419 to 0.555
+     - 0.201 to 0.505
    * - ss_hot
-     - 0.062
-     - 0.275
-     - 0.463 to 0.545
-     - 0.251 to 0.592
+     - 0.068
+     - 0.269
+     - 0.463 to 0.544
+     - 0.204 to 0.521
    * - ff_cold
-     - 0.023
-     - 0.176
-     - 0.408 to 0.659
-     - 0.317 to 0.600
+     - 0.027
+     - 0.169
+     - 0.404 to 0.657
+     - 0.259 to 0.501
    * - ff_hot
-     - 0.035
-     - 0.217
-     - 0.434 to 0.656
-     - 0.322 to 0.635
+     - 0.041
+     - 0.209
+     - 0.433 to 0.654
+     - 0.249 to 0.511
+
+The hold's loop is far slower than the burst, so it does not lift the
+summing nodes during it, and they dip lower than with a fast hold.
 
 Performance
 -----------
@@ -298,10 +352,10 @@ Performance
 The table is copied from the sign-off run by ``doc/update_results.py``. Each
 row gives the worst value over the five corners (tt at 1.2 V and 27 C, slow
 devices at 1.08 V and -40 or 85 C, fast devices at 1.32 V and -40 or 85 C),
-or over 30 mismatch samples where the row says so. The source column says
+or over 10 or 30 mismatch samples where the row says so. The source column says
 where the figure comes from: "extracted core" is the whole circuit with the
-OTA and the CMFB taken from their extracted layouts and the bias, gain network
-and decoder from their schematics, "drawn block" a drawn block alone, from
+OTA and the CMFB taken from their extracted layouts and the bias, gain network,
+summing-node hold and decoder from their schematics, "drawn block" a drawn block alone, from
 its extracted netlist or its layout, "layout" an area, "model
 against transistors" the Verilog-A model beside the same transistor netlist,
 "RTL and model" the decoder's RTL under Icarus driving the model, and "routed
@@ -806,24 +860,24 @@ Curves
 The curves are drawn by ``doc/curves.py`` from the tables that ``make curves``
 and ``make records`` write, and ``doc/records.rst`` gives the figures read off
 them. Each plot names its source and its run in its lower right corner. The
-gain, noise, step and distortion curves come from ``make curves`` on a fresh
-clone of commit 15dd535, the commit of the run named under Performance, with
-the OTA and the CMFB taken from their extracted layouts and the other blocks
-from their schematics, and the figures below are read from the same run
-(``curves.py`` prints them). The slew rate against load comes from the model,
+gain, noise, step and distortion curves come from ``make curves`` on commit
+95d8cee, whose circuits and testbenches are those of the run named under
+Performance, with the OTA and the CMFB taken from their extracted layouts and
+the other blocks from their schematics, and the figures below are read from
+the same run (``curves.py`` prints them). The slew rate against load comes from the model,
 with the transistors at three loads beside it, from commit 4a51c00, before
 stage 2 was re-centred and the hold and power-down were added; it was not
 drawn again.
 
 The gain at the pins at 100 kHz is -0.015, 6.004 and 12.018 dB at tt. The
--3 dB bandwidth at 12 dB is 10.0 MHz at tt and 7.55 MHz at ss_hot, the
+-3 dB bandwidth at 12 dB is 9.9 MHz at tt and 7.47 MHz at ss_hot, the
 slowest corner, and 26.7 MHz at 0 dB (tt).
 
 .. image:: gain_frequency.png
    :alt: gain at the pins against frequency at codes 00, 01 and 10, tt, ss_hot and ff_cold
 
 The input-referred noise at 12 dB, gain network included and source
-excluded, is 9.07 nV/rtHz at 1 MHz at tt and 11.08 nV/rtHz at ss_hot. At low
+excluded, is 8.78 nV/rtHz at 1 MHz at tt and 11.05 nV/rtHz at ss_hot. At low
 frequencies the flicker noise of the input stage takes over.
 
 .. image:: noise_frequency.png
@@ -832,14 +886,14 @@ frequencies the flicker noise of the input stage takes over.
 The 0.8 V differential step at 0 dB first moves the wrong way by the part of
 the input edge that the gain network passes straight to the outputs, then
 slews and settles well inside the 120 ns shown at every corner. Its 10-90 %
-rate is at least 27.6 V/us (ss_hot) and its peak rate, the specification's
-figure, at least 57.7 V/us (Performance).
+rate is at least 27.7 V/us (ss_hot) and its peak rate, the specification's
+figure, at least 56.9 V/us (Performance).
 
 .. image:: step_corners.png
    :alt: differential output against time after a rising input edge at the five corners
 
-HD3 of a 1 MHz output at 12 dB at tt is -85.0 dBc at the specification's
-0.8 Vppd and stays under -77 dBc up to 1.2 Vppd.
+HD3 of a 1 MHz output at 12 dB at tt is -88.6 dBc at the specification's
+0.8 Vppd and stays under -80 dBc up to 1.2 Vppd.
 
 .. image:: hd3_level.png
    :alt: HD3 against differential output amplitude at 1 MHz and 12 dB, tt
@@ -902,40 +956,40 @@ each corner.
      - Model gain at 00, 01, 10 (dB)
      - Input noise at 1 MHz, transistors / model (nV/rtHz)
    * - tt
-     - 81.41 / 84.12
-     - 3.3 %
-     - 34.95 / 35.92
-     - 2.8 %
+     - 80.08 / 84.35
+     - 5.3 %
+     - 35.11 / 35.94
+     - 2.4 %
      - -0.01, 6.00, 12.02
-     - 9.066 / 8.766
+     - 8.776 / 8.765
    * - ss_cold
-     - 84.22 / 82.93
-     - 1.5 %
-     - 28.69 / 27.62
-     - 3.7 %
+     - 83.23 / 83.24
+     - 0.008 %
+     - 28.82 / 27.7
+     - 3.9 %
      - -0.01, 6.01, 12.03
-     - 7.712 / 7.52
+     - 7.536 / 7.517
    * - ss_hot
-     - 57.69 / 58.96
-     - 2.2 %
-     - 27.57 / 28.49
-     - 3.4 %
+     - 56.9 / 59.14
+     - 3.9 %
+     - 27.68 / 28.46
+     - 2.8 %
      - -0.02, 6.00, 12.01
-     - 11.08 / 10.65
+     - 11.05 / 10.65
    * - ff_cold
-     - 114.7 / 114.8
-     - 0.081 %
-     - 46.4 / 45.72
+     - 113.3 / 115
      - 1.5 %
+     - 46.54 / 45.72
+     - 1.8 %
      - -0.01, 6.01, 12.02
-     - 7.052 / 6.862
+     - 6.87 / 6.862
    * - ff_hot
-     - 75.7 / 79.34
-     - 4.8 %
-     - 41 / 42.99
-     - 4.8 %
+     - 74.1 / 79.48
+     - 7.3 %
+     - 41.08 / 43.02
+     - 4.7 %
      - -0.03, 5.99, 11.99
-     - 10.13 / 9.703
+     - 9.913 / 9.702
 
 The model's long records (``doc/records.rst``) give the slew rate against load
 at every corner, the output noise at each code from 1 kHz to 100 MHz and a
@@ -944,7 +998,7 @@ the model).
 
 The model does not carry mismatch, supply rejection, start-up, the bias
 block or the summing-node hold, so its input noise at 12 dB leaves out the
-hold's share (10.65 against the transistors' 11.08 nV/rtHz at ss_hot), and its noise above about 20 MHz is lower than
+hold's share (10.65 against the transistors' 11.05 nV/rtHz at ss_hot), and its noise above about 20 MHz is lower than
 the transistors'.
 
 Gain decoder

@@ -10,12 +10,15 @@ the whole circuit, by reading its netlists and testbenches and working the
 design script by hand, added five more (R1 to R5). A review of the drawn
 channel, by reading its netlists, testbenches and layouts and running single
 testbenches at corners outside the project's set, added R6 to R10, and a
-review of the plan for power-down and the input range added P1 to P4. The
-table keeps each finding, the fix and the run that covers it. The figures of
-R6 to P4 are from the sign-off run named in the README, and those of the rows
-above them from the run of .ci/run on commit bdd15c5, before stage 2 was
-re-centred and the hold added; the README's table gives every row's current
-figure. Both runs simulate the OTA and the CMFB from their extracted layouts
+review of the plan for power-down and the input range added P1 to P4. A
+review of the robust channel, by reading its netlists and testbenches and
+running single testbenches over mismatch samples and at the ends of the
+conditions of use, added R11 to R16. The table keeps each finding, the fix
+and the run that covers it. The figures of R11 to R16 are from the sign-off
+run named in the README, those of R6 to P4 from the run of .ci/run on commit
+15dd535, before the hold was redesigned, and those of the rows above them
+from the run of .ci/run on commit bdd15c5, before stage 2 was re-centred and
+the hold added; the README's table gives every row's current figure. Both runs simulate the OTA and the CMFB from their extracted layouts
 and the other blocks from their schematics, at the five corners (tt, ss_cold,
 ss_hot, ff_cold, ff_hot) unless a corner is named.
 
@@ -332,3 +335,79 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
        the outputs rested 25.7 mV from the input pins. The planted fault
        ``tests/faults/pd_divider_switch.patch`` is caught by
        ``pd_supply_current``.
+   * - R11
+     - The offset testbench stepped its 10 mV around 0.3 V, so at 0.25 V in
+       its two operating points sat 50 mV apart in common mode and each
+       sample's offset was scaled by up to 12 %.
+     - low
+     - The step is taken around the input common mode.
+     - Offset testbench: ``offset_sigma_input_range`` (at most 3 mV, sigma
+       of 30 samples, 0.25 and 0.35 V). Met: 0.803 mV (0.25 V). With the step
+       made 0.5 V wide in a scratch copy the gain read 47.5 instead of 0.951.
+   * - R12
+     - The power-down current was met by 0.1 % at the input range's low end:
+       0.999 uA at ff_hot with 0.25 V in.
+     - high
+     - The leakage is split by block (``pd_leakage`` testbench). The 12 dB
+       switches, which are on in power-down, are 66 by 0.25 um, the clamps
+       and the bias's pd switches 0.13 um long, the tail-line mirror's source
+       goes to the reference diode, the CMFB's load diodes are pulled to vdd,
+       and the hold's driver has a series switch.
+     - Power-down testbench: ``pd_supply_current_input_range`` (at most
+       1 uA, 0.25 and 0.35 V). Met: 0.738 uA (ff_hot, 0.25 V), and
+       ``pd_supply_current`` 0.726 uA (ff_hot). The split at ff_hot with
+       0.25 V in, from ``signoff sim`` of ``pd_leakage`` on the same circuit
+       (no row reads it): OTA 550 nA, decoder and its lines 117 to 122 nA, CMFB 40 nA,
+       hold 23 nA, bias 3 nA.
+   * - R13
+     - The main and CMFB phase margins were judged at 0.3 V in only; the CMFB
+       margin read 58.0 degrees at ff_cold, code 00, 0.25 V in.
+     - medium
+     - None needed; the margins are held at both ends.
+     - Stability testbench: ``phase_margin_main_input_range`` (at least 55
+       degrees) and ``phase_margin_cmfb_input_range`` (at least 50). Met:
+       59.99 degrees (ff_hot, 0.25 V) and 62.54 degrees (ff_cold, 0.25 V).
+   * - R14
+     - The noise was judged at 0.3 V in only, where the first hold sourced
+       least: 11.36 nV/rtHz at ss_hot with 0.25 V in, of which the hold gave
+       3.95; power 2.276 mW at tt with 0.25 V in.
+     - medium
+     - The hold now sources only where the input pair runs short of VSD.
+     - Noise testbench: ``noise_1mhz_input_range`` (at most 12 nV/rtHz).
+       Met: 11.32 nV/rtHz (ss_hot, 0.25 V), of which the hold gives 3.88.
+       Power testbench: 2.137 mW at tt, and 2.161 mW with 0.25 V in
+       (``power_low_input_mw``, printed).
+   * - R15
+     - The first hold turned input common mode into differential output: a
+       common-mode sine gave 35.8 to 60.8 dB of rejection over 10 samples,
+       because its two sources answered each swing within a 2 to 3 MHz loop
+       and differ by about 2 %.
+     - high
+     - The hold's error amplifier runs on about 70 nA into 10 pF, so its loop
+       crosses over at 0.4 to 2.6 kHz, far below the band. Its settling after
+       power-up or wake now has a time constant of about 0.2 ms, which the
+       datasheet states.
+     - cmrr testbench: ``cmrr`` (at least 60 dB at 100 kHz and 1 MHz, least
+       of 10 samples at tt). Met: 70.5 dB; the first hold read 33.2 dB in
+       the same testbench (a development run). Differential PSRR at least 84.1 dB at 100 kHz and
+       77.9 dB at 1 MHz over the same samples (printed). With the sine made
+       differential in a scratch copy the testbench read -119.8 dB. The hold
+       stability testbench now steps the input common mode down until the
+       hold is active: ``hold_phase_margin`` at least 100.1 degrees (ss_hot,
+       0.25 V); with the comparator's tail cut in a scratch copy it read 0.
+   * - R16
+     - The first hold's floor was 0.7 of the outputs' common mode, so it
+       followed vocm: at vocm 0.55 V the stage-1 tail kept 33 mV at ss_hot,
+       and each input pin sent 202.6 uA into the mixer at ff_cold with
+       0.25 V in.
+     - medium
+     - vocm's range is stated (0.45 to 0.55 V). The hold compares the tail
+       node and the load of a copy of one half of stage 1, so it holds the
+       input pair's VSD and takes nothing from vocm.
+     - Headroom testbench at vocm 0.45 and 0.55 V, every corner
+       (``*_headroom_vocm_range``, at least 25 mV): stage-1 tail 51.6 mV
+       (ss_hot, 0.55 V), input pair 61.4 mV (ff_hot, 0.45 V), stage-2 tail
+       41.6 mV, stage-2 pair 90.8 mV. Function testbench:
+       ``output_common_mode_vocm_range`` (at most 20 mV from vocm) 4.4 mV.
+       The input pin current is at most 94.2 uA over every run of the
+       function testbench (ff_hot, 0.25 V in, code 10).

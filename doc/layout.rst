@@ -55,7 +55,7 @@ between the transistors and the Cm2 row and join every capacitor half.
      - XMN7, XMN5, XMN6, XMN8
      - substrate tie below
    * - Power-down clamps of x1p and x1n
-     - two NMOS of 3/1 um, gate pd
+     - two NMOS of 3/0.13 um, gate pd
      - substrate tie below
 
 Every row is wired in the same way. The Metal1 strips of the source and drain
@@ -177,10 +177,10 @@ corner, 65.9 dB at ff_hot. With stage 2 re-centred the extraction reads
 
 In the run named in the README the whole circuit is simulated with the
 extracted OTA and CMFB (``signoff/hayslew.toml``). The main loop's phase
-margin at 0 dB is 60.4 degrees at ff_hot (stability testbench, limit 55), and
+margin at 0 dB is 60.0 degrees at ff_hot (stability testbench, limit 55), and
 the OTA input capacitance is 2.86 pF there. At the typical corner the gains
 at the pins are -0.02, 6.00 and 11.98 dB (function testbench), the largest
-step error is 0.022 dB and the output common mode is 0.8 mV from 0.5 V.
+step error is 0.023 dB and the output common mode is 0.7 mV from 0.5 V.
 
 CMFB
 ----
@@ -197,9 +197,12 @@ Floor plan and matching
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The two 1.5 pF capacitors from the outputs to cmc sit side by side at the top,
-with their plates joined to cmc between them. Below them the PMOS row (dummy,
-XMCL3, XMCL1, XMCL2, XMCL4, dummy) stands in its n-well with n+ ties above and
-below. The NMOS row holds the output mirror (XMCN1, XMCN2), the two pairs and
+with their plates joined to cmc between them. Below them the PMOS row (the
+dividers' switch XMSW, the power-down pull-ups XMPUN and XMPUP of the load
+diodes, dummy, XMCL3, XMCL1, XMCL2, XMCL4, dummy) stands in its n-well with
+n+ ties above and below. The pull-ups' gates sit on top, the dividers'
+switched supply end, which is at vdd while working and falls when the switch
+opens. The NMOS row holds the output mirror (XMCN1, XMCN2), the two pairs and
 the tails, each group between dummies. The pairs are placed as XMC1, XMC2,
 XMC4, XMC3, so that the devices on dn and those on dp share one centroid.
 The rhigh dividers form one row of 38 units with a dummy at each end. The one

@@ -9,8 +9,6 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 corner=${SIGNOFF_CORNER:-unnamed}
-vcm_in=${SIGNOFF_VCM_IN:-}
-vocm=${SIGNOFF_VOCM:-}
 figures=(tail_margin_mv pair_margin_mv tail2_margin_mv pair2_margin_mv)
 codes=(00 01 10)
 
@@ -27,23 +25,21 @@ fail() {
 source "$root/bench/whole_circuit.sh"
 cells_line=$(kit_cells_line "$header")
 
-# take the input common mode from the row's point, 0.3 V without one
-if [ -n "$vcm_in" ]; then
-    source_of_vcm="SIGNOFF_VCM_IN"
-else
-    vcm_in=0.3
-    source_of_vcm="the default, SIGNOFF_VCM_IN unset"
-fi
-[[ $vcm_in =~ ^[+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "input common mode '$vcm_in' is not a number"
-
-# take the output common mode from the row's point, 0.5 V without one
-if [ -n "$vocm" ]; then
-    source_of_vocm="SIGNOFF_VOCM"
-else
-    vocm=0.5
-    source_of_vocm="the default, SIGNOFF_VOCM unset"
-fi
-[[ $vocm =~ ^[+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "output common mode '$vocm' is not a number"
+# Take a common mode from the row's point in the named variable, or the
+# default without one, and say where it came from.
+row_point() {
+    local -n value=$1 origin=$2
+    local variable=$3 default=$4 what=$5
+    value=${!variable:-}
+    origin=$variable
+    if [ -z "$value" ]; then
+        value=$default
+        origin="the default, $variable unset"
+    fi
+    [[ $value =~ ^[+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "$what '$value' is not a number"
+}
+row_point vcm_in source_of_vcm SIGNOFF_VCM_IN 0.3 "input common mode"
+row_point vocm source_of_vocm SIGNOFF_VOCM 0.5 "output common mode"
 
 cd "$work"
 rm -f headroom.log headroom_stderr.log headroom_margins.sp

@@ -411,3 +411,9 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
        ``output_common_mode_vocm_range`` (at most 20 mV from vocm) 4.4 mV.
        The input pin current is at most 94.2 uA over every run of the
        function testbench (ff_hot, 0.25 V in, code 10).
+       Because the hold now answers the summing nodes' level at DC, and that
+       level follows the outputs' common mode through the strings, the
+       common-mode loop's DC gain fell from 46.6 to 42.7 dB at ss_hot
+       (``cm_loop_dc_gain``, at least 40 dB), and the output common mode over
+       30 mismatch samples reads 9.3 mV against 7.1 mV before
+       (``output_common_mode_mismatch``, at most 20 mV).

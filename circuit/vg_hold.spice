@@ -24,8 +24,7 @@ XRB2 nb vss vss rhigh w=1u l=127.9u
 
 * Compare them slowly. A loop far below the band answers little of an
 * input common-mode sine, whose current the sources' mismatch would turn
-* differential. It reaches its level tens to hundreds of microseconds after
-* wake, since 70 nA charges XCC.
+* differential. It reaches its level about 0.4 ms after wake.
 XMET te gt vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 60 to 80 nA, with XCC a crossover near 1 kHz
 XMEA da nb te te sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, long for gain
 XMEB va na te te sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

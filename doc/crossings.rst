@@ -55,12 +55,18 @@ not repeated here.
 Results
 -------
 
-The figures are from ``make crossings`` on a fresh clone of commit 2038f97
-(2026-12-25), with the OTA and the CMFB simulated from their extracted
-layouts and the bias, gain network and decoder from their schematics. Every
-row of the specification and of the project that these testbenches print was
-met at every crossing, except the noise stretch row, which is listed in
-``signoff/pending``.
+The figures are from ``make crossings`` on commit 6eb58fb (2026-12-25, 13
+minutes), whose circuits are those of the sign-off run named in the README
+(the headroom testbench ran as committed in ed4699d, which changed how it
+reads its points and no figure),
+with the OTA and the CMFB simulated from their extracted layouts and the
+bias, gain network, summing-node hold and decoder from their schematics. The
+run covers the nine crossings of both tables, and at each of them every row
+of the specification and of the project that these testbenches print,
+including those at the ends of the input common-mode and vocm ranges. Every
+row was met at every crossing, except the noise stretch row, which is listed
+in ``signoff/pending``. The tables give the figures at 0.3 V in and vocm
+0.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -74,94 +80,108 @@ met at every crossing, except the noise stretch row, which is listed in
      - ff_cold_wcs
    * - Bandwidth at 12 dB, MHz
      - at least 5
-     - 8.25
-     - 10.29
-     - 12.67
-     - 9.26
-     - 11.43
+     - 8.09
+     - 10.06
+     - 12.43
+     - 9.06
+     - 11.20
    * - Phase margin at 0 dB, degrees
      - at least 55
-     - 61.9
-     - 60.4
+     - 62.2
+     - 60.9
+     - 63.2
      - 62.9
      - 62.2
-     - 62.1
    * - Common-mode phase margin, degrees
      - at least 50
-     - 95.3
-     - 83.3
-     - 66.2
-     - 87.4
-     - 75.1
+     - 99.7
+     - 81.5
+     - 65.0
+     - 85.6
+     - 80.9
    * - Peak slew rate, V/us
      - at least 25
-     - 60.0
-     - 67.1
-     - 108.5
-     - 54.1
-     - 95.5
+     - 60.9
+     - 71.8
+     - 106.9
+     - 69.6
+     - 90.4
    * - 10-90 % slew rate, V/us
      - at least 25
-     - 30.6
-     - 38.0
+     - 30.4
+     - 37.8
      - 40.3
-     - 35.0
-     - 37.2
+     - 34.1
+     - 37.3
    * - Input noise at 1 MHz, nV/rtHz
      - at most 12
-     - 10.51
-     - 9.88
+     - 11.06
+     - 9.92
      - 7.00
-     - 10.15
+     - 10.14
      - 7.22
    * - Largest gain-step error, dB
      - at most 0.5
-     - 0.051
-     - 0.071
-     - 0.024
-     - 0.098
-     - 0.010
+     - 0.042
+     - 0.049
+     - 0.017
+     - 0.068
+     - 0.008
    * - Output common mode from 0.5 V, mV
      - at most 20
-     - 4.3
-     - 5.2
-     - 0.8
-     - 6.4
-     - 0.7
+     - 2.2
+     - 2.4
+     - 2.0
+     - 3.4
+     - 1.1
    * - Start-up settling after the ramp, us
      - at most 10
+     - 0.0707
      - 0
-     - 0
-     - 0
-     - 0
-     - 0.053
-   * - Tail VSD - VDsat, mV
+     - 0.122
+     - 0.0902
+     - 0.15
+   * - Stage-1 tail VSD - VDsat, mV
      - at least 50
-     - 300
-     - 160
-     - 159
-     - 70
-     - 390
+     - 275
+     - 161
+     - 161
+     - 72
+     - 391
    * - Input-pair VSD - VDsat, mV
      - at least 50
-     - 84
-     - 76
+     - 114
+     - 77
      - 207
      - 100
      - 194
+   * - Stage-2 tail VDS - VDsat, mV
+     - at least 25
+     - 102
+     - 95
+     - 59
+     - 76
+     - 79
+   * - Stage-2 pair VDS - VDsat, mV
+     - at least 25
+     - 306
+     - 168
+     - 281
+     - 90
+     - 502
    * - Common-mode loop DC gain, dB
      - at least 40
-     - 46.1
-     - 42.8
-     - 42.7
+     - 43.8
      - 42.9
-     - 46.4
+     - 42.8
+     - 43.0
+     - 46.5
    * - 0 dB switch resistance, ohm
      - at most 60
-     - 28.7
-     - 35.4
-     - 21.3
-     - 44.9
+     - 29.9
+     - 35.3
+     - 21.2
+     - 44.8
      - 14.4
 
 Skewed process corners
@@ -176,13 +196,7 @@ these corners are 25 mV, held by ``signoff/skew.toml`` in CI at 0.25, 0.3 and
 0.35 V in; the 50 mV rows of the stage-1 devices belong to the five sign-off
 corners.
 
-The table is from ``signoff sim bench/crossings.toml`` with the testbenches of
-``make crossings`` at the four skewed corners alone and 0.3 V in, on a fresh
-clone of commit 15dd535 (2026-12-25), with the OTA and the CMFB simulated from
-their extracted layouts and the other blocks from their schematics. The five
-crossings above were not run again on that commit. Every figure meets its
-limit; the input pair's 41.3 mV at sf_hot_hv lies under the 50 mV of the
-sign-off corners' row, which does not apply here.
+The table is from the same run of ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -195,94 +209,94 @@ sign-off corners' row, which does not apply here.
      - fs_cold_hv
    * - Bandwidth at 12 dB, MHz
      - at least 5
-     - 8.58
+     - 8.57
      - 8.02
-     - 11.71
-     - 13.05
+     - 11.61
+     - 12.91
    * - Phase margin at 0 dB, degrees
      - at least 55
-     - 61.4
-     - 62.3
-     - 65.1
-     - 63.6
+     - 61.0
+     - 61.9
+     - 64.7
+     - 63.2
    * - Common-mode phase margin, degrees
      - at least 50
-     - 95.3
-     - 94.5
-     - 65.1
-     - 64.3
+     - 103.1
+     - 99.7
+     - 66.7
+     - 66.3
    * - Peak slew rate, V/us
      - at least 25
-     - 56.8
-     - 55.4
-     - 106.8
-     - 115.0
+     - 61.0
+     - 57.8
+     - 105.7
+     - 113.7
    * - 10-90 % slew rate, V/us
      - at least 25
-     - 31.6
-     - 29.1
-     - 37.3
-     - 43.0
+     - 31.9
+     - 29.3
+     - 37.5
+     - 43.2
    * - Input noise at 1 MHz, nV/rtHz
      - at most 12
-     - 10.85
-     - 10.97
-     - 7.28
-     - 7.14
+     - 11.22
+     - 11.26
+     - 7.12
+     - 6.96
    * - Largest gain-step error, dB
      - at most 0.5
-     - 0.037
-     - 0.049
-     - 0.019
-     - 0.015
+     - 0.033
+     - 0.046
+     - 0.018
+     - 0.014
    * - Output common mode from 0.5 V, mV
      - at most 20
-     - 2.1
-     - 1.2
-     - 1.5
+     - 2.3
+     - 1.4
+     - 1.6
      - 0.4
    * - Start-up settling after the ramp, us
      - at most 10
      - 0
-     - 0.0902
-     - 0.187
-     - 0.0683
+     - 0.0917
+     - 0.255
+     - 0.0722
    * - Stage-1 tail VSD - VDsat, mV
      - at least 25
-     - 360
-     - 131
+     - 302
      - 90
-     - 317
+     - 96
+     - 323
    * - Input-pair VSD - VDsat, mV
      - at least 25
-     - 41
-     - 54
-     - 272
-     - 260
+     - 100
+     - 96
+     - 265
+     - 252
    * - Stage-2 tail VDS - VDsat, mV
      - at least 25
-     - 112
-     - 88
+     - 110
+     - 86
      - 49
      - 71
    * - Stage-2 pair VDS - VDsat, mV
      - at least 25
-     - 369
-     - 152
+     - 370
+     - 153
      - 222
      - 440
    * - Common-mode loop DC gain, dB
      - at least 40
-     - 48.2
-     - 46.8
-     - 44.8
-     - 46.5
+     - 44.1
+     - 42.9
+     - 42.5
+     - 44.0
    * - 0 dB switch resistance, ohm
      - at most 60
-     - 27.9
-     - 42.9
-     - 22.9
-     - 14.9
+     - 30.8
+     - 48.4
+     - 22.5
+     - 14.8
 
 Mended at a crossing
 --------------------

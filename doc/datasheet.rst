@@ -161,13 +161,17 @@ rejection of a common-mode sine on both inputs, referred to the gain at the
 pins at 12 dB, is at least 70.5 dB at 100 kHz and 1 MHz over 10 mismatch
 samples at tt, and the differential PSRR at least 84.1 dB at 100 kHz and
 77.9 dB at 1 MHz over the same samples (cmrr testbench). The slow loop has a
-cost you should plan for: after power-up or wake the hold reaches its level
-with a time constant of about 0.2 ms. Until then the input pair has the
-headroom it has without the hold, at least 25 mV at the five corners with
-0.25 V in, and close to zero with slow NMOS and fast PMOS at 1.32 V and 85 C
-(development runs of the whole channel's schematic). The output common mode
-and the differential output settle within the start-up and wake rows' times
-regardless.
+cost you should plan for. After power-up or wake the hold reaches its level
+about 0.4 ms later. In a development run of the whole channel's schematic at
+ss_hot with 0.25 V in at code 10, its current came within 10 % of its final
+value 327 us after pd fell, and the summing nodes within 2 mV after 392 us.
+Until then the input pair has the headroom it has without the hold, about
+25 mV at worst at the five corners with 0.25 V in, and -10.4 mV with slow
+NMOS and fast PMOS at 1.32 V and 85 C (development runs of the schematic
+without a hold). The start-up and wake rows, judged at
+0.3 V in without mismatch, are met regardless. With mismatch, the hold's own
+source mismatch moves the differential output slowly by its share of the
+offset while the hold settles.
 
 The table gives the least margin VDS - VDsat (or VSD - VDsat) of each stage
 over the three gain codes and the five corners, and over the four skewed

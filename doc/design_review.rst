@@ -385,7 +385,8 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
      - high
      - The hold's error amplifier runs on about 70 nA into 10 pF, so its loop
        crosses over at 0.4 to 2.6 kHz, far below the band. Its settling after
-       power-up or wake now has a time constant of about 0.2 ms, which the
+       power-up or wake now takes about 0.4 ms (392 us at ss_hot with 0.25 V
+       in, a development run), which the
        datasheet states.
      - cmrr testbench: ``cmrr`` (at least 60 dB at 100 kHz and 1 MHz, least
        of 10 samples at tt). Met: 70.5 dB; the first hold read 33.2 dB in

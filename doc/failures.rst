@@ -396,7 +396,8 @@ Hold that turned common mode into differential output
    about 70 nA into 10 pF, so the loop crosses over near 1 kHz and answers
    a 100 kHz sine with about 1 % of the current. The same 10 samples read
    70.5 to 92.1 dB. The price is the hold's settling after power-up or
-   wake: the loop's time constant is about 0.2 ms.
+   wake, about 0.4 ms (392 us until the summing nodes are within 2 mV, at
+   ss_hot with 0.25 V in).
 
 Floor that followed vocm
    The first hold raised the summing nodes to 0.7 of the outputs' common

@@ -152,7 +152,7 @@ The specification's slew row takes the peak of d(outp - outn)/dt, which includes
 
 The summing-node hold keeps the input pair in saturation down to 0.25 V of input common mode. At 12 dB the summing nodes would otherwise follow about 0.78 of an input shift, and the pair had -10.4 mV of margin at 0.25 V with slow NMOS and fast PMOS at 1.32 V and 85 C. The hold carries a copy of one half of stage 1 (a tail of three stage-1 tail fingers, two input-pair fingers with their gates on the summing nodes, and a load at the stage-1 load's current density), so the copy's tail node and load sit where the input pair's do. A comparator with a 10 pF capacitor sets the two sources' current until the copy's tail node stands at 1.52 times its load's gate, which keeps about 55 to 100 mV of VSD - VDsat on the input pair over corners and skews. The level depends on no pin, so it does not follow vocm, and the hold rests off wherever the input pair has its headroom. It only sources current, so at the high end the stage-1 tail carries the shift.
 
-The hold's loop crosses over near 1 kHz, far below the band, because its two sources differ by about 2 % and would turn any common-mode current that they answer into differential output. `bench/cmrr.sp` drives the same sine on both mixer outputs at 12 dB and prints the rejection at 100 kHz and 1 MHz, referred to the gain at the pins, with the differential PSRR beside it; the row `cmrr` holds the least of 10 mismatch samples at tt to 60 dB. The price of the slow loop is the hold's settling: after power-up or wake it reaches its level with a time constant of about 0.2 ms, and until then the input pair has the headroom it has without the hold. The loop is judged by `bench/hold_stability.sp` with the main loop closed (row `hold_phase_margin`); where the hold rests off at the row's input common mode, the testbench steps the input down 25 mV at a time until the loop is active. The hold's current noise takes 2.93 nV/rtHz of the input-referred noise at 12 dB at ss_hot with 0.3 V in and 3.88 with 0.25 V in (noise testbench, `vn_hold_nv`, a share added in power, in the run named under Results).
+The hold's loop crosses over near 1 kHz, far below the band, because its two sources differ by about 2 % and would turn any common-mode current that they answer into differential output. `bench/cmrr.sp` drives the same sine on both mixer outputs at 12 dB and prints the rejection at 100 kHz and 1 MHz, referred to the gain at the pins, with the differential PSRR beside it; the row `cmrr` holds the least of 10 mismatch samples at tt to 60 dB. The price of the slow loop is the hold's settling: after wake it reaches its level about 0.4 ms later (a development run at ss_hot with 0.25 V in, code 10: its current within 10 % after 327 us, the summing nodes within 2 mV after 392 us), and until then the input pair has the headroom it has without the hold. The loop is judged by `bench/hold_stability.sp` with the main loop closed (row `hold_phase_margin`); where the hold rests off at the row's input common mode, the testbench steps the input down 25 mV at a time until the loop is active. The hold's current noise takes 2.93 nV/rtHz of the input-referred noise at 12 dB at ss_hot with 0.3 V in and 3.88 with 0.25 V in (noise testbench, `vn_hold_nv`, a share added in power, in the run named under Results).
 
 With pd high or open, the decoder selects the 12 dB tap alone, the bias lines go to their rails, the CMFB's dividers are opened at their supply end, and cmc and the stage-2 and stage-3 gates are clamped, so the outputs rest at the input common mode through the strings. `bench/power_down.sp` holds the channel in power-down for 20 us at each gain code, with pd driven and with pd open, and reads the supply current over the last microsecond (row `pd_supply_current`, at most 1 uA, and `pd_supply_current_input_range` at 0.25 and 0.35 V in), the outputs' rest level against the inputs (`pd_output_rest`) and the wake time after pd falls (`pd_wake_time`, at most 2 us), judging the working state on absolute values as the start-up testbench does.
 

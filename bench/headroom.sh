@@ -105,16 +105,7 @@ EOF
 } > headroom_run.sp
 
 say "running the operating points at codes ${codes[*]}"
-
-# Write ngspice's stderr to a log of its own. Merged, a gmin-stepping note
-# once landed inside a figure's line, and the figure read as no number.
-ngspice -b headroom_run.sp > headroom.log 2> headroom_stderr.log \
-    || fail "ngspice exited with $? on headroom_run.sp (see headroom.log and headroom_stderr.log)"
-check_log headroom.log
-check_log headroom_stderr.log
-if grep -q "Transient op" headroom.log headroom_stderr.log; then
-    say "note: an operating point converged only by ngspice's transient fallback"
-fi
+run_ngspice headroom_run.sp headroom.log
 
 # A wrong operating point voids its margins, so each code's outputs must sit
 # within 20 mV of vocm, the output common-mode row's limit. A wider window

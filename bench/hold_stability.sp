@@ -60,6 +60,9 @@ IKN 0 vgn 0 pulse(0 {ikick} 20n 1n 1n 20n)
 .control
 save v(srcp) v(vgp) v(vgn) v(hold_p) v(hold_n) i(vphp) i(vphn) i(vfp) i(vfn)
 
+* return ratio from the voltage and current injections, (Tv Ti - 1)/(Tv + Ti + 2)
+define return_ratio(va, vb, ia, ib) (-va*ia-vb*ib)/(ia*vb-va*ib+2*vb*ib)
+
 * input common mode of the row, from a first operating point
 op
 let vcm_row = v(srcp)
@@ -112,7 +115,7 @@ foreach code 00 01 10
     let vb = {$low_plot}.hold_p+{$low_plot}.hold_n
     let ib = -(vphp#branch+vphn#branch)
     let ia = 2-ib
-    let loop_low = real((-va*ia-vb*ib)/(ia*vb-va*ib+2*vb*ib))
+    let loop_low = real(return_ratio(va, vb, ia, ib))
     set low_gain = $&loop_low
     if $low_gain gt 1
       break
@@ -150,12 +153,12 @@ foreach code 00 01 10
   alter @iphp[acmag]=0
   alter @iphn[acmag]=0
 
-  * return ratio, (Tv Ti - 1)/(Tv + Ti + 2), as the stability testbench writes it
+  * return ratio of the sweep, as the stability testbench writes it
   let va = {$voltage_plot}.vgp+{$voltage_plot}.vgn
   let vb = {$voltage_plot}.hold_p+{$voltage_plot}.hold_n
   let ib = -(vphp#branch+vphn#branch)
   let ia = 2-ib
-  let loop_hold = (-va*ia-vb*ib)/(ia*vb-va*ib+2*vb*ib)
+  let loop_hold = return_ratio(va, vb, ia, ib)
 
   * margin at every unity crossing, the worst one kept; no crossing gives none
   let freq = real(frequency)

@@ -23,7 +23,7 @@ source "$root/bench/whole_circuit.sh"
 cells_line=$(kit_cells_line "$header")
 
 cd "$work"
-rm -f slew_bound.op slew_bound_op.log slew_bound_tran.log slew_bound_currents.save slew_bound_currents.let
+rm -f slew_bound.op slew_bound_op.log slew_bound_tran.log slew_bound_op_stderr.log slew_bound_tran_stderr.log slew_bound_currents.save slew_bound_currents.let
 say "corner $corner, working in $work"
 
 write_top "$root"

@@ -28,12 +28,16 @@ write_top() {
     grep -v -i '^\s*\.inc' "$1/circuit/hayslew.spice" > hayslew_top.spice
 }
 
-# Run a deck in batch mode, then check its log.
+# Run a deck in batch mode, then check its log and its stderr's. Merged, a
+# gmin-stepping note once landed inside a figure's line, and the figure read
+# as no number.
 run_ngspice() {
     local deck=$1 log=$2
-    ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice exited with $? on $deck (see $log)"
+    local errors=${2%.log}_stderr.log
+    ngspice -b "$deck" > "$log" 2> "$errors" || fail "ngspice exited with $? on $deck (see $log and $errors)"
     check_log "$log"
-    if grep -q "Transient op" "$log"; then
+    check_log "$errors"
+    if grep -q "Transient op" "$log" "$errors"; then
         say "note: an operating point of $deck converged only by ngspice's transient fallback"
     fi
 }

@@ -2,7 +2,7 @@
 
 .subckt vg_hold sense_p sense_n source_p source_n vbp vbn pd pdb vdd vss
 
-* gate the replica's tail from the stage-1 tail line
+* gate the copy's tail from the stage-1 tail line
 XMPG vbp pd gt vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pass both ways, no current flows
 XMNG vbp pdb gt vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPU gt pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tail off in power-down

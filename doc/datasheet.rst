@@ -367,7 +367,7 @@ decoder" the decoder's layout from the stock OpenROAD flow.
 
 .. results: written by doc/update_results.py
 
-From the run of .ci/run on a fresh clone of commit 16ccbd1 (2026-12-25), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The last column names each figure's source.
+From the run of .ci/run on a fresh clone of commit a63383c (2026-12-25), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The last column names each figure's source.
 
 .. list-table::
    :header-rows: 1

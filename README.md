@@ -29,7 +29,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain
 
 <!-- results: written by doc/update_results.py -->
 
-From the run of .ci/run on a fresh clone of commit 16ccbd1 (2026-12-25, 16.7 minutes), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The OTA and the CMFB are simulated from their extracted layouts, and the bias, the gain network, the summing-node hold and the decoder (the flow's netlist) from their schematics. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, and the flow rows come from the decoder's routed layout.
+From the run of .ci/run on a fresh clone of commit a63383c (2026-12-25, 16.0 minutes), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The OTA and the CMFB are simulated from their extracted layouts, and the bias, the gain network, the summing-node hold and the decoder (the flow's netlist) from their schematics. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, and the flow rows come from the decoder's routed layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -13,7 +13,7 @@ function: layout
 	@grep -h -E '^(gain_db_[0-9]+|vocm_error_mv) = ' build/function/spec/function/*/run.log
 
 # drawn core, from its scripts
-layout: build/gds/ota.gds build/gds/cmfb.gds
+layout: build/gds/ota.gds build/gds/cmfb.gds build/gds/gain_network.gds
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds build/tmp/$*

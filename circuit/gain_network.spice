@@ -32,11 +32,6 @@ XR27 n26 n27 vss rsil w=2u l=37.2u
 XR28 n27 n28 vss rsil w=2u l=37.2u
 XR29 n28 n29 vss rsil w=2u l=37.2u
 XR30 n29 out vss rsil w=2u l=37.2u
-
-* tap wiring to the switches
-XW6 t6 vss cparasitic c=15f
-XW10 t10 vss cparasitic c=15f
-XW15 t15 vss cparasitic c=15f
 .ends gain_string
 
 * ten rsil units of the strings' width in series
@@ -82,8 +77,4 @@ XSH6P tp10 sh6p vss shunt_string unit=402u ; 14.1 kohm, summing node from 0.37 t
 XSH6N tn10 sh6n vss shunt_string unit=402u
 XMSH6P sh6p sel6 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
 XMSH6N sh6n sel6 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
-
-* virtual-ground wiring to the OTA
-XWP vgp vss cparasitic c=30f
-XWN vgn vss cparasitic c=30f
 .ends gain_network

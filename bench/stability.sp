@@ -70,15 +70,6 @@ IKN 0 outn 0 pulse(0 {ikick} 20n 1n 1n 5n)
 save v(vgp) v(vgn) v(gate_p) v(gate_n) v(o3p) v(o3n) v(outp) v(outn) v(cmc) v(cmc_ota)
 save i(vpgp) i(vpgn) i(vpop) i(vpon) i(vpcm)
 
-* switch on-resistance at code 00, the worse side
-op
-let ron_p = 1/@n.xnetwork.xms0p.nsg13_lv_nmos[gds]
-let ron_n = 1/@n.xnetwork.xms0n.nsg13_lv_nmos[gds]
-let ron_sw0_ohm = ron_p
-if ron_n > ron_p
-  let ron_sw0_ohm = ron_n
-end
-
 * kick the output common mode and compare two equal windows after it
 tran 0.2n 420n
 let vcm = (v(outp)+v(outn))/2
@@ -219,7 +210,6 @@ let fc_cm_cmc_mhz = fc_cmc/1e6
 let dc_cm_db = dc_cmc
 let kick_decay = tran1.kick_decay
 let kick_early_mv = tran1.kick_early_mv
-let ron_sw0_ohm = op1.ron_sw0_ohm
 let cin_ota_pf = ac1.cin_ota_pf
 
 * peak positive common-mode gain of the Miller paths alone
@@ -241,6 +231,6 @@ end
 
 print pm_main_deg fc_main_mhz dc_main_db
 print pm_cmfb_deg pm_cm_out_deg pm_cm_cmc_deg fc_cm_out_mhz fc_cm_cmc_mhz dc_cm_db
-print kick_decay kick_early_mv cm_growth cm_miller_net cin_ota_pf ron_sw0_ohm
+print kick_decay kick_early_mv cm_growth cm_miller_net cin_ota_pf
 .endc
 .end

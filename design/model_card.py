@@ -5,6 +5,7 @@ import argparse
 import math
 import re
 import sys
+from collections import deque
 
 from ota_devices import (CAPACITORS, MOS_MODELS, Finger, NetlistError, base, channel_side, flatten, ota_fingers,
                          read_subcircuits, top_ota)
@@ -29,9 +30,10 @@ it), with these further lines:
   network.shunt0.r network.shunt6.r
                    shunt string at code 00 and at code 01, one side
   network.switch.gds
-                   tap switch of code 00, the one that is on
+                   tap switch of code 00, the one that is on, every
+                   finger summed
   network.shuntswitch.gds
-                   shunt switch of code 00
+                   shunt switch of code 00, every finger summed
   cmfb.ccx         capacitance from outp to cmc
   tail.v tail2.v   voltage of the stage-1 and stage-2 tail nets
   tail.c.PART tail2.c.PART
@@ -48,7 +50,10 @@ it), with these further lines:
 
 --write-probes writes the ngspice lines for the NODE.r, network, tail,
 summing-node, DEV.vdsat and cmfb.ccx lines. The deck itself writes
-cmfb.gdda and cmfb.gcmc from spare CMFBs.
+cmfb.gdda and cmfb.gcmc from spare CMFBs. The gain network's strings,
+taps, shunts and switches are found by their connections, so a network
+extracted from its layout (flat, fingers split, devices renumbered) serves
+as well as the schematic.
 """
 
 TAPS = 30
@@ -69,6 +74,97 @@ def resistor_vector(path):
 
 def mos_vector(path, model, quantity):
     return f"@n.{path}.n{model}[{quantity}]"
+
+
+def unit_edges(leaves):
+    """{net: [(net at the other end, unit path)]} of the rsil units, units shorted on themselves left out."""
+    edges = {}
+    for path, model, nets in leaves:
+        ends = base(nets[0]), base(nets[1])
+        if model == "rsil" and ends[0] != ends[1]:
+            edges.setdefault(ends[0], []).append((ends[1], path))
+            edges.setdefault(ends[1], []).append((ends[0], path))
+    return edges
+
+
+def shortest_chain(edges, start, ends, barred=(), stops=()):
+    """(nets, units) of the shortest rsil chain from start to a net of ends, or None.
+
+    The chain takes no unit in barred and passes through no net of stops."""
+    previous = {start: None}
+    queue = deque([start])
+    while queue:
+        net = queue.popleft()
+        if net in ends:
+            nets, units = [net], []
+            while previous[net]:
+                net, unit = previous[net]
+                nets.append(net)
+                units.append(unit)
+            return nets[::-1], units[::-1]
+        if net in stops and net != start:
+            continue
+        for other, unit in edges.get(net, ()):
+            if other not in previous and unit not in barred:
+                previous[other] = (net, unit)
+                queue.append(other)
+    return None
+
+
+def nmos_by_channel(leaves, gate, end):
+    """{net: [Finger]} of the NMOS fingers gated by gate whose channel joins end to net."""
+    found = {}
+    for path, model, nets in leaves:
+        if MOS_MODELS.get(model) != "n" or base(nets[1]) != gate:
+            continue
+        channel = {base(nets[0]), base(nets[2])}
+        if end in channel and len(channel) == 2:
+            found.setdefault((channel - {end}).pop(), []).append(Finger(path, model, nets))
+    return found
+
+
+def find_network(leaves, ports, path):
+    """Units of the strings and shunts, the 0 dB tap and the fingers of its switches, found by connection.
+
+    leaves are the network's own, ports maps each port of gain_network to its flattened net."""
+    edges = unit_edges(leaves)
+    stops = set(ports.values())
+    found = {}
+
+    # take each string as the shortest rsil chain from its input to the opposite output
+    strings = {}
+    for side, start, end in (("p", "inp", "outn"), ("n", "inn", "outp")):
+        chain = shortest_chain(edges, ports[start], {ports[end]}, stops=stops)
+        if not chain:
+            raise OperatingPointError(f"{path}: no chain of rsil units from {start} to {end}")
+        if len(chain[1]) != TAPS:
+            raise OperatingPointError(f"{path}: the string from {start} to {end} has {len(chain[1])} rsil units, "
+                                      f"not {TAPS}")
+        strings[side] = chain
+        found[f"string{side}"] = chain[1]
+    string_units = set(strings["p"][1] + strings["n"][1])
+
+    # Find the taps of codes 00 and 01 by their switches to vgp. The shunt on
+    # each tap ends at the drain of an NMOS to vss on the same select, and its
+    # chain may not run through string units, or it would find the string.
+    for code, select in (("0", "sel0"), ("6", "sel6")):
+        taps = {net: fingers for net, fingers in nmos_by_channel(leaves, ports[select], ports["vgp"]).items()
+                if net in strings["p"][0][1:-1]}
+        if len(taps) != 1:
+            raise OperatingPointError(f"{path}: switches gated by {select} join vgp to {len(taps)} nodes of the inp "
+                                      "string, not one")
+        tap, fingers = taps.popitem()
+        switches = nmos_by_channel(leaves, ports[select], ports["vss"])
+        chain = shortest_chain(edges, tap, set(switches), barred=string_units, stops=stops)
+        if not chain:
+            raise OperatingPointError(f"{path}: no chain of rsil units from {tap} to an NMOS gated by {select} to vss")
+        found[f"shunt{code}"] = chain[1]
+        if code == "0":
+            found.update(tap=tap, switch=fingers, shuntswitch=switches[chain[0][-1]])
+        report(f"{path}: {select} joins {tap} to vgp through {len(fingers)} fingers, and its shunt is "
+               f"{len(chain[1])} units to {chain[0][-1]} and {len(switches[chain[0][-1]])} fingers to vss")
+    report(f"{path}: strings of {TAPS} units from inp to outn and from inn to outp")
+    return found
 
 
 def write_probes(netlists, probes, op_path, top, instance):
@@ -117,64 +213,32 @@ def write_probes(netlists, probes, op_path, top, instance):
     if len(placed) != 1 or "gain_network" not in subcircuits:
         raise OperatingPointError(f"{top} must hold exactly one gain_network")
     network_path = f"{instance}.{placed[0][0]}"
-    ports, parts = subcircuits["gain_network"]
-    strings = [(name, nets) for name, nets, model in parts if model == "gain_string"]
-    if len(strings) != 2:
-        raise OperatingPointError("gain_network must hold two gain_string instances")
-    tap0 = {nets[3]: side for side, (_, nets) in zip("pn", strings)}
-    tap6 = {nets[2]: side for side, (_, nets) in zip("pn", strings)}
-    for side, (name, nets) in zip("pn", strings):
-        units = [leaf for leaf in flatten(subcircuits, "gain_string", f"{network_path}.{name}",
-                                          subcircuits["gain_string"][0]) if leaf[1] == "rsil"]
-        if len(units) != TAPS:
-            raise OperatingPointError(f"string {name} has {len(units)} rsil units, not {TAPS}")
-        echoes.append((f"network.string{side}.r", " + ".join(resistor_vector(path) for path, _, _ in units)))
+    local = dict(zip(subcircuits["gain_network"][0], placed[0][1]))
 
-    shunt_nets = {}
-    for name, nets, model in parts:
-        if model == "shunt_string" and nets[0] in tap0 and tap0[nets[0]] == "p":
-            code = "0"
-        elif model == "shunt_string" and nets[0] in tap6 and tap6[nets[0]] == "p":
-            code = "6"
-        else:
-            continue
-        units = [path for path, kind, _ in flatten(subcircuits, "shunt_string", f"{network_path}.{name}",
-                                                   subcircuits["shunt_string"][0]) if kind == "rsil"]
-        echoes.append((f"network.shunt{code}.r", " + ".join(resistor_vector(path) for path in units)))
-        shunt_nets[nets[1]] = code
-    if sorted(shunt_nets.values()) != ["0", "6"]:
-        raise OperatingPointError("gain_network has no shunt string on the 0 dB or the 6 dB tap of the inp string")
+    def top_net(name):
+        net = local[name]
+        return net if net in subcircuits[top][0] or net in ("0", "gnd") else f"{instance}.{net}"
+
+    network = {name: top_net(name) for name in local}
+    found = find_network([leaf for leaf in leaves if leaf[0].startswith(f"{network_path}.")], network, network_path)
+    for side in "pn":
+        echoes.append((f"network.string{side}.r", " + ".join(map(resistor_vector, found[f"string{side}"]))))
+    for code in "06":
+        echoes.append((f"network.shunt{code}.r", " + ".join(map(resistor_vector, found[f"shunt{code}"]))))
+    for name in ("switch", "shuntswitch"):
+        echoes.append((f"network.{name}.gds", " + ".join(finger.vector("gds") for finger in found[name])))
 
     # take every part on the summing node vgp and on the 0 dB tap of the inp string
-    local = dict(zip(ports, placed[0][1]))
-    def top_net(name):
-        return local[name] if local[name] in subcircuits[top][0] else f"{instance}.{local[name]}"
-
-    summing = top_net("vgp")
-    echoes += [(f"{name}.v", f"v({top_net(name)})") for name in ("vgp", "vgn")]
-    tap = f"{network_path}.{next(net for net in tap0 if tap0[net] == 'p')}"
+    echoes += [(f"{name}.v", f"v({network[name]})") for name in ("vgp", "vgn")]
     for path, model, nets in leaves:
-        for node, label in ((summing, "vgp"), (tap, "tap")):
+        for node, label in ((network["vgp"], "vgp"), (found["tap"], "tap")):
             if model in MOS_MODELS:
                 for terminal in (0, 2):
                     if base(nets[terminal]) == node and base(nets[2 - terminal]) != node:
                         echoes += [(f"{label}.c.{path}.{'ds'[terminal // 2]}.{name}", expression)
                                    for name, expression in channel_side(path, model, nets, terminal)]
-            elif model in CAPACITORS and node in map(base, nets[:2]) and base(nets[0]) != base(nets[1]):
-                echoes.append((f"{label}.c.{path}", f"@c.{path}.c1[capacitance]"))
-
-    select0 = ports[6]
-    for name, nets, model in parts:
-        if not model.startswith("sg13_lv_nmos") or nets[1] != select0:
-            continue
-        channel = {nets[0], nets[2]}
-        if channel == {next(net for net in tap0 if tap0[net] == "p"), ports[4]}:
-            echoes.append(("network.switch.gds", mos_vector(f"{network_path}.{name}", model, "gds")))
-        elif channel & set(shunt_nets) and shunt_nets[(channel & set(shunt_nets)).pop()] == "0":
-            echoes.append(("network.shuntswitch.gds", mos_vector(f"{network_path}.{name}", model, "gds")))
-    for wanted in ("network.switch.gds", "network.shuntswitch.gds"):
-        if wanted not in dict(echoes):
-            raise OperatingPointError(f"gain_network has no device for {wanted}")
+            elif model in CAPACITORS + ("c",) and node in map(base, nets[:2]) and base(nets[0]) != base(nets[1]):
+                echoes.append((f"{label}.c.{path}", Finger(path, model, nets).vector("c")))
 
     # compensation capacitors of the CMFB, outp to cmc
     outp, cmc = ota_nets["outp"], ota_nets["cmc"]

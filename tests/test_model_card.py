@@ -144,14 +144,30 @@ def probes(tmp_path, script, *netlists):
     return result, path
 
 
+def echoes_of(path):
+    text = path.read_text()
+    lets = dict(re.findall(r"^let (model_q\d+) = (.+)$", text, flags=re.MULTILINE))
+    return {name: lets[vector] for name, vector in
+            re.findall(r'^echo "(\S+) = \$&(model_q\d+)" >> model.op$', text, flags=re.MULTILINE)}
+
+
+def terms(vector, kind):
+    """Devices of the network that a sum of rsil resistances or NMOS conductances names."""
+    pattern = r"\.nr1\[r_dc\]" if kind == "rsil" else r"\.nsg13_lv_nmos\[gds\]"
+    found = re.findall(r"@n\.xdut\.xnetwork\.([\w.]+?)" + pattern, vector)
+    assert len(found) == len(set(found))
+    return set(found)
+
+
+def network_parts(echoes, label):
+    return {name.split(".")[4] for name in echoes if name.startswith(f"{label}.c.xdut.xnetwork.")}
+
+
 # the circuit's own netlist, schematic blocks named as drawn
 def test_probes(tmp_path):
     result, path = probes(tmp_path, SCRIPT, ROOT / "circuit" / "hayslew.spice")
     assert result.returncode == 0, result.stderr
-    text = path.read_text()
-    lets = dict(re.findall(r"^let (model_q\d+) = (.+)$", text, flags=re.MULTILINE))
-    echoes = {name: lets[vector] for name, vector in
-              re.findall(r'^echo "(\S+) = \$&(model_q\d+)" >> model.op$', text, flags=re.MULTILINE)}
+    echoes = echoes_of(path)
     assert echoes["x1p.r.xdut.xota.xr1p"] == "@n.xdut.xota.xr1p.nr1[r_dc]"
     assert not any(name.startswith("effective.") for name in echoes)
     assert echoes["tail.v"] == "v(xdut.xota.tail)"
@@ -161,16 +177,79 @@ def test_probes(tmp_path):
     assert not any(name.startswith("tail.c.xdut.xota.xmp1") for name in echoes)
     assert echoes["xmn3.vdsat"] == "(abs(@n.xdut.xota.xmn3.nsg13_lv_nmos[vdss]))/1"
     assert echoes["vgn.v"] == "v(xdut.vgn)"
-    assert echoes["network.stringp.r"].count("[r_dc]") == 30
-    assert "@n.xdut.xnetwork.xsp.xr15.nr1[r_dc]" in echoes["network.stringp.r"]
-    assert echoes["network.shunt0.r"].count("xdut.xnetwork.xsh0p.") == 10
-    assert echoes["network.shunt6.r"].count("xdut.xnetwork.xsh6p.") == 10
+
+    # strings and shunts by connection, units in chain order
+    assert echoes["network.stringp.r"] == " + ".join(
+        f"@n.xdut.xnetwork.xsp.xr{unit}.nr1[r_dc]" for unit in range(1, 31))
+    assert terms(echoes["network.stringn.r"], "rsil") == {f"xsn.xr{unit}" for unit in range(1, 31)}
+    assert terms(echoes["network.shunt0.r"], "rsil") == {f"xsh0p.xr{unit}" for unit in range(1, 11)}
+    assert terms(echoes["network.shunt6.r"], "rsil") == {f"xsh6p.xr{unit}" for unit in range(1, 11)}
     assert echoes["network.switch.gds"] == "@n.xdut.xnetwork.xms0p.nsg13_lv_nmos[gds]"
     assert echoes["network.shuntswitch.gds"] == "@n.xdut.xnetwork.xmsh0p.nsg13_lv_nmos[gds]"
-    assert echoes["vgp.c.xdut.xnetwork.xwp"] == "@c.xdut.xnetwork.xwp.c1[capacitance]"
-    assert echoes["tap.c.xdut.xnetwork.xsp.xw15"] == "@c.xdut.xnetwork.xsp.xw15.c1[capacitance]"
+
+    # the three tap switches on vgp, the 0 dB one alone on its tap
+    assert network_parts(echoes, "vgp") == {"xms0p", "xms6p", "xms12p"}
+    assert network_parts(echoes, "tap") == {"xms0p"}
+    assert echoes["tap.c.xdut.xnetwork.xms0p.d.junction"] == (
+        "(v(xdut.xnetwork.tp15) ge v(xdut.vgp))*@n.xdut.xnetwork.xms0p.nsg13_lv_nmos[cjd]"
+        "+(1-(v(xdut.xnetwork.tp15) ge v(xdut.vgp)))*@n.xdut.xnetwork.xms0p.nsg13_lv_nmos[cjs]")
+    assert "vgp.c.xdut.xnetwork.xms0p.s.overlap" in echoes
     assert echoes["cmfb.ccx"] == "@c.xdut.xcmfb.xcxp.c1[capacitance]"
-    assert text.splitlines()[-1] == ".endc"
+    assert path.read_text().splitlines()[-1] == ".endc"
+    assert "sel0 joins xdut.xnetwork.tp15 to vgp through 1 fingers" in result.stdout
+
+
+# a flat network in the extracted style takes the schematic's place
+EXTRACTED = CASES / "gain_network_extracted.spice"
+
+
+def test_probes_extracted(tmp_path):
+    result, path = probes(tmp_path, SCRIPT, EXTRACTED, ROOT / "circuit" / "hayslew.spice")
+    assert result.returncode == 0, result.stderr
+    echoes = echoes_of(path)
+
+    # p units are even, n units odd, shunts from x61 in blocks of ten
+    assert terms(echoes["network.stringp.r"], "rsil") == {f"x{2 * unit}" for unit in range(1, 31)}
+    assert terms(echoes["network.stringn.r"], "rsil") == {f"x{2 * unit - 1}" for unit in range(1, 31)}
+    assert terms(echoes["network.shunt0.r"], "rsil") == {f"x{unit}" for unit in range(61, 71)}
+    assert terms(echoes["network.shunt6.r"], "rsil") == {f"x{unit}" for unit in range(81, 91)}
+
+    # every finger summed, whichever end is written first
+    assert terms(echoes["network.switch.gds"], "nmos") == {"x101", "x102", "x103", "x104"}
+    assert terms(echoes["network.shuntswitch.gds"], "nmos") == {"x117", "x118"}
+
+    # coupling capacitors count on the node they touch
+    assert network_parts(echoes, "vgp") == {"cw0", "cw1", "cw5", "x101", "x102", "x103", "x104",
+                                            "x109", "x110", "x113", "x114"}
+    assert network_parts(echoes, "tap") == {"cw1", "cw2", "x101", "x102", "x103", "x104"}
+    assert echoes["vgp.c.xdut.xnetwork.cw5"] == "@c.xdut.xnetwork.cw5[capacitance]"
+    assert "tap.c.xdut.xnetwork.x101.d.junction" in echoes
+    assert "tap.c.xdut.xnetwork.x102.s.junction" in echoes
+    assert "vgp.c.xdut.xnetwork.x102.d.junction" in echoes
+    assert "sel0 joins xdut.xnetwork.tp15 to vgp through 4 fingers" in result.stdout
+    assert "sel6 joins xdut.xnetwork.tp10 to vgp through 2 fingers" in result.stdout
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([("X30 tp15 net_n18_140 ", "X30 tp15 net_n18_150 ")], "no chain of rsil units from inp to outn"),
+    ([("X30 tp15 net_n18_140 vss rsil l=37.2u w=2u", "X30 tp15 net_n18_140 vss rsil l=37.2u w=2u\n"
+       "X126 net_n18_140 net_n18_160 vss rsil l=37.2u w=2u")], "the string from inp to outn has 29 rsil units, not 30"),
+    ([("X103 tp15 sel0 vgp ", "X103 tp10 sel0 vgp ")], "switches gated by sel0 join vgp to 2 nodes of the inp string"),
+    ([("X117 sh0p sel0 vss ", "X117 sh0p sel6 vss "), ("X118 vss sel0 sh0p ", "X118 vss sel6 sh0p ")],
+     "no chain of rsil units from xdut.xnetwork.tp15 to an NMOS gated by sel0 to vss"),
+])
+def test_probes_miswired(tmp_path, changes, message):
+    text = EXTRACTED.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    case = tmp_path / "miswired.spice"
+    case.write_text(text)
+    result, path = probes(tmp_path, SCRIPT, case, ROOT / "circuit" / "hayslew.spice")
+    print(f"miswired {changes[0][1].split()[0]}: {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not path.exists()
 
 
 def test_probes_small_signal(tmp_path):

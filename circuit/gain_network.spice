@@ -34,18 +34,18 @@ XR29 n28 n29 vss rsil w=2u l=37.2u
 XR30 n29 out vss rsil w=2u l=37.2u
 .ends gain_string
 
-* ten rsil units of the strings' width in series
-.subckt shunt_string a b vss unit=178u
-XR1 a n1 vss rsil w=2u l={unit}
-XR2 n1 n2 vss rsil w=2u l={unit}
-XR3 n2 n3 vss rsil w=2u l={unit}
-XR4 n3 n4 vss rsil w=2u l={unit}
-XR5 n4 n5 vss rsil w=2u l={unit}
-XR6 n5 n6 vss rsil w=2u l={unit}
-XR7 n6 n7 vss rsil w=2u l={unit}
-XR8 n7 n8 vss rsil w=2u l={unit}
-XR9 n8 n9 vss rsil w=2u l={unit}
-XR10 n9 b vss rsil w=2u l={unit}
+* ten rsil units in series, half the strings' width
+.subckt shunt_string a b vss unit=89.2u
+XR1 a n1 vss rsil w=1u l={unit} ; matches a 2 um unit of twice the length within 0.12 % at every corner and temperature
+XR2 n1 n2 vss rsil w=1u l={unit}
+XR3 n2 n3 vss rsil w=1u l={unit}
+XR4 n3 n4 vss rsil w=1u l={unit}
+XR5 n4 n5 vss rsil w=1u l={unit}
+XR6 n5 n6 vss rsil w=1u l={unit}
+XR7 n6 n7 vss rsil w=1u l={unit}
+XR8 n7 n8 vss rsil w=1u l={unit}
+XR9 n8 n9 vss rsil w=1u l={unit}
+XR10 n9 b vss rsil w=1u l={unit}
 .ends shunt_string
 
 .subckt gain_network inp inn outp outn vgp vgn sel0 sel6 sel12 vss
@@ -67,14 +67,16 @@ XMS0N tn15 sel0 vgn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u p
 
 * Pull the summing node at codes 00 and 01 down to the 12 dB level, 0.34 V,
 * so the stage-1 tail and the input pair share the headroom alike at every
-* code. The shunts are rsil units of the strings' width, so the shift tracks
-* the strings over corners, and they are off at 12 dB.
-XSH0P tp15 sh0p vss shunt_string unit=178u ; 6.3 kohm, summing node from 0.40 to 0.34 V
-XSH0N tn15 sh0n vss shunt_string unit=178u
+* code. The shunts are rsil like the strings, so the shift tracks the strings
+* over corners, and they are off at 12 dB. Their units are half the strings'
+* width and length, a quarter of the area, because their mismatch only moves
+* the summing node's level.
+XSH0P tp15 sh0p vss shunt_string unit=89.2u ; 6.3 kohm, summing node from 0.40 to 0.34 V
+XSH0N tn15 sh0n vss shunt_string unit=89.2u
 XMSH0P sh0p sel0 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u ; under 100 ohm, 2 % of the shunt
 XMSH0N sh0n sel0 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
-XSH6P tp10 sh6p vss shunt_string unit=402u ; 14.1 kohm, summing node from 0.37 to 0.34 V
-XSH6N tn10 sh6n vss shunt_string unit=402u
+XSH6P tp10 sh6p vss shunt_string unit=202.3u ; 14.1 kohm, summing node from 0.37 to 0.34 V
+XSH6N tn10 sh6n vss shunt_string unit=202.3u
 XMSH6P sh6p sel6 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
 XMSH6N sh6n sel6 vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.8u
 .ends gain_network

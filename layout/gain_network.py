@@ -53,13 +53,14 @@ TIE_WIDTH = 1.0
 # selects along the south edge, west pins
 Y_SELECT = {"sel12": 1.5, "sel6": 3.0, "sel0": 4.5}
 
-# shunt strings: 178 um units above the column, 402 um units at the sides
+# shunt strings: 0 dB units above the column, 6 dB units at the sides
 SHUNT_SWITCH = {"w": "20u", "l": "0.5u", "ng": 2}
 SHUNT_UNITS = 10
-SH0 = {"w": "2u", "l": "178u"}
-SH6 = {"w": "2u", "l": "402u"}
-X_SH0_INNER = 3.0
-X_SH6_INNER = 52.0
+SHUNT_WIDTH = 1.0
+SH0 = {"w": "1u", "l": "89.2u"}
+SH6 = {"w": "1u", "l": "202.3u"}
+X_SH0_INNER = 3.5
+X_SH6_INNER = 52.5
 X_SH6_RISER = 50.5
 Y_SH6 = 22.0
 Y_SH6_SWITCH = 9.0
@@ -249,7 +250,7 @@ def shunt_units(top, params, x_inner, y_bottom, sign, first_outer):
     for number in range(SHUNT_UNITS):
         place = SHUNT_UNITS - 1 - number if first_outer else number
         offset = x_inner + place * PITCH
-        x = offset if sign > 0 else -offset - 2.0
+        x = offset if sign > 0 else -offset - SHUNT_WIDTH
         units.append(kit.pcell(top, "rsil", params, x, y_bottom))
     close_layers(top, units)
     pads = []

@@ -52,6 +52,10 @@ PAD_DROP = 0.55
 X_VDD = -5.0
 X_PD = -4.0
 
+# ports on Metal3 at the bottom edge, for the macro: risers left of the array, and right of it
+Y_EDGE = -3.5
+X_EDGE = {"vss": -6.0, "vdd": X_VDD, "pd": X_PD, "cmc": -3.0, "vocm": 56.5, "vbn": 58.0}
+
 N_LONG = {"w": "8u", "l": "2u", "ng": 1}
 N_TAIL = {"w": "2u", "l": "1u", "ng": 1}
 N_MIRROR = {"w": "4u", "l": "4u", "ng": 1}
@@ -183,7 +187,9 @@ def down_tab(top, pad, y, upper="metal2"):
 
 def draw_array_wiring(top, taps, ends):
     x = down_tab(top, ends["vocm"], Y_VOCM)
-    kit.pin(top, "metal2", "vocm", x - 0.15, Y_VOCM - 0.15, x + 0.85, Y_VOCM + 0.15)
+    kit.wire(top, "metal2", [(x, Y_VOCM), (X_EDGE["vocm"], Y_VOCM)], TRACK)
+    kit.via(top, "metal2", "metal3", X_EDGE["vocm"], Y_VOCM)
+    edge_riser(top, "vocm", Y_VOCM)
 
     x_low = down_tab(top, ends["top_low"], Y_TOP)
     kit.label(top, "metal2", "top", x_low, Y_TOP)
@@ -203,7 +209,9 @@ def draw_array_wiring(top, taps, ends):
     feeds = {}
     for net in ("outp", "outn"):
         x = down_tab(top, ends[net], Y_OUT, "metal4")
-        kit.pin(top, "metal2", net, x - 0.5, Y_OUT - 0.15, x + 0.5, Y_OUT + 0.15)
+        kit.label(top, "metal2", net, x, Y_OUT)
+        kit.wire(top, "metal4", [(x, Y_EDGE + TRACK / 2), (x, Y_OUT)], TRACK)
+        kit.pin(top, "metal4", net, x - TRACK / 2, Y_EDGE, x + TRACK / 2, Y_EDGE + 1.0)
         feeds[net] = x
 
     # gates of the pairs: gp and gn from the top straps, ga from a bottom one
@@ -301,14 +309,21 @@ def draw_nmos(top, centre, gate_x):
         (x1, y), (x2, _) = pads[first], pads[second]
         kit.box(top, "metal1", x1, y - 0.1, x2, y + 0.1)
     (x1, y), (x2, _) = pads["MCT1"], pads["MCT2"]
-    kit.pin(top, "metal1", "vbn", x1, y - 0.1, x2, y + 0.1)
+    kit.label(top, "metal1", "vbn", (x1 + x2) / 2, y)
+    kit.via(top, "metal1", "metal2", (x1 + x2) / 2, y)
+    kit.wire(top, "metal2", [((x1 + x2) / 2, y), (X_EDGE["vbn"], y)], TRACK)
+    kit.via(top, "metal2", "metal3", X_EDGE["vbn"], y)
+    edge_riser(top, "vbn", y)
 
     # drain and tail tracks
     for net, y in Y_NMOS_TRACK.items():
         xs = track_x[net] + ([centre + RISERS[net]] if net in RISERS else [])
         kit.wire(top, "metal2", [(min(xs), y), (max(xs), y)], TRACK)
         if net == "cmc":
-            kit.pin(top, "metal2", net, min(xs) - 0.15, y - 0.15, min(xs) + 0.85, y + 0.15)
+            kit.label(top, "metal2", net, min(xs), y)
+            kit.wire(top, "metal2", [(X_EDGE["cmc"], y), (min(xs), y)], TRACK)
+            kit.via(top, "metal2", "metal3", X_EDGE["cmc"], y)
+            edge_riser(top, "cmc", y)
         else:
             kit.label(top, "metal2", net, min(xs), y)
         if net in RISERS:
@@ -385,21 +400,30 @@ def draw_pmos(top, centre, risers):
     return (min(xs), max(xs)), pads["MSW"]
 
 
+def edge_riser(top, net, y):
+    """A Metal3 riser from y down to the bottom edge, with the port's pin at its end."""
+    x = X_EDGE[net]
+    kit.wire(top, "metal3", [(x, Y_EDGE + TRACK / 2), (x, y)], TRACK)
+    kit.pin(top, "metal3", net, x - TRACK / 2, Y_EDGE, x + TRACK / 2, Y_EDGE + 1.0)
+
+
 def draw_power_down(top, clamp_pad, switch_pad):
     """Join the gates of the cmc clamp and the divider switch on a riser left of the rows."""
     for x, y in (clamp_pad, switch_pad):
         kit.box(top, "metal1", X_PD, y - 0.1, x, y + 0.1)
         kit.via(top, "metal1", "metal3", X_PD, y)
     kit.wire(top, "metal3", [(X_PD, clamp_pad[1]), (X_PD, switch_pad[1])], TRACK)
-    y = (clamp_pad[1] + switch_pad[1]) / 2
-    kit.pin(top, "metal3", "pd", X_PD - 0.15, y - 0.5, X_PD + 0.15, y + 0.5)
+    edge_riser(top, "pd", max(clamp_pad[1], switch_pad[1]))
 
 
 def draw_ties(top, nmos_span, pmos_span):
     # substrate tie above the NMOS drain tracks
     left, right = nmos_span[0] - 1.0, nmos_span[1] + 1.0
     kit.ptap(top, left, Y_PTAP, round(right - left, 2), 1)
-    kit.pin(top, "metal1", "vss", left + 0.2, Y_PTAP + 0.3, left + 1.2, Y_PTAP + 0.7)
+    y = Y_PTAP + 0.5
+    kit.wire(top, "metal1", [(X_EDGE["vss"], y), (left + 0.5, y)], 0.4)
+    kit.via(top, "metal1", "metal3", X_EDGE["vss"], y)
+    edge_riser(top, "vss", y)
 
     # well and its tie, taken to the vdd riser at the left
     left, right = pmos_span[0] - 0.5, pmos_span[1] + 0.5
@@ -409,8 +433,7 @@ def draw_ties(top, nmos_span, pmos_span):
         kit.wire(top, "metal1", [(X_VDD, y + 0.5), (left + 0.5, y + 0.5)], 0.4)
         kit.via(top, "metal1", "metal3", X_VDD, y + 0.5)
     kit.wire(top, "metal3", [(X_VDD, Y_NTAP_LOW + 0.5), (X_VDD, Y_NTAP + 0.5)], TRACK)
-    y = (Y_NTAP_LOW + Y_NTAP) / 2 + 0.5
-    kit.pin(top, "metal3", "vdd", X_VDD - 0.15, y - 0.5, X_VDD + 0.15, y + 0.5)
+    edge_riser(top, "vdd", Y_NTAP + 0.5)
 
 
 def draw_capacitors(top, centre, feeds):

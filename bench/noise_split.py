@@ -6,9 +6,11 @@ import re
 import sys
 from pathlib import Path
 
+# The drawn network is flat and renumbered, so its parts are told apart by kind:
+# every rsil unit, strings and shunts alike, and every switch finger.
 GROUPS = (
-    ("network", re.compile(r"^onoise_\w\.xdut\.xnetwork\.xs[pn]\.")),
-    ("switch", re.compile(r"^onoise_\w\.xdut\.xnetwork\.xms")),
+    ("network", re.compile(r"^onoise_\w\.xdut\.xnetwork\.\S*\.nr1$")),
+    ("switch", re.compile(r"^onoise_\w\.xdut\.xnetwork\.\S*\.nsg13_lv_nmos$")),
     ("hold", re.compile(r"^onoise_\w\.xdut\.xhold\.")),
     ("ota", re.compile(r"^onoise_\w\.xdut\.x(ota|cmfb|bias)\.")),
 )

@@ -32,6 +32,18 @@ def test_known_answer():
     assert found["vn_other_nv"] == pytest.approx(0, abs=1e-9)
 
 
+def test_extracted_network_split_by_kind():
+    # the drawn network's devices are renumbered: two rsil units of 4 nV make the
+    # network's 5.66 nV, the switch finger 3 nV, the OTA 2.83 nV, 7 nV in all
+    done = run(CASES / "noise_terms_extracted.txt")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["vn_network_nv"] == pytest.approx(32 ** 0.5 / 2.8, rel=1e-4)
+    assert found["vn_switch_nv"] == pytest.approx(3 / 2.8, rel=1e-4)
+    assert found["vn_ota_nv"] == pytest.approx(8 ** 0.5 / 2.8, rel=1e-4)
+    assert found["vn_other_nv"] == pytest.approx(0, abs=1e-9)
+
+
 def test_summing_node_hold_has_its_own_share():
     # total 10 nV = sqrt(6^2 + 8^2) at the output, 2.5 nV at the input, so the gain is 4
     done = run(CASES / "noise_terms_hold.txt")

@@ -5,19 +5,22 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS := ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_hot_bcs,ff_cold_wcs,sf_hot_hv,sf_hot_lv,fs_cold_lv,fs_cold_hv
 
-.PHONY: function layout model flow decode-netlist logic test pytest signoff crossings slew-currents clean
+.PHONY: function layout model flow decode-netlist symbol logic test pytest signoff crossings slew-currents clean
 
 # whole circuit at the typical corner: the three gains and the output common mode
 function: layout
 	signoff sim signoff/hayslew.toml function --corner tt --samples 0 --at vdd=1.2 --at vcm_in=0.3 --out build/function
 	@grep -h -E '^(gain_db_[0-9]+|vocm_error_mv) = ' build/function/spec/function/*/run.log
 
-# drawn core, from its scripts
-layout: build/gds/ota.gds build/gds/cmfb.gds
+# drawn core from its scripts, and the gain decoder from the flow
+layout: build/gds/ota.gds build/gds/cmfb.gds build/gds/gain_decode.gds
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON_EXE) layout/$*.py $@
+
+build/gds/gain_decode.gds: rtl/gain_decode.sv flow/config.mk flow/constraint.sdc flow/finish.tcl flow/run.sh
+	bash flow/run.sh
 
 # behavioural model, compiled for ngspice
 model: build/model/hayslew.osdi
@@ -26,13 +29,18 @@ build/model/hayslew.osdi: model/hayslew.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# gain decoder through the stock flow: figures, and the transistor view in build/flow
+# gain decoder through the stock flow: figures and the transistor view in
+# build/flow, the layout in build/gds
 flow:
 	bash flow/run.sh
 
 # the flow's transistor view over the committed one
 decode-netlist: flow
 	cp build/flow/gain_decode.spice circuit/gain_decode.spice
+
+# example schematic with the channel's symbol, netlisted by xschem without X
+symbol:
+	bash xschem/netlist.sh xschem/hayslew_example.sch build/xschem
 
 # gain decoder reset test and its testbench around the model
 logic: model
@@ -43,8 +51,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the rebuilt check reads the flow's netlist, the model and logic testbenches the model
-signoff: layout model flow
+# the rebuilt check reads the flow's netlist, the model and logic testbenches the model;
+# the flow goes first, so the layout target finds the decoder's GDS up to date
+signoff: flow layout model
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \

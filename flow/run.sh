@@ -10,6 +10,8 @@ flow=$out/flow
 results=$work/results/ihp-sg13g2/gain_decode/base
 logs=$work/logs/ihp-sg13g2/gain_decode/base
 reports=$work/reports/ihp-sg13g2/gain_decode/base
+gds=$out/gds/gain_decode.gds
+python_exe=${PYTHON_EXE:-/opt/eda/bin/python3}
 
 say() {
     echo "run.sh: $*"
@@ -24,6 +26,7 @@ fail() {
 for tool in make openroad yosys python3; do
     command -v "$tool" > /dev/null || fail "$tool is not on the PATH"
 done
+[ -x "$python_exe" ] || fail "$python_exe (KLayout's Python) is missing"
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the flow"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 masters=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
@@ -34,8 +37,8 @@ done
 
 # Start from an empty work folder, so that no stage is taken from an
 # earlier run and the netlist depends on the sources alone.
-rm -rf "$work" "$flow"
-mkdir -p "$work" "$flow"
+rm -rf "$work" "$flow" "$gds"
+mkdir -p "$work" "$flow" "$out/gds" "$out/tmp/gain_decode"
 
 # run the stock flow
 say "stock flow in $work"
@@ -43,9 +46,22 @@ start=$SECONDS
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     > "$flow/flow.log" 2>&1 || fail "the flow stopped (see $flow/flow.log)"
 say "flow done in $((SECONDS - start)) s"
-for file in 6_final.odb 6_final.sdc 6_final.spef; do
+for file in 6_final.odb 6_final.sdc 6_final.spef 6_final.gds; do
     [ -s "$results/$file" ] || fail "the flow wrote no $file"
 done
+
+# copy the layout and check its top cell
+cp "$results/6_final.gds" "$gds" || fail "cannot copy 6_final.gds to $gds"
+[ -s "$gds" ] || fail "$gds is empty"
+top=$(TMPDIR="$out/tmp/gain_decode" "$python_exe" -c '
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+print(" ".join(sorted(cell.name for cell in layout.top_cells())))
+' "$gds") || fail "KLayout cannot read $gds"
+[ "$top" = gain_decode ] || fail "$gds has top cells '$top', expected gain_decode alone"
+say "layout in $gds, top cell $top"
 
 # time both corners again and write the cell netlist
 FLOW_RESULTS=$results STDCELL_CDL=$masters FLOW_CDL=$flow/gain_decode.cdl \

@@ -1,6 +1,7 @@
 """Transistor view of the gain decoder from the flow's netlist"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,12 +25,13 @@ def run(tmp_path, cdl=CASES / "flow_gain_decode.cdl", spef=CASES / "flow_nets.sp
 
 
 def loads(text):
-    found = {}
-    for line in text.splitlines():
-        if "cparasitic" in line:
-            words = line.split()
-            found[words[1]] = float(words[4].removeprefix("c=").removesuffix("f"))
-    return found
+    return [line for line in text.splitlines() if "cparasitic" in line]
+
+
+def wiring(stdout):
+    match = re.search(r"the extraction holds (\S+) fF on (\d+) signal nets", stdout)
+    assert match, stdout
+    return float(match.group(1)), int(match.group(2))
 
 
 def test_known_netlist(tmp_path):
@@ -45,13 +47,15 @@ def test_known_netlist(tmp_path):
     assert "X_2_ net6 net3 net2 vdd vss sg13g2_or2_2" in lines
     assert "Xoutput5 pdo net3 vdd vss sg13g2_buf_1" in lines
     assert sum(line.startswith("X") and "sg13g2_" in line for line in lines) == 13
-    # wire loads in fF, from the SPEF's pF
-    found = loads(text)
-    assert found["gain1"] == pytest.approx(7.6, abs=1e-3)
-    assert found["pd"] == pytest.approx(4.3, abs=1e-3)
-    assert found["sel6"] == pytest.approx(2.7, abs=1e-3)
-    assert found["net4"] == pytest.approx(0.3, abs=1e-3)
-    assert len(found) == 16
+    # Yosys's _0_ renamed, so the extraction cannot turn it into ground
+    assert "X_4_ n0 net1 vdd vss sg13g2_inv_1" in lines
+    assert "X_5_ net7 n0 net6 vdd vss sg13g2_nor2_2" in lines
+    assert "_0_ " not in text
+    # no wire loads, the layout's extraction gives them; the SPEF's total in pF is reported
+    assert loads(text) == []
+    total, nets = wiring(done.stdout)
+    assert total == pytest.approx(54.2, abs=1e-3)
+    assert nets == 16
 
 
 def test_spef_in_femtofarads(tmp_path):
@@ -60,7 +64,22 @@ def test_spef_in_femtofarads(tmp_path):
     spef.write_text(text)
     done, out = run(tmp_path, spef=spef)
     assert done.returncode == 0, done.stderr
-    assert loads(out.read_text())["gain1"] == pytest.approx(7.6, abs=1e-3)
+    assert wiring(done.stdout)[0] == pytest.approx(54.2, abs=1e-3)
+    assert loads(out.read_text()) == []
+
+
+def test_renamed_net_clash_fails(tmp_path):
+    text = (CASES / "flow_gain_decode.cdl").read_text().replace(
+        "Xinput1 net1 gain0", "Xinput1 n0 gain0").replace("X_4_ _0_ net1", "X_4_ _0_ n0").replace(
+        "X_3_ net5 net1 net6", "X_3_ net5 n0 net6")
+    cdl = tmp_path / "clash.cdl"
+    cdl.write_text(text)
+    spef = tmp_path / "clash.spef"
+    spef.write_text((CASES / "flow_nets.spef").read_text().replace("*2 net1", "*2 n0"))
+    done, out = run(tmp_path, cdl=cdl, spef=spef)
+    assert done.returncode != 0
+    assert "would join nets" in done.stderr
+    assert not out.exists()
 
 
 def test_fill_cells_are_left_out(tmp_path):

@@ -12,8 +12,8 @@ function: layout
 	signoff sim signoff/hayslew.toml function --corner tt --samples 0 --at vdd=1.2 --at vcm_in=0.3 --out build/function
 	@grep -h -E '^(gain_db_[0-9]+|vocm_error_mv) = ' build/function/spec/function/*/run.log
 
-# drawn core, from its scripts
-layout: build/gds/ota.gds build/gds/cmfb.gds
+# drawn blocks, from their scripts
+layout: build/gds/ota.gds build/gds/cmfb.gds build/gds/bias.gds build/gds/vg_hold.gds
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds build/tmp/$*

@@ -34,9 +34,4 @@ XMPDP vbp pdb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * XMSB below it could not stack away. With sb at the diode's 0.35 V its gate
 * sits below its source, and what XMSB leaks comes from iref, not from vdd.
 XMSL iref pd sb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tunnels 0.3 nA from pd
-
-* add estimated wire loads
-XWN vbn vss cparasitic c=20f
-XWP vbp vss cparasitic c=20f
-XWPD pin vss cparasitic c=20f
 .ends bias

@@ -46,10 +46,4 @@ XMIP source_p dp sp vdd sg13_lv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u 
 XMIN source_n dp sn vdd sg13_lv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 XRIP vdd sp vss rhigh w=2u l=4u ; about 3 kohm
 XRIN vdd sn vss rhigh w=2u l=4u
-
-* add estimated wire loads
-XWGP source_p vss cparasitic c=20f
-XWGN source_n vss cparasitic c=20f
-XWVA va vss cparasitic c=10f
-XWDP dp vss cparasitic c=20f
 .ends vg_hold

@@ -211,3 +211,256 @@ def write(layout, top, path):
     options.select_cell(top.cell_index())
     layout.write(str(path), options)
     return path
+
+
+# Rows, tracks and trunks shared by the smaller blocks
+
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.8
+METAL2_SPACE = 0.21
+
+
+def snap(value):
+    """Round to the 5 nm grid."""
+    return round(value * 200) / 200
+
+
+class Routing:
+    """Metal2 tracks of each row and the Metal3 trunks that join them; checks that tracks of different nets stay apart."""
+
+    def __init__(self, top, trunks, widths=None):
+        self.top = top
+        self.trunks = dict(trunks)
+        self.widths = dict(widths or {})
+        self.tracks = {}
+        self.trunk_ys = {net: [] for net in self.trunks}
+        self.jogs = []
+
+    def width(self, net):
+        return self.widths.get(net, TRACK_WIDTH)
+
+    def track(self, key, net, y):
+        entry = self.tracks.setdefault((key, net), {"y": y, "xs": []})
+        if abs(entry["y"] - y) > 1e-6:
+            raise BuildError(f"track {net} of {key} given at two heights")
+
+    def drop(self, key, net, x, y, bottom="metal1"):
+        """A via from the bottom layer at (x, y) onto the row's track of the net."""
+        self.track(key, net, y)
+        via(self.top, bottom, "metal2", x, y)
+        self.tracks[(key, net)]["xs"].append(x)
+
+    def tap(self, net, y, bottom="metal1"):
+        """A via stack from the bottom layer straight onto the net's trunk."""
+        via(self.top, bottom, "metal3", self.trunks[net], y)
+        self.trunk_ys[net].append(y)
+
+    def reach(self, net, y):
+        self.trunk_ys[net].append(y)
+
+    def jog(self, net, y, x_end, width=TRACK_WIDTH):
+        """A Metal2 run at y from the net's trunk to x_end, for a pin beyond the trunks."""
+        x = self.trunks[net]
+        wire(self.top, "metal2", [(x, y), (x_end, y)], width)
+        via(self.top, "metal2", "metal3", x, y)
+        self.trunk_ys[net].append(y)
+        self.jogs.append((net, y, min(x, x_end), max(x, x_end), width))
+
+    def segments(self):
+        found = list(self.jogs)
+        for (key, net), entry in self.tracks.items():
+            xs = entry["xs"] + ([self.trunks[net]] if net in self.trunks else [])
+            found.append((net, entry["y"], min(xs), max(xs), TRACK_WIDTH))
+        return found
+
+    def check(self):
+        segments = self.segments()
+        for index, (net, y, x1, x2, width) in enumerate(segments):
+            for other, y_other, x1_other, x2_other, width_other in segments[index + 1:]:
+                if other == net:
+                    continue
+                clear = (width + width_other) / 2 + METAL2_SPACE + 0.05
+                if abs(y - y_other) < clear and x1 < x2_other + clear and x1_other < x2 + clear:
+                    raise BuildError(f"Metal2 of {net} at y = {y} runs into {other} at y = {y_other}")
+
+    def draw(self):
+        self.check()
+        for (key, net), entry in self.tracks.items():
+            if not entry["xs"]:
+                raise BuildError(f"track {net} of {key} joins nothing")
+
+            # keep a net without a trunk on its row's track
+            if net not in self.trunks:
+                if len(entry["xs"]) < 2:
+                    raise BuildError(f"track {net} of {key} has no trunk and joins one point")
+                wire(self.top, "metal2", [(min(entry["xs"]), entry["y"]), (max(entry["xs"]), entry["y"])], TRACK_WIDTH)
+                continue
+            xs = entry["xs"] + [self.trunks[net]]
+            wire(self.top, "metal2", [(min(xs), entry["y"]), (max(xs), entry["y"])], TRACK_WIDTH)
+            via(self.top, "metal2", "metal3", self.trunks[net], entry["y"])
+            self.trunk_ys[net].append(entry["y"])
+        for net, ys in self.trunk_ys.items():
+            if not ys:
+                raise BuildError(f"trunk {net} joins nothing")
+            if len(set(ys)) == 1:
+                ys.append(ys[0] + 1.0)
+            x = self.trunks[net]
+            wire(self.top, "metal3", [(x, min(ys)), (x, max(ys))], self.width(net))
+
+
+def finger_width(params):
+    return float(params["w"].rstrip("u")) / params["ng"]
+
+
+def gate_depth(units):
+    """How far a row's gate tracks reach below its Activ."""
+    gates = {gate for device, gate, *_ in units}
+    return 1.3 + (len(gates) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
+
+
+def device_row(top, routing, key, units, y, x=0.0, tie=None, gap=1.0, tie_below=False):
+    """Transistors left to right from x with their Activ bottoms at y, gate tracks below and body tracks above.
+
+    Each unit is ((kind, params), gate, source, drain, flipped). Strips on the tie's net run
+    up into the tie, a ptap1 or ntap1 strip above the body tracks given as (kind, net);
+    tie_below adds a second one under the gate tracks, for long fingers.
+    Returns the row's extent as (left, bottom, right, top) and the devices placed.
+    """
+    tie_kind, tie_net = tie
+    height = max(finger_width(params) for (kind, params), *_ in units)
+    gate_nets, body_nets = [], []
+    for (kind, params), gate, source, drain, flipped in units:
+        if gate not in gate_nets:
+            gate_nets.append(gate)
+        for net in (source, drain):
+            if net != tie_net and net not in body_nets:
+                body_nets.append(net)
+    gate_y = {net: snap(y - 1.3 - k * TRACK_PITCH) for k, net in enumerate(gate_nets)}
+    body_y = {net: snap(y + height + 0.7 + k * TRACK_PITCH) for k, net in enumerate(body_nets)}
+    tie_y = snap(y + height + 0.7 + len(body_nets) * TRACK_PITCH)
+
+    placed = []
+    for (kind, params), gate, source, drain, flipped in units:
+        device = pcell(top, kind, params, x, y)
+        activ = device.boxes("activ")[0]
+        if abs(activ.bottom - y) > 1e-6 or abs(activ.left - x) > 1e-6:
+            raise BuildError(f"{kind} {params} has its Activ at ({activ.left}, {activ.bottom}), not ({x}, {y})")
+        strips = device.boxes("metal1")
+        poly = device.boxes("gatpoly")
+        if len(strips) != len(poly) + 1:
+            raise BuildError(f"row {key}: a {kind} has {len(strips)} Metal1 strips for {len(poly)} fingers")
+        nets = [source if k % 2 == 0 else drain for k in range(len(strips))]
+        if flipped:
+            nets.reverse()
+        for strip, net in zip(strips, nets):
+            if net == tie_net:
+                box(top, "metal1", strip.left, strip.top - 0.01, strip.right, tie_y + 0.5)
+            else:
+                box(top, "metal1", strip.left, strip.top - 0.01, strip.right, body_y[net] + 0.1)
+                routing.drop((key, "body"), net, snap(strip.center().x), body_y[net])
+
+        # join the gate fingers below the Activ and take them down to their track
+        pad_y = snap(activ.bottom - 0.55)
+        box(top, "gatpoly", poly[0].left, pad_y - 0.15, poly[-1].right, poly[0].bottom + 0.01)
+        x_gate = snap((poly[0].left + poly[-1].right) / 2)
+        via(top, "gatpoly", "metal1", x_gate, pad_y)
+        box(top, "metal1", x_gate - 0.15, gate_y[gate] - 0.1, x_gate + 0.15, pad_y + 0.08)
+        routing.drop((key, "gate"), gate, x_gate, gate_y[gate])
+        placed.append(device)
+        x = snap(activ.right + gap)
+
+    left = placed[0].boxes("activ")[0].left
+    right = placed[-1].boxes("activ")[0].right
+    tie_left, tie_right = snap(left - 0.5), snap(right + 0.5)
+    if tie_kind == "ptap":
+        ptap(top, tie_left, tie_y, snap(tie_right - tie_left), 1)
+    else:
+        ntap(top, tie_left, tie_y, snap(tie_right - tie_left), 1)
+    routing.drop((key, "tie"), tie_net, snap(tie_right - 0.6), tie_y + 0.5)
+    bottom = min(gate_y.values()) - TRACK_WIDTH / 2
+    if tie_below:
+        low_y = snap(bottom - 0.5 - 1.0)
+        (ptap if tie_kind == "ptap" else ntap)(top, tie_left, low_y, snap(tie_right - tie_left), 1)
+        routing.drop((key, "tie_below"), tie_net, snap(tie_right - 0.6), low_y + 0.5)
+        bottom = low_y
+    return (tie_left, bottom, tie_right, tie_y + 1.0), placed
+
+
+def resistor_row(top, routing, key, units, y, x=0.0, pitch=1.5, fill=True):
+    """Resistors side by side from x with their bodies starting at y, end tracks below and above.
+
+    Each unit is (params, bottom net, top net); a dummy has both ends on one net. Units
+    of one length get their implant and block layers joined across the gaps.
+    """
+    placed = []
+    for index, (params, bottom_net, top_net) in enumerate(units):
+        placed.append(pcell(top, "rhigh", params, snap(x + index * pitch), y))
+    lows = [min(unit.boxes("metal1"), key=lambda box: box.bottom) for unit in placed]
+    highs = [max(unit.boxes("metal1"), key=lambda box: box.bottom) for unit in placed]
+    if fill:
+        for name in ("psd", "nsd", "extblock", "salblock"):
+            first = placed[0].region(name).bbox().to_dtype(top.layout().dbu)
+            last = placed[-1].region(name).bbox().to_dtype(top.layout().dbu)
+            box(top, name, first.left, first.bottom, last.right, first.top)
+
+    lower_nets, upper_nets = [], []
+    for params, bottom_net, top_net in units:
+        if bottom_net not in lower_nets:
+            lower_nets.append(bottom_net)
+        if top_net not in upper_nets:
+            upper_nets.append(top_net)
+    low = min(pad.bottom for pad in lows)
+    high = max(pad.top for pad in highs)
+    lower_y = {net: snap(low - 0.9 - k * TRACK_PITCH) for k, net in enumerate(lower_nets)}
+    upper_y = {net: snap(high + 0.9 + k * TRACK_PITCH) for k, net in enumerate(upper_nets)}
+    for (params, bottom_net, top_net), low_pad, high_pad in zip(units, lows, highs):
+        x_pad = snap(low_pad.center().x)
+        box(top, "metal1", x_pad - 0.15, lower_y[bottom_net] - 0.1, x_pad + 0.15, low_pad.top)
+        routing.drop((key, "lower"), bottom_net, x_pad, lower_y[bottom_net])
+        box(top, "metal1", x_pad - 0.15, high_pad.bottom, x_pad + 0.15, upper_y[top_net] + 0.1)
+        routing.drop((key, "upper"), top_net, x_pad, upper_y[top_net])
+    extents = [unit.bbox for unit in placed]
+    left = min(extent.left for extent in extents)
+    right = max(extent.right for extent in extents)
+    return (left, min(lower_y.values()) - TRACK_WIDTH / 2, right, max(upper_y.values()) + TRACK_WIDTH / 2), placed
+
+
+def mim(top, routing, key, params, x, y, top_net, bottom_net):
+    """A MIM capacitor with its plates' lower left corner at (x, y), both plates fed down to Metal2 tracks below it.
+
+    The feeds leave the plates' bottom edge and drop to Metal2 at once, so Metal4 carries
+    nothing but the via stacks' landings beside the capacitor. Returns the capacitor and the feeds' span.
+    """
+    cap = pcell(top, "cmim", params, snap(x + 0.6), snap(y + 0.6))
+    plate = cap.boxes("metal5")[0]
+    upper = cap.boxes("topmetal1")[0]
+    bottom_y = snap(plate.bottom - 1.2)
+    top_y = snap(plate.bottom - 2.8)
+    x_bottom = snap(plate.left + 1.0)
+    x_top = snap(plate.right - 2.0)
+    box(top, "metal5", x_bottom - 0.5, bottom_y - 0.5, x_bottom + 0.5, plate.bottom + 0.1)
+    via(top, "metal2", "metal5", x_bottom, bottom_y)
+    box(top, "topmetal1", x_top - 1.0, top_y - 1.0, x_top + 1.0, upper.bottom + 2.0)
+    via(top, "metal2", "topmetal1", x_top, top_y, 2, 2)
+    for net, x_feed, y_feed in ((bottom_net, x_bottom, bottom_y), (top_net, x_top, top_y)):
+        routing.track((key, "feed"), net, y_feed)
+        routing.tracks[((key, "feed"), net)]["xs"].append(x_feed)
+    return cap, (top_y - 1.0, bottom_y)
+
+
+def edge_pin(top, name, text, side, position, edge, length=1.5, width=1.0):
+    """A Metal3 pin stub of the given width whose outer end lies on the block's edge.
+
+    side is west, east, south or north; position is the stub's centre along that edge.
+    """
+    half = width / 2
+    if side == "west":
+        pin(top, name, text, edge, position - half, edge + length, position + half)
+    elif side == "east":
+        pin(top, name, text, edge - length, position - half, edge, position + half)
+    elif side == "south":
+        pin(top, name, text, position - half, edge, position + half, edge + length)
+    elif side == "north":
+        pin(top, name, text, position - half, edge - length, position + half, edge)
+    else:
+        raise BuildError(f"no side {side}")

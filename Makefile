@@ -5,19 +5,28 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS := ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_hot_bcs,ff_cold_wcs,sf_hot_hv,sf_hot_lv,fs_cold_lv,fs_cold_hv
 
-.PHONY: function layout model flow decode-netlist symbol logic test pytest signoff crossings slew-currents clean
+.PHONY: function layout macro model flow decode-netlist symbol logic test pytest signoff crossings slew-currents clean
 
 # whole circuit at the typical corner: the three gains and the output common mode
 function: layout
 	signoff sim signoff/hayslew.toml function --corner tt --samples 0 --at vdd=1.2 --at vcm_in=0.3 --out build/function
 	@grep -h -E '^(gain_db_[0-9]+|vocm_error_mv) = ' build/function/spec/function/*/run.log
 
-# drawn blocks from their scripts, and the gain decoder from the flow
-layout: build/gds/ota.gds build/gds/cmfb.gds build/gds/gain_network.gds build/gds/gain_decode.gds
+# drawn blocks from their scripts, the gain decoder from the flow, and the macro
+BLOCK_GDS := $(foreach block,ota cmfb gain_network bias vg_hold gain_decode,build/gds/$(block).gds)
+
+layout: $(BLOCK_GDS) build/gds/hayslew.gds
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON_EXE) layout/$*.py $@
+
+# channel macro and its abstract, from the drawn blocks
+macro: build/gds/hayslew.gds
+
+build/gds/hayslew.gds: layout/hayslew.py layout/kit.py circuit/hayslew.spice $(BLOCK_GDS)
+	@mkdir -p build/gds build/lef build/tmp/hayslew
+	TMPDIR=$(CURDIR)/build/tmp/hayslew $(PYTHON_EXE) layout/hayslew.py $@ --lef build/lef/hayslew.lef
 
 build/gds/gain_decode.gds: rtl/gain_decode.sv flow/config.mk flow/constraint.sdc flow/finish.tcl flow/run.sh
 	bash flow/run.sh

@@ -12,9 +12,10 @@ when powered down.
 The amplifier is a three-stage nested-Miller OTA with a differential-difference
 common-mode feedback. The gain is set by one rsil string a side whose taps are
 switched to the OTA's inputs, so the gain steps are ratios of equal resistor
-units and are taken at the pins. The OTA and its common-mode feedback are drawn
-and every figure below that comes from transistors was simulated with both
-taken from their extracted layouts.
+units and are taken at the pins. Every block is drawn, and every figure below
+that comes from transistors was simulated with each block taken from its
+extracted layout. The channel is delivered as one macro with a LEF abstract
+and an xschem symbol (Integration, below).
 
 Ports
 -----
@@ -357,9 +358,10 @@ The table is copied from the sign-off run by ``doc/update_results.py``. Each
 row gives the worst value over the five corners (tt at 1.2 V and 27 C, slow
 devices at 1.08 V and -40 or 85 C, fast devices at 1.32 V and -40 or 85 C),
 or over 10 or 30 mismatch samples where the row says so. The source column says
-where the figure comes from: "extracted core" is the whole circuit with the
-OTA and the CMFB taken from their extracted layouts and the bias, gain network,
-summing-node hold and decoder from their schematics, "drawn block" a drawn block alone, from
+where the figure comes from: "extracted blocks" is the whole circuit with
+every block taken from its extracted layout and the top level joining them
+without the wires between the blocks, "extracted macro" the whole channel
+macro extracted with those wires, "drawn block" a drawn block alone, from
 its extracted netlist or its layout, "layout" an area, "model
 against transistors" the Verilog-A model beside the same transistor netlist,
 "RTL and model" the decoder's RTL under Icarus driving the model, and "routed
@@ -1046,8 +1048,41 @@ again. The reset test steps through every state of pd, gain1 and gain0 from
 unknown inputs and finds no unknown output once the inputs are defined (no
 failure in the sign-off run named under Performance).
 
-Layout and area
----------------
+Integration and layout
+----------------------
+
+The channel is one macro, ``hayslew``, of MACRO_SIZE. ``make macro`` writes its
+GDS, ``build/gds/hayslew.gds``, and its LEF abstract,
+``build/lef/hayslew.lef``, whose origin is the macro's lower left corner. The
+abstract gives each port on its own metal at the macro's edge and obstructs
+every metal that the macro uses elsewhere, so route to the pins only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Layer
+     - Edge
+   * - inp, inn
+     - Metal3
+     - north, toward the mixer
+   * - outp, outn, vocm
+     - Metal4
+     - south, toward the ADC
+   * - vdd, vss
+     - TopMetal2, 3 um wide
+     - south
+   * - iref, gain0, pd
+     - Metal3
+     - west
+   * - gain1
+     - Metal2
+     - west
+
+To place the channel in an xschem schematic, use ``xschem/hayslew.sym``. Its
+pins are the subcircuit's ports in order, and its netlist line calls
+``circuit/hayslew.spice``, which you must give your simulation together with
+the kit's models and standard cells (``xschem/README.md``).
 
 .. list-table::
    :header-rows: 1
@@ -1056,23 +1091,12 @@ Layout and area
      - Size
      - Area
      - Source
-   * - OTA, drawn
-     - 229.6 by 209.5 um
-     - 48,094 um2
-     - layout
-   * - CMFB, drawn
-     - bounding box
-     - 6,463 um2
-     - layout
-   * - decoder, placed and routed
-     - core about 80.6 by 80.6 um
-     - 6,401 um2
-     - the flow's report
+BLOCK_ROWS
 
-The bias block, the gain network and the summing-node hold are not drawn yet, so the area of the
-whole IP is not given. The OTA's input pair is drawn in common centroid with
-dummies and a guard ring, and each Miller capacitor in two halves placed
-crosswise (``doc/layout.rst``).
+The blocks take BLOCKS_SHARE of the macro. The OTA's input pair is drawn in
+common centroid with dummies and a guard ring, each Miller capacitor in two
+halves placed crosswise, and the gain network's two strings interleaved unit
+by unit with dummies at both ends (``doc/layout.rst``).
 
-.. image:: ota_layout.png
-   :alt: OTA layout, transistor rows in the middle, Cm1 halves at both sides, Cm2 halves below
+.. image:: hayslew_layout.png
+   :alt: Channel macro, gain network on top, hold below it, OTA in the middle, CMFB at the bottom, bias and decoder to the west

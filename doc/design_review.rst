@@ -95,9 +95,12 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
      - The 0 dB switch barely turns on at ss_cold.
      - medium
      - Switches of 100 um by 0.5 um.
-     - Stability testbench: ``ron_sw0_ohm`` 14 to 45 ohm, held by the
-       project's row ``switch_resistance`` (at most 60 ohm, the noise
-       budget's figure).
+     - Switch testbench on the drawn gain network alone
+       (``bench/switch_on.sp``), with the summing node at 0.40 V, more than
+       the channel gives that switch: ``ron_sw0_ohm`` RON_RANGE ohm, held by
+       the project's row ``switch_resistance`` of
+       ``signoff/gain_network.toml`` (at most 60 ohm, the noise budget's
+       figure).
    * - 8
      - Differential polarity drawn two ways.
      - low

@@ -446,3 +446,72 @@ Offset figure lost to a plot prefix
    With the input common mode printed on the same line, ngspice named the
    offset ``op2.vos_mv``, which the stand-in test's reader could not match.
    The figures are printed apart.
+
+The whole channel drawn
+-----------------------
+
+Gain network 426 um tall
+   The first drawing of the gain network kept the shunt strings' 2 um wide
+   units of 178 and 402 um. The shunts took 47 % of the block, and the 402 um
+   units set its height. The shunt units are now 1 um wide and half as long
+   per unit (89.2 and 202.3 um), the same resistance within 0.12 % at every
+   corner and temperature, and the block is 157 by 272 um (42,630 um2 against
+   66,855).
+
+Decoder output shorted to ground after extraction
+   The flow names one inner net of the decoder ``_0_``. signoff names an
+   extracted net after the schematic net that it matches and strips the
+   underscores around the name, so the net became ``0``, which is ngspice's
+   ground, and shorted an inverter's output: at code 00 sel0 and sel6 were
+   both high and the decoder drew 236 uA. ``flow/netlist.py`` now names such
+   nets ``n0`` and stops where a new name would join two nets. The fault in
+   signoff stands in ``signoff/pending`` as a 'tool:' row.
+
+Decoder transient 45 times slower
+   Each of the flow's 1,739 fill cells holds a piece of poly that extracts as
+   a net of its own with no DC path. A 20 ns transient of the decoder took
+   58 s, against 1.3 s with those nets tied. Every configuration that
+   simulates the decoder sets ngspice's ``rshunt`` to 1e12 ohm.
+
+Model card and switch probes lost with the drawn network
+   ``design/model_card.py`` found the strings, shunts and switches through the
+   schematic's hierarchy, and the stability testbench read the 0 dB switch's
+   conductance from ``@n.xnetwork.xms0p``. The extracted network is flat and
+   renumbered, with a device a finger, so the model testbench stopped and the
+   on-resistance row read nothing. The card now finds each part by its
+   connections and sums the fingers, and the on-resistance row moved to the
+   gain network's own configuration, on a testbench that drives a current
+   through the switch.
+
+Noise shares of the network read as other
+   ``bench/noise_split.py`` sorted the network's devices by instance name,
+   which the extraction replaces. The network's rsil units and its switch
+   fingers are now told apart by the kind of device.
+
+Macro supply shorted at the decoder
+   The macro first took the decoder's power rings by their labelled sides.
+   With the decoder placed upside down, the labelled sides lie at its north
+   edge, so the vdd trunk ran up through the decoder's vss ring extension and
+   LVS reported vdd and vss as one net. The macro now takes the side of each
+   ring that faces south, found by the labelled side's extent, and stops with
+   an error unless the vdd ring lies outside the vss ring there.
+
+Abstract shifted from its layout
+   The first LEF gave coordinates from the macro's lower left corner while the
+   GDS kept the OTA's origin, and signoff's lef check found every pin off its
+   net. The macro is now moved so that its lower left corner is the origin of
+   both.
+
+Stability testbench on the macro
+   The stability testbench breaks the loops inside the channel, so it places
+   the blocks one by one and has no place for the macro. In the macro's
+   configuration signoff refused its rows for holding only kit cells. The
+   macro runs the closed-loop testbench instead, whose 12 dB bandwidth fell
+   from BW_BLOCKS MHz with the blocks alone to BW_MACRO MHz at ss_hot with
+   the wires between them.
+
+Summing nodes loaded unequally in the macro
+   The vgp riser passes under the hold's 10 pF capacitor, whose bottom plate
+   is vss, and the vgn riser over the hold's devices. The two summing nodes
+   differ by DIFF_VG fF in the macro against about 1 fF in the blocks alone.
+   That is too small to matter (``doc/layout.rst``), so it was left.

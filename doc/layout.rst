@@ -212,9 +212,12 @@ as mirror images, so both output dividers see the same neighbours. The
 power-down switch XMSW feeds the joined supply ends of the three dividers,
 and the clamp of cmc sits in the NMOS row.
 
-Every port (outp, outn, vocm, cmc, vbn, pd, vdd, vss) is a pin on metal in
-the top cell, and the inner nets gp, gn, ga, rp, rn, ra, top, tail1, tail2,
-dn, dp and nm carry labels, so that probes find them in the extracted netlist.
+Every port reaches the bottom edge as a pin in the top cell, so that the
+channel's macro can join it from outside: vss, vdd, pd and cmc on Metal3
+risers left of the array, vocm and vbn on Metal3 risers right of it, and outp
+and outn on their Metal4 risers. The inner nets gp, gn, ga, rp, rn, ra, top,
+tail1, tail2, dn, dp and nm carry labels, so that probes find them in the
+extracted netlist.
 
 Sign-off
 ~~~~~~~~
@@ -239,6 +242,261 @@ configuration ended SIGNOFF PASS.
      - 33.8 dB (ss_hot) to 36.6 dB, limit at least 30 dB
    * - N+ Activ farthest from a substrate tie
      - 9.2 um, limit 20 um
+
+Gain network
+------------
+
+The gain network is drawn by ``layout/gain_network.py`` (``make layout``; add
+``--png doc/gain_network_layout.png`` for the picture below).
+
+.. image:: gain_network_layout.png
+   :alt: Gain network layout, string column in the middle, tap switches beside it, shunt strings above and at the sides
+
+Floor plan and matching
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The 60 string units lie horizontally in one column on the centre line, at a
+2.5 um pitch, with the inp and inn strings interleaved unit by unit (P1, N1,
+P2, N2 and so on) and a dummy unit tied to vss at each end. The inp string
+enters its odd units from the west and the inn string from the east, and the
+Metal2 straps that chain the units run at two distances from the centre, so
+the strings never cross. The taps of the inp string leave on the west side
+and those of the inn string on the east side, except the 0 dB taps, which
+cross the column on Metal3 to reach their own side.
+
+Each tap's switch stands beside its tap, and each side's three switches drain
+onto one Metal3 trunk that runs straight down to the south edge. The trunks
+of vgp and vgn are mirror images at 28.6 um either side of the centre line,
+the spacing of the OTA's own summing-node trunks, so the macro joins each to
+the OTA with one straight riser. The buses of the inn side sit one pitch
+lower than those of the inp side, because the inn units sit one place below
+their inp partners in the column.
+
+The shunt strings take the rest of the block: the 0 dB units stand above the
+column and the 6 dB units at both sides, each with its switch at its far end.
+They are rsil like the strings, so the level shift at codes 00 and 01
+tracks the strings over corners, but their units are 1 um wide and half the
+strings' length per unit. A 2 um unit of twice the length has the same
+resistance within 0.12 % at every corner and temperature (a development run of
+the kit's rsil model), and the narrower units take a quarter of the area. At
+2 um the shunts took 47 % of a block 426 um tall. Their mismatch only moves
+the summing node's level, by well under a millivolt.
+
+Every port is a Metal3 pin on an edge: inp and inn on the north edge, vgp,
+vgn, outn, outp and vss on the south edge, and the selects on the west edge.
+The taps (tp6, tp10, tp15, tn6, tn10, tn15) and the shunts' switched ends
+(sh0p, sh0n, sh6p, sh6n) carry labels.
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/gain_network.toml`` checks DRC, LVS and extraction and
+runs two testbenches on the extracted block at the five corners.
+``bench/tap_ratio.sp`` turns one tap's switches on and reads the tap voltage
+at vgp and vgn twice, once driving the string inputs with the outputs
+grounded and once the other way round. The ratio of the two readings is the
+closed-loop gain that the tap sets, with the switch and the shunt divided
+out, and its error from 4 and 2 (12 and 6 dB) must stay within 0.02 dB on
+either side. ``bench/switch_on.sp`` drives about 100 uA through each 0 dB
+switch with the summing node at 0.40 V, more than any level the channel
+gives that switch, and reads its on-resistance (row ``switch_resistance``,
+at most 60 ohm). The planted fault ``tests/faults/gain_tap_crossed.patch``
+wires two units to the other string's tap, and LVS catches it.
+
+Bias and summing-node hold
+--------------------------
+
+The bias and the hold are drawn by ``layout/bias.py`` and
+``layout/vg_hold.py`` (``make layout``; add ``--png`` with a file name for a
+picture). Both use rows of devices with Metal2 tracks across each row and
+Metal3 trunks at one side, as the OTA does, and bring every port to an edge
+on Metal3.
+
+.. image:: bias_layout.png
+   :alt: Bias layout, mirror rows at the bottom, PMOS diode above them, the two filter capacitors on top
+
+In the bias the NMOS mirror row is dummy, XMB2, XMB1, XMB2, dummy of 4 by
+1 um units, so the reference diode sits between the two halves of the tail
+line's mirror. The PMOS diode XMB3 stands between 20 um dummies with well
+ties above and below, and the two 25.8 um filter capacitors sit on top. The
+line ports (vbp, vbn, pd, pdb) leave on the east edge toward the OTA, iref and
+the pd pin's pull-up on the west edge, and vdd and vss on the south edge.
+
+.. image:: vg_hold_layout.png
+   :alt: Summing-node hold layout, the 10 pF capacitor at the left, device rows in the middle, dividers at the right
+
+In the hold the two PMOS sources XMIP and XMIN, whose mismatch turns
+common-mode current differential, are drawn as IP, IN, XMD, IN, IP with
+dummies at the row's ends, and their degeneration resistors stand side by
+side between dummy resistors. The copy's pair XMFP and XMFN and the error
+amplifier's pair XMEA and XMEB each sit side by side between dummies in a
+well of their own. The kit's deck allows at most 5,625 um2 in one MIM
+(MIM.g), so the 10 pF capacitor is two halves of 81.6 by 40.8 um in parallel.
+Every pin is on the south edge, the four summing-node pins as mirror images
+about the block's centre.
+
+``signoff run signoff/bias.toml`` drives 20 uA into iref and reads each bias
+line's current into a test device of the size it drives: one 20 by 0.5 um
+finger of the stage-1 tail on vbp, one 4 by 1 um unit on vbn, and both with
+pd high. ``signoff run signoff/vg_hold.toml`` holds the summing nodes at a
+level, with the lines from a bias, and reads the hold's current into each:
+at most 2 uA at 0.40 V, the 0 dB summing-node level, at least 40 uA at
+0.25 V, settled, and the two sides within 8 % of each other over 30 mismatch
+samples. At the hot corners the hold already acts at 0.34 V (75.6 uA at
+ss_hot in a development run of the testbench), because it holds the input
+pair's headroom there; the testbench prints that current as ``hold_034_ua``.
+
+Gain decoder
+------------
+
+The decoder's layout is the stock flow's GDS (``make flow`` copies
+``6_final.gds`` to ``build/gds/gain_decode.gds``), 115.2 by 115.9 um with a
+core of 80 by 81 um, the smallest that the flow's power grid accepts. Its
+pins are the flow's: gain0 and pd on Metal3 at the west edge, pdo and the
+three selects on Metal3 at the east edge, and gain1 and pdb on Metal2 at the
+north edge. vdd and vss are rings round the core on TopMetal1 and TopMetal2,
+vdd outside vss.
+
+``circuit/gain_decode.spice``, the flow's cells as a transistor view, no
+longer carries the flow's wire loads, because the extraction of the GDS now
+gives them. ``signoff run signoff/gain_decode.toml`` checks DRC, LVS and
+extraction of the flow's GDS and runs ``bench/select_levels.sp``, which steps
+the gain code through 00, 01, 10 and 11 and pd high with each select loaded
+by the switch gates it drives, and reads the levels: a high select at most
+10 mV under vdd, a low one at most 10 mV above vss, and no select of the
+wrong state.
+
+The flow's fill cells each hold a floating piece of poly, so the extraction
+has about 1,700 nets with no path to ground, which made a 20 ns transient of
+the decoder take 58 s instead of 1.3 s. Every configuration that simulates
+the decoder sets ngspice's ``rshunt`` to 1e12 ohm.
+
+Channel macro
+-------------
+
+``layout/hayslew.py`` reads the blocks' GDS files, places each block once and
+types the wires between them, and writes ``build/gds/hayslew.gds`` with its
+LEF abstract ``build/lef/hayslew.lef`` (``make macro``, part of ``make
+layout``; add ``--png doc/hayslew_layout.png`` for the picture below). The
+labels of each block are renamed to the top level's nets, taken from the
+instance lines of ``circuit/hayslew.spice`` (the OTA's o3p becomes outp, a
+block's pd becomes pdo), and each inner label takes its instance's name as a
+prefix (``xota_tail``), so that no two nets share a name in the flattened
+layout.
+
+.. image:: hayslew_layout.png
+   :alt: Channel macro, gain network on top, hold below it, OTA in the middle, CMFB at the bottom, bias and decoder to the west
+
+Floor plan
+~~~~~~~~~~
+
+The OTA sits in the middle with the CMFB below it, upside down so that the
+CMFB's ports face the OTA across a channel. The summing-node hold sits above
+the OTA and the gain network above the hold, both centred on the OTA's
+centre line, so the two summing-node risers run straight up on Metal4 from
+the OTA's gate trunks, over the hold, to the gain network's switch trunks.
+They are mirror images and 263 um long each. The bias and, above it, the
+decoder (upside down, so its power rings face south) sit west of the hold.
+
+Wires between the blocks run in three channels: between the OTA and the
+hold, between the hold and the gain network, and between the OTA and the
+CMFB. In each, horizontal tracks are Metal5 or Metal3 and risers are Metal4,
+so a track crosses any riser but its own. The bias lines and the power-down
+lines reach the channel above the OTA on risers in the gap between the bias
+and the hold, and the selects run down the gap between the decoder and the
+gain network. The strings' output ends go round the hold to that channel,
+and out to two output columns beside the OTA, which also take the OTA's
+output rails and the CMFB's outputs and end at the south edge. Three wires
+must pass the OTA's output rails to reach the CMFB (cmc, pdo, vbn); they hop
+over them on Metal5, clear of the Miller capacitors' plates.
+
+vdd and vss come in on two TopMetal2 trunks from the south edge, which run up
+west of the hold to the decoder's rings. TopMetal1 straps across the channels
+feed the OTA, the hold, the bias, the CMFB and the gain network through via
+stacks, and the trunks meet the decoder's rings on the rings' south side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 332.4 by 767.5 um (255,170 um2), of which the blocks take 142,960 um2
+   * - Capacitance on vgp and vgn, blocks and wires between them
+     - MACRO_VG
+   * - Capacitance on vgp and vgn, blocks' own wiring
+     - BLOCK_VG
+   * - Capacitance on outp and outn, blocks and wires between them
+     - MACRO_OUT
+   * - Capacitance on outp and outn, blocks' own wiring
+     - BLOCK_OUT
+
+The summing nodes' two figures differ by DIFF_VG fF in the macro against
+about 1 fF in the blocks alone, because the vgp riser passes under the
+hold's 10 pF capacitor, whose bottom plate is vss, and the vgn riser over the
+hold's devices. With about 1 kohm at each summing node that difference is a
+time constant of 7 ps, which turns an input common mode at 1 MHz into a
+differential error near -87 dB, far below the 60 dB row ``cmrr``.
+
+Ports and abstract
+~~~~~~~~~~~~~~~~~~
+
+Each port is a pin shape and label in the top cell at the macro's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+   * - inp, inn
+     - Metal3
+     - north
+   * - outp, outn, vocm
+     - Metal4
+     - south
+   * - vdd, vss
+     - TopMetal2, 3 um wide
+     - south
+   * - iref, gain0, pd
+     - Metal3
+     - west
+   * - gain1
+     - Metal2
+     - west
+
+The abstract's origin is the layout's lower left corner. It gives the
+macro's size, each pin on its own metal, and an obstruction over the whole
+macro on every metal that the layout uses, cut back 0.5 um round the pins.
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/macro.toml`` checks DRC, LVS, extraction and the LEF of
+the whole macro, with the wires between the blocks. On the extracted macro
+it runs the function testbench (gain error, at most 0.5 dB) and the
+closed-loop testbench (bandwidth at 12 dB, at least 5 MHz) at the five
+corners, the project's layout rules on the whole GDS, and
+``bench/wiring.py``, which adds up the extracted capacitance on the summing
+nodes and the outputs. The same script runs in ``signoff/hayslew.toml`` on
+the blocks' own extractions, and the difference between the two is the
+wiring between the blocks. The stability testbench cannot run on the macro,
+because it breaks the loops inside the channel and so instantiates the
+blocks one by one; in ``signoff/hayslew.toml`` it simulates the extracted
+blocks without the wires between them.
+
+MACRO_TABLE
+
+xschem symbol
+-------------
+
+``xschem/hayslew.sym`` places the channel in an xschem schematic. Its pins
+are the ports of ``.subckt hayslew`` in order, and its netlist line calls the
+subcircuit and includes ``circuit/hayslew.spice`` (``xschem/README.md``).
+``make symbol`` netlists the example ``xschem/hayslew_example.sch`` without
+a display, and ``tests/test_symbol.py`` compares the netlisted instance's
+nets with the subcircuit's ports, each net labelled as its port. With two
+pins of the symbol exchanged the test reports the pins that moved.
 
 Rules measured by the project
 -----------------------------

@@ -57,15 +57,17 @@ def read_values(path):
     return values
 
 
-def source_of(row, netlist):
+def source_of(row, netlist, config=""):
     if row["figure"].endswith(".area_um2"):
         return "layout"
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
+    if netlist == "layout" and config == "macro":
+        return "extracted macro"
     if netlist == "layout":
         return "drawn block"
-    return "extracted core"
+    return "extracted blocks"
 
 
 def summarise(row, measured):
@@ -113,7 +115,7 @@ def datasheet_rows(configs):
             if row.get("stretch") and met is not None:
                 status += " (stretch)"
             lines.append((about, limit_text(row), number(worst[1]), row.get("unit", ""), worst[0], status,
-                          source_of(row, worst[2])))
+                          source_of(row, worst[2], Path(config).stem)))
     return lines
 
 

@@ -1,6 +1,5 @@
 # Bias layout
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -121,20 +120,5 @@ def build():
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the bias from the kit's PCells.")
-    parser.add_argument("gds", nargs="?", default=DEFAULT_GDS)
-    arguments = parser.parse_args()
-    try:
-        layout, top = build()
-        written = kit.write(layout, top, arguments.gds)
-    except kit.BuildError as error:
-        print(f"bias.py: failed: {error}")
-        return 1
-    box = top.dbbox()
-    print(f"bias.py: wrote {written}, ({box.left:.2f}, {box.bottom:.2f}) to ({box.right:.2f}, {box.top:.2f}) um")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(kit.draw_block("bias.py", "Draw the bias from the kit's PCells.", DEFAULT_GDS, build, (600, 800)))

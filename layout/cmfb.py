@@ -467,20 +467,6 @@ def build(path):
     return kit.write(layout, top, path)
 
 
-def picture(gds, path, size=700):
-    """Draw the written layout in the kit's colours, for the documents."""
-    view = kit.pya.LayoutView()
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(kit.KLAYOUT.parent / "tech" / "sg13g2.lyp"))
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(path), size, size)
-    return path
-
-
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Draw the CMFB on the kit's PCells")
     parser.add_argument("gds", nargs="?", default=DEFAULT_GDS)
@@ -493,4 +479,4 @@ if __name__ == "__main__":
         sys.exit(1)
     print(f"cmfb.py: wrote {written}")
     if arguments.png:
-        print(f"cmfb.py: wrote {picture(written, arguments.png)}")
+        print(f"cmfb.py: wrote {kit.picture(written, arguments.png, 700, 700)}")

@@ -404,6 +404,7 @@ def build(path):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Draw the gain network on the kit's PCells")
     parser.add_argument("gds", nargs="?", default=DEFAULT_GDS)
+    parser.add_argument("--png", help="also draw the layout into this PNG")
     arguments = parser.parse_args()
     try:
         written, (width, height) = build(arguments.gds)
@@ -411,3 +412,5 @@ if __name__ == "__main__":
         print(f"gain_network.py: failed: {error}")
         sys.exit(1)
     print(f"gain_network.py: wrote {written}, {width:.1f} by {height:.1f} um")
+    if arguments.png:
+        print(f"gain_network.py: wrote {kit.picture(written, arguments.png, 600, 1000)}")

@@ -1,5 +1,6 @@
 # Layout helpers on the SG13G2 PCells
 
+import argparse
 import atexit
 import os
 import shutil
@@ -210,6 +211,40 @@ def write(layout, top, path):
     options = pya.SaveLayoutOptions()
     options.select_cell(top.cell_index())
     layout.write(str(path), options)
+    return path
+
+
+def draw_block(script, description, default_gds, build, size=(600, 800)):
+    """Command line of a block's script: build the layout, write it, and draw it on request."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds", nargs="?", default=default_gds)
+    parser.add_argument("--png", help="also draw the layout into this PNG")
+    arguments = parser.parse_args()
+    try:
+        layout, top = build()
+        written = write(layout, top, arguments.gds)
+    except BuildError as error:
+        print(f"{script}: failed: {error}")
+        return 1
+    box = top.dbbox()
+    print(f"{script}: wrote {written}, ({box.left:.2f}, {box.bottom:.2f}) to ({box.right:.2f}, {box.top:.2f}) um,"
+          f" {box.width():.1f} by {box.height():.1f} um")
+    if arguments.png:
+        print(f"{script}: wrote {picture(written, arguments.png, *size)}")
+    return 0
+
+
+def picture(gds, path, width=800, height=800):
+    """Draw a written layout in the kit's colours, for the documents."""
+    view = pya.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(KLAYOUT.parent / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(path), width, height)
     return path
 
 

@@ -1,6 +1,5 @@
 # OTA layout
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -446,27 +445,5 @@ def build():
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the OTA from the kit's PCells.")
-    parser.add_argument("gds", nargs="?", default=DEFAULT_GDS)
-    parser.add_argument("--png", help="also write a picture of the layout")
-    arguments = parser.parse_args()
-    try:
-        layout, top = build()
-        written = kit.write(layout, top, arguments.gds)
-    except kit.BuildError as error:
-        print(f"ota.py: failed: {error}")
-        return 1
-    print(f"ota.py: wrote {written}, {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")
-    if arguments.png:
-        view = kit.pya.LayoutView()
-        view.load_layout(str(written), True)
-        view.max_hier()
-        view.zoom_fit()
-        view.save_image(arguments.png, 800, 800)
-        print(f"ota.py: wrote {arguments.png}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(kit.draw_block("ota.py", "Draw the OTA from the kit's PCells.", DEFAULT_GDS, build, (800, 800)))

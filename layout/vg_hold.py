@@ -1,6 +1,5 @@
 # Summing-node hold layout
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -202,20 +201,5 @@ def build():
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the summing-node hold from the kit's PCells.")
-    parser.add_argument("gds", nargs="?", default=DEFAULT_GDS)
-    arguments = parser.parse_args()
-    try:
-        layout, top = build()
-        written = kit.write(layout, top, arguments.gds)
-    except kit.BuildError as error:
-        print(f"vg_hold.py: failed: {error}")
-        return 1
-    box = top.dbbox()
-    print(f"vg_hold.py: wrote {written}, ({box.left:.2f}, {box.bottom:.2f}) to ({box.right:.2f}, {box.top:.2f}) um")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(kit.draw_block("vg_hold.py", "Draw the summing-node hold from the kit's PCells.", DEFAULT_GDS, build, (600, 800)))

@@ -27,7 +27,7 @@ def test_worst_in_both_orders(values):
 def test_sources_and_unmeasured_rows():
     table = rows("results_values.csv")
     assert table["model_slew_error"][5:] == ("met", "model against transistors")
-    assert table["bandwidth at 12 dB"][6] == "extracted core"
+    assert table["bandwidth at 12 dB"][6] == "extracted blocks"
     assert table["flow_violations"][5] == "not measured"
 
 
@@ -50,3 +50,10 @@ def test_numbers_and_later_configurations():
     pair = (str(CASES / "results_rows.toml"), str(CASES / "results_values.csv"))
     lines = update_results.datasheet_rows([pair, pair])
     assert lines[4][0] == "results_rows: bandwidth at 12 dB"
+
+
+def test_macro_rows_name_the_macro():
+    row = {"figure": "function.gain_error_db"}
+    assert update_results.source_of(row, "layout", "macro") == "extracted macro"
+    assert update_results.source_of(row, "layout", "gain_network") == "drawn block"
+    assert update_results.source_of({"figure": "hayslew.area_um2"}, "layout", "macro") == "layout"

@@ -2,7 +2,7 @@
 
 Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C. It takes an input common mode from 0.25 to 0.35 V and a vocm from 0.45 to 0.55 V, rejects a common-mode sine on its inputs by at least 60 dB, recovers from a six-fold overload within 0.3 us, and powers down to under 0.8 uA from one pin.
 
-The amplifier is a three-stage nested-Miller OTA whose stage currents are sized with the lower-bound slew-rate method ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Sections II and III), applied by `design/slew_bound.py` to the circuit's own operating point at each corner. The OTA and its common-mode feedback are drawn in KLayout from the kit's PCells, and every row of the specification is judged with both simulated from their extracted layouts.
+The amplifier is a three-stage nested-Miller OTA whose stage currents are sized with the lower-bound slew-rate method ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Sections II and III), applied by `design/slew_bound.py` to the circuit's own operating point at each corner. Every block is drawn: the analog ones in KLayout from the kit's PCells, the gain decoder by the stock OpenROAD flow. Every row of the specification is judged with each block simulated from its extracted layout, and the whole channel is assembled as one macro, 332 by 768 um, with a LEF abstract and an xschem symbol, whose own configuration runs the function and bandwidth rows on its extraction with the wires between the blocks.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain codes, the conditions of use, the results and the main curves. This page describes the design and how to run its checks.
 
@@ -16,13 +16,14 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain
                [vg_hold] sources into vgp, vgn     |   |
       while a copy of stage 1 runs short of VSD    |   |
  gain[1:0] o--[gain_decode]-- sel0, sel6, sel12    |   |
- pd o---------[           ]-- pdo, pdb             |   |
+ pd o---------[ flow's GDS ]-- pdo, pdb            |   |
                                         +----------v---v----------+
- iref o--[bias]-- vbp, vbn ------------>| ota, drawn              |--o outp  2 pF
+ iref o--[bias]-- vbp, vbn ------------>| ota                     |--o outp  2 pF
                                         |  stage 1 PMOS pair      |
- vocm o--[cmfb, drawn]-- cmc ---------->|  stage 2 NMOS pair, x   |--o outn  2 pF
+ vocm o--[cmfb]-- cmc ----------------->|  stage 2 NMOS pair, x   |--o outn  2 pF
                                         |  stage 3 PMOS CS        |
                                         +-------------------------+
+ every block drawn; the channel is one macro (layout/hayslew.py) with a LEF and an xschem symbol
 ```
 
 ## Results
@@ -92,7 +93,7 @@ From the run of .ci/run on a fresh clone of commit a63383c (2026-12-25, 16.0 min
 
 <!-- end of results -->
 
-signoff marks each row "on the schematic" because the bias, the gain network, the summing-node hold and the decoder have no layout. The OTA and the CMFB are simulated from their extracted layouts in every row of that run, and their own configurations, `signoff/ota.toml` and `signoff/cmfb.toml`, end SIGNOFF PASS with DRC clean, LVS matched and each block's own row met on its extraction (OTA open-loop gain at least 69.1 dB at ff_hot, CMFB gain from output common mode to `cmc` at least 33.8 dB at ss_hot).
+CONFIG_PARAGRAPH
 
 The rows of the project's own design review are in the same table: the headroom of both stages' pairs and tails at every gain code, also at the ends of the input common-mode range (0.25 and 0.35 V) and of the vocm range (0.45 and 0.55 V), the gain error, offset, noise and both loops' phase margins at the ends of the input range, the output common mode at the ends of the vocm range, the rejection of input common mode over 10 mismatch samples, the summing-node hold's phase margin, the power-down supply current (also at the ends of the input range), wake time and rest level, the overload recovery, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The model's row compares the Verilog-A model with the transistors, the logic row runs the decoder's RTL, and the three flow rows judge the decoder's routed layout. A small configuration of kind models, `signoff/skew.toml`, holds the four headroom figures to 25 mV at the skewed process corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at -40 C, each at 1.08 and 1.32 V) and at 0.25, 0.3 and 0.35 V in; it ended SIGNOFF PASS in the run named above. The missed noise stretch row and a gap in the kit's DRC deck as signoff runs it are listed in `signoff/pending`, which CI prints.
 
@@ -116,21 +117,25 @@ The gain is defined at the pins. From a source with 100 ohm per side it is lower
 |---|---|---|
 | ota | circuit/ota.spice, drawn by layout/ota.py | PMOS input pair with self-biased NMOS loads, tailed NMOS second stage with self-biased PMOS loads and crossed outputs, class-A PMOS output stage with fixed and CMFB-controlled sinks, cap_cmim Miller capacitors in halves |
 | cmfb | circuit/cmfb.spice, drawn by layout/cmfb.py | differential-difference amplifier with rhigh dividers of the outputs and one of vocm, driving the controlled stage-3 sinks; the dividers' supply end is switched off, the load diodes pulled to vdd and cmc clamped in power-down |
-| bias | circuit/bias.spice | NMOS and PMOS gate lines from iref, taken to their rails in power-down, and the pd pin's pull-up |
-| vg_hold | circuit/vg_hold.spice | summing-node hold: a copy of one half of stage 1 with its gates on the summing nodes, a slow comparator of the copy's tail node with its load's gate, and two degenerated PMOS sources that feed both summing nodes while the copy runs short of VSD |
-| gain_network | circuit/gain_network.spice | one 30-unit rsil string a side with NMOS tap switches, and switched rsil shunts that pull the summing node at codes 00 and 01 down to its level at 12 dB |
-| gain_decode | rtl/gain_decode.sv, circuit/gain_decode.spice | gain1 and gain0 to one-hot sel0, sel6, sel12, sel12 alone while pd is high, and pd with its complement for the blocks; the netlist is the flow's, written by flow/netlist.py |
-| hayslew | circuit/hayslew.spice | top level |
+| bias | circuit/bias.spice, drawn by layout/bias.py | NMOS and PMOS gate lines from iref, taken to their rails in power-down, and the pd pin's pull-up |
+| vg_hold | circuit/vg_hold.spice, drawn by layout/vg_hold.py | summing-node hold: a copy of one half of stage 1 with its gates on the summing nodes, a slow comparator of the copy's tail node with its load's gate, and two degenerated PMOS sources that feed both summing nodes while the copy runs short of VSD |
+| gain_network | circuit/gain_network.spice, drawn by layout/gain_network.py | one 30-unit rsil string a side with NMOS tap switches, and switched rsil shunts that pull the summing node at codes 00 and 01 down to its level at 12 dB |
+| gain_decode | rtl/gain_decode.sv, circuit/gain_decode.spice, laid out by the flow | gain1 and gain0 to one-hot sel0, sel6, sel12, sel12 alone while pd is high, and pd with its complement for the blocks; the netlist is the flow's, written by flow/netlist.py |
+| hayslew | circuit/hayslew.spice, assembled by layout/hayslew.py | top level; the macro places the blocks and types the wires between them |
 
-Every analog block is a hand-written SPICE subcircuit with the reason for each size beside the device. The bias, the gain network and the hold, which are not drawn, carry estimated wire loads (the kit's `cparasitic`). The decoder's netlist is generated: the flow's routed cells with the wire capacitance of the flow's own extraction. The testbenches are plain ngspice decks under `bench/`, and the command testbenches (`slew_bound`, `headroom`, `model`, `logic`, `flow`, `layout_rules`) are shell scripts that run ngspice, Icarus or the flow, the analog ones through the sign-off command's netlists.
+Every analog block is a hand-written SPICE subcircuit with the reason for each size beside the device. No block carries estimated wire loads, because every one is simulated from its extraction. The decoder's netlist is generated: the flow's routed cells as a transistor view, whose wiring comes from the extraction of the flow's GDS. The testbenches are plain ngspice decks under `bench/`, and the command testbenches (`slew_bound`, `headroom`, `model`, `logic`, `flow`, `layout_rules`) are shell scripts that run ngspice, Icarus or the flow, the analog ones through the sign-off command's netlists.
 
 ## Layout
 
-`layout/ota.py` and `layout/cmfb.py` draw the core with the kit's SG13_dev PCells and wires typed in the scripts, and write `build/gds/ota.gds` and `build/gds/cmfb.gds` (`make layout`). The OTA's input pair is common-centroid, cross-coupled over two rows with dummies and a guard ring, and each Miller capacitor is split in two halves placed crosswise. Power-down clamps of the stage-2 and stage-3 gates sit in a row of their own above the output stage and below the sinks. The OTA is 229.6 by 209.5 um (48,094 um2) and the CMFB 6,463 um2 (run named under Results). `doc/layout.rst` gives the floor plans and the matching.
+Each analog block is drawn by a short KLayout script under `layout/` on the kit's SG13_dev PCells, with wires typed in the script, and written to `build/gds/` (`make layout`). The OTA's input pair is common-centroid, cross-coupled over two rows with dummies and a guard ring, and each Miller capacitor is split in two halves placed crosswise. The gain network's two strings are interleaved unit by unit in one column with dummies at both ends, each tap's switch stands beside its tap, and its summing-node trunks are mirror images that line up with the OTA's. The bias's mirrors and the hold's sources and copy pair are matched with dummies. The decoder's layout is the stock flow's GDS. Every port of every block is a pin at the block's edge, or on a trunk that the macro reaches from above.
 
-![OTA layout](doc/ota_layout.png)
+`layout/hayslew.py` assembles the channel macro, `build/gds/hayslew.gds`, and writes its LEF abstract, `build/lef/hayslew.lef` (`make macro`). The OTA is in the middle with the CMFB below it, the summing-node hold and the gain network above it on its centre line, so the two summing-node risers are straight and mirror images, and the bias and the decoder are placed to the west. vdd and vss come in on TopMetal2 at the south edge with the outputs and vocm, inp and inn at the north edge, and iref, pd and the gain code at the west edge. `doc/layout.rst` gives every block's floor plan, matching and sign-off, and the macro's floor plan, wiring capacitance and pins.
 
-`layout/rules.py` measures two of the kit's rules on each drawn block: LU.b (every N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It runs as the `layout_rules` testbench of both drawn blocks. As signoff runs the kit's DRC deck, planted wide-line spacing errors gave no marker, so this script is the only check of those rules; that gap stands in `signoff/pending` under `wide_metal_spacing_deck`.
+![Channel macro](doc/hayslew_layout.png)
+
+`xschem/hayslew.sym` places the channel in an xschem schematic, with its pins in the order of the subcircuit's ports and a netlist line that calls `circuit/hayslew.spice` (`xschem/README.md`). `make symbol` netlists the example `xschem/hayslew_example.sch` without a display, and `tests/test_symbol.py` checks that the netlisted instance's nets are the subcircuit's ports in order and that a symbol with two pins exchanged fails.
+
+`layout/rules.py` measures two of the kit's rules on each drawn block and on the macro: LU.b (every N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It runs as the `layout_rules` testbench of every drawn block. As signoff runs the kit's DRC deck, planted wide-line spacing errors gave no marker, so this script is the only check of those rules; that gap stands in `signoff/pending` under `wide_metal_spacing_deck`.
 
 ## Slew-rate design
 
@@ -146,7 +151,7 @@ The specification's slew row takes the peak of d(outp - outn)/dt, which includes
 
 ## Decoder logic and flow
 
-`rtl/gain_decode.sv` is the decoder's RTL. `bench/logic.sh` runs its reset test in Icarus, which fails on any unknown output once the inputs are defined, and a testbench in which ngspice's `d_cosim` runs the RTL under Icarus and drives the model's selects, checking the gain at each of the four codes and that exactly one select is high, and with pd high that sel12 alone is high and the outputs rest at the input common mode (row `logic_bench`). `flow/run.sh` takes the RTL through the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5 % derate against a virtual clock, prints the worst setup and hold slack and the routing and antenna violations (rows `flow_setup_slack`, `flow_hold_slack`, `flow_violations`), and writes the routed netlist as a transistor view of kit cells with the wire capacitance of the flow's extraction. That view is committed as `circuit/gain_decode.spice` (`make decode-netlist`), and the sign-off's `rebuilt` check compares it with the flow's fresh one, so every testbench of the whole circuit runs the decoder that the flow built.
+`rtl/gain_decode.sv` is the decoder's RTL. `bench/logic.sh` runs its reset test in Icarus, which fails on any unknown output once the inputs are defined, and a testbench in which ngspice's `d_cosim` runs the RTL under Icarus and drives the model's selects, checking the gain at each of the four codes and that exactly one select is high, and with pd high that sel12 alone is high and the outputs rest at the input common mode (row `logic_bench`). `flow/run.sh` takes the RTL through the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5 % derate against a virtual clock, prints the worst setup and hold slack and the routing and antenna violations (rows `flow_setup_slack`, `flow_hold_slack`, `flow_violations`), copies the routed GDS to `build/gds/gain_decode.gds`, and writes the routed netlist as a transistor view of kit cells. That view is committed as `circuit/gain_decode.spice` (`make decode-netlist`), and the sign-off's `rebuilt` check compares it with the flow's fresh one, so every testbench of the whole circuit runs the decoder that the flow built.
 
 ## Input range, power-down and overload
 
@@ -162,7 +167,7 @@ With pd high or open, the decoder selects the 12 dB tap alone, the bias lines go
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its `d_cosim` Icarus bridge, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) and the sign-off command `signoff`, which the project uses to check the drawn blocks and to run every testbench at every corner and judge the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its `d_cosim` Icarus bridge, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), xschem for the symbol's test (CI installs Debian's where the machine has none) and the sign-off command `signoff`, which the project uses to check the drawn blocks and to run every testbench at every corner and judge the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine, run the whole circuit's function testbench at the typical corner (the three gains at the pins and the output common mode); it builds the layouts first and took 32 s on a fresh clone:
 
@@ -172,4 +177,4 @@ and the tests and the sign-off run, as CI does:
 
     bash .ci/run
 
-`make test` runs the same without installing anything; it builds the layouts, the model and the decoder's flow first. `make layout` builds only the GDS files, `make model` the compiled model and `make flow` the decoder's routed layout and netlist, and `make logic` runs the decoder's testbenches. `make curves` draws the datasheet's curves and `make records` runs the model's long records; both install matplotlib and NumPy in a virtual environment under `build/`. `make crossings` runs the short testbenches at the crossings of the supply, temperature and process ranges, the skewed process corners among them (`doc/crossings.rst`). `make slew-currents` prints the stage currents that the design script asks for at 25 V/us, from the operating points of the last sign-off run.
+`make test` runs the same without installing anything; it builds the layouts, the model and the decoder's flow first. `make layout` builds only the GDS files and the macro's LEF (`make macro` the macro alone), `make model` the compiled model and `make flow` the decoder's routed layout and netlist, `make symbol` netlists the xschem example, and `make logic` runs the decoder's testbenches. `make curves` draws the datasheet's curves and `make records` runs the model's long records; both install matplotlib and NumPy in a virtual environment under `build/`. `make crossings` runs the short testbenches at the crossings of the supply, temperature and process ranges, the skewed process corners among them (`doc/crossings.rst`). `make slew-currents` prints the stage currents that the design script asks for at 25 V/us, from the operating points of the last sign-off run.

@@ -467,11 +467,17 @@ Decoder output shorted to ground after extraction
    nets ``n0`` and stops where a new name would join two nets. The fault in
    signoff stands in ``signoff/pending`` as a 'tool:' row.
 
-Decoder transient 45 times slower
+Decoder fill slowed every testbench
    Each of the flow's 1,739 fill cells holds a piece of poly that extracts as
-   a net of its own with no DC path. A 20 ns transient of the decoder took
-   58 s, against 1.3 s with those nets tied. Every configuration that
-   simulates the decoder sets ngspice's ``rshunt`` to 1e12 ohm.
+   a net of its own with no DC path. A 20 ns transient of the decoder alone
+   took 58 s, against 1.3 s with those nets tied, so every configuration that
+   simulates the decoder sets ngspice's ``rshunt`` to 1e12 ohm. Even so the
+   function testbench of the whole channel took 131 to 139 s a run with the
+   decoder extracted against 71 to 75 s with its schematic (development runs
+   at tt, on a loaded machine), and the first CI run of the drawn channel
+   took CI_FIRST minutes. The flow now fills with the widest fill cell
+   first, which leaves 428 cells and as many floating nets, and the same
+   runs took 68 to 82 s.
 
 Model card and switch probes lost with the drawn network
    ``design/model_card.py`` found the strings, shunts and switches through the

@@ -366,10 +366,11 @@ by the switch gates it drives, and reads the levels: a high select at most
 10 mV under vdd, a low one at most 10 mV above vss, and no select of the
 wrong state.
 
-The flow's fill cells each hold a floating piece of poly, so the extraction
-has about 1,700 nets with no path to ground, which made a 20 ns transient of
-the decoder take 58 s instead of 1.3 s. Every configuration that simulates
-the decoder sets ngspice's ``rshunt`` to 1e12 ohm.
+Each of the flow's fill cells holds a floating piece of poly, which extracts
+as a net with no path to ground. The flow fills with the widest cell first,
+which leaves 428 fill cells in place of 1,733, and every configuration that
+simulates the decoder sets ngspice's ``rshunt`` to 1e12 ohm
+(``doc/failures.rst``).
 
 Channel macro
 -------------

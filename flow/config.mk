@@ -18,8 +18,11 @@ export DIE_AREA = 0 0 115.2 115.92
 export CORE_AREA = 17.28 17.64 97.92 98.28
 export PLACE_DENSITY = 0.3
 
-# fill without decap cells, so that the transistor view stays small
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Fill without decap cells, so that the transistor view stays small. Every
+# fill cell holds a floating piece of poly that extracts as a net of its own,
+# so the widest fill goes first: 428 cells instead of 1,733, and a transient
+# of the extracted channel runs about as fast as with the decoder's schematic.
+export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
 
 # fix the seed and the threads for repeatable runs
 export OR_SEED = 1

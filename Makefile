@@ -1,6 +1,11 @@
 # Hayslew
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# The whole channel takes most of the time, so it starts first and the
+# smaller configurations run one after another beside it.
+SIGNOFF_RUNS := signoff-hayslew $(filter-out signoff-hayslew,$(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS)))
+
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS := ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_hot_bcs,ff_cold_wcs,sf_hot_hv,sf_hot_lv,fs_cold_lv,fs_cold_hv
@@ -63,10 +68,11 @@ pytest:
 # the rebuilt check reads the flow's netlist, the model and logic testbenches the model;
 # the flow goes first, so the layout target finds the decoder's GDS up to date
 signoff: flow layout model
-	@for config in $(SIGNOFF_CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit $$?; \
-	done
+	$(MAKE) --no-print-directory -O -j 2 $(SIGNOFF_RUNS)
+
+signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 # each block's short testbenches at the crossings of the supply, temperature
 # and process ranges; the table lands in build/crossings/spec/table.md

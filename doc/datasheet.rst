@@ -127,7 +127,7 @@ where the hold sources most, gave 127 uA with 0.25 V in. The vocm pin sinks the 
 feedback's vocm divider, 0.66 to 2.05 uA over the corners. Through 2 kohm that
 moves the output common mode by about 4.1 mV at most. Start-up is shown with
 the reference current ramped together with the supply (start-up testbench,
-within 0.48 us of the ramp's end at every corner); other power-up sequences
+within 0.49 us of the ramp's end at every corner); other power-up sequences
 were not simulated.
 
 Input common-mode range
@@ -159,9 +159,9 @@ stability testbench, ``fc_hold_mhz_*``), far below the band. Its two sources
 differ by about 2 % over mismatch, so a loop that answered an input
 common-mode sine with current would turn it into differential output. The
 rejection of a common-mode sine on both inputs, referred to the gain at the
-pins at 12 dB, is at least 70.5 dB at 100 kHz and 1 MHz over 10 mismatch
-samples at tt, and the differential PSRR at least 84.1 dB at 100 kHz and
-77.9 dB at 1 MHz over the same samples (cmrr testbench). The slow loop has a
+pins at 12 dB, is at least 67.3 dB at 100 kHz and 1 MHz over 10 mismatch
+samples at tt, and the differential PSRR at least 92.9 dB at 100 kHz and
+83.8 dB at 1 MHz over the same samples (cmrr testbench). The slow loop has a
 cost you should plan for. After power-up or wake the hold reaches its level
 about 0.4 ms later. In a development run of the whole channel's schematic at
 ss_hot with 0.25 V in at code 10, its current came within 10 % of its final
@@ -215,13 +215,13 @@ run named under Performance. vocm is 0.5 V unless the row names it.
      - 90.8 (ss_hot)
    * - five corners, vocm 0.55 V
      - 0.3 V
-     - 51.6 (ss_hot)
+     - 51.7 (ss_hot)
      - 76.2 (ff_hot)
      - 41.6 (ss_cold)
      - 91.2 (ss_hot)
    * - skewed corners
      - 0.25 V
-     - 93.0 (sf_hot_lv)
+     - 93.1 (sf_hot_lv)
      - 83.5 (sf_hot_lv)
      - 50.1 (fs_cold_lv)
      - 152.8 (sf_hot_lv)
@@ -238,7 +238,7 @@ run named under Performance. vocm is 0.5 V unless the row names it.
      - 47.1 (fs_cold_lv)
      - 153.6 (sf_hot_lv)
 
-The gain error at both ends of the range is at most 0.059 dB at every corner
+The gain error at both ends of the range is at most 0.070 dB at every corner
 (function testbench, ss_hot at 0.35 V), and the output common mode is at most
 4.4 mV from vocm at both ends of the vocm range (ss_hot, vocm 0.55 V).
 
@@ -272,33 +272,33 @@ The wake time runs from pd's falling edge until both outputs stay within
      - Outputs from the input common mode (mV)
      - Pull-up current, pd low (uA)
    * - tt
-     - 0.0205
-     - 0.0216
+     - 0.0204
+     - 0.0215
      - 0.63
      - 0.55
      - 0.58
    * - ss_cold
-     - 0.00178
-     - 0.00186
+     - 0.00182
+     - 0.00189
      - 0.83
      - 0.39
      - 0.45
    * - ss_hot
-     - 0.0590
+     - 0.0591
      - 0.0596
-     - 0.71
+     - 0.72
      - 0.44
      - 0.30
    * - ff_cold
-     - 0.0243
-     - 0.0289
+     - 0.0241
+     - 0.0286
      - 0.62
      - 0.49
      - 1.06
    * - ff_hot
-     - 0.726
-     - 0.738
-     - 0.50
+     - 0.725
+     - 0.737
+     - 0.51
      - 1.89
      - 0.71
 
@@ -323,27 +323,27 @@ and the output common mode within 10 mV of 0.5 V.
      - Output common mode during the burst (V)
      - Summing nodes during the burst (V)
    * - tt
-     - 0.044
+     - 0.052
      - 0.223
      - 0.426 to 0.603
      - 0.224 to 0.506
    * - ss_cold
-     - 0.050
-     - 0.255
-     - 0.419 to 0.555
+     - 0.056
+     - 0.254
+     - 0.420 to 0.555
      - 0.201 to 0.505
    * - ss_hot
-     - 0.068
-     - 0.269
+     - 0.079
+     - 0.268
      - 0.463 to 0.544
      - 0.204 to 0.521
    * - ff_cold
-     - 0.027
+     - 0.032
      - 0.169
      - 0.404 to 0.657
      - 0.259 to 0.501
    * - ff_hot
-     - 0.041
+     - 0.049
      - 0.209
      - 0.433 to 0.654
      - 0.249 to 0.511
@@ -947,7 +947,7 @@ constructs (ddt and node capacitances).
 The model testbench (``bench/model.sh``) runs the same 0.8 V step at 0 dB on
 the transistors and on the model with the card of each corner. The table
 gives its figures from the sign-off run named under Performance. The
-transistor figures come from the extracted core. Every other figure is the
+transistor figures come from the extracted blocks. Every other figure is the
 model's. The row ``model_slew_error`` takes the larger of the two errors at
 each corner.
 
@@ -962,40 +962,40 @@ each corner.
      - Model gain at 00, 01, 10 (dB)
      - Input noise at 1 MHz, transistors / model (nV/rtHz)
    * - tt
-     - 80.08 / 84.35
-     - 5.3 %
-     - 35.11 / 35.94
-     - 2.4 %
-     - -0.01, 6.00, 12.02
-     - 8.776 / 8.765
+     - 83.00 / 83.08
+     - 0.1 %
+     - 35.44 / 36.10
+     - 1.9 %
+     - -0.01, 6.01, 12.02
+     - 8.775 / 8.765
    * - ss_cold
-     - 83.23 / 83.24
-     - 0.008 %
-     - 28.82 / 27.7
-     - 3.9 %
+     - 86.19 / 82.01
+     - 4.8 %
+     - 28.78 / 27.77
+     - 3.5 %
      - -0.01, 6.01, 12.03
      - 7.536 / 7.517
    * - ss_hot
-     - 56.9 / 59.14
-     - 3.9 %
-     - 27.68 / 28.46
-     - 2.8 %
+     - 59.14 / 58.09
+     - 1.8 %
+     - 28.04 / 28.61
+     - 2.0 %
      - -0.02, 6.00, 12.01
      - 11.05 / 10.65
    * - ff_cold
-     - 113.3 / 115
-     - 1.5 %
-     - 46.54 / 45.72
-     - 1.8 %
+     - 116.6 / 113.6
+     - 2.6 %
+     - 46.96 / 45.89
+     - 2.3 %
      - -0.01, 6.01, 12.02
-     - 6.87 / 6.862
+     - 6.869 / 6.862
    * - ff_hot
-     - 74.1 / 79.48
-     - 7.3 %
-     - 41.08 / 43.02
-     - 4.7 %
+     - 76.56 / 78.30
+     - 2.3 %
+     - 41.95 / 43.22
+     - 3.0 %
      - -0.03, 5.99, 11.99
-     - 9.913 / 9.702
+     - 9.912 / 9.702
 
 The model's long records (``doc/records.rst``) give the slew rate against load
 at every corner, the output noise at each code from 1 kHz to 100 MHz and a
@@ -1015,8 +1015,8 @@ sel12 alone, and it gives the analog blocks pd (pdo) and its complement
 (pdb). Its RTL is
 ``rtl/gain_decode.sv`` and its transistor view ``circuit/gain_decode.spice``,
 written from the routed layout of the kit's stock OpenROAD flow by
-``flow/netlist.py`` (kit cells with the wire capacitance of the flow's own
-extraction). Every testbench of the whole circuit uses that view.
+``flow/netlist.py``. Its layout is the flow's GDS, and every testbench of the
+whole circuit simulates that layout's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -1051,7 +1051,7 @@ failure in the sign-off run named under Performance).
 Integration and layout
 ----------------------
 
-The channel is one macro, ``hayslew``, of MACRO_SIZE. ``make macro`` writes its
+The channel is one macro, ``hayslew``, of 332.4 by 767.5 um (255,165 um2). ``make macro`` writes its
 GDS, ``build/gds/hayslew.gds``, and its LEF abstract,
 ``build/lef/hayslew.lef``, whose origin is the macro's lower left corner. The
 abstract gives each port on its own metal at the macro's edge and obstructs
@@ -1091,9 +1091,37 @@ the kit's models and standard cells (``xschem/README.md``).
      - Size
      - Area
      - Source
-BLOCK_ROWS
+   * - OTA
+     - 229.6 by 209.5 um
+     - 48,094 um2
+     - layout
+   * - CMFB
+     - 68.3 by 96.2 um
+     - 6,566 um2
+     - layout
+   * - bias
+     - 58.0 by 127.1 um
+     - 7,370 um2
+     - layout
+   * - summing-node hold
+     - 167.2 by 152.2 um
+     - 25,450 um2
+     - layout
+   * - gain network
+     - 157.0 by 271.5 um
+     - 42,630 um2
+     - layout
+   * - decoder, the flow's layout
+     - 115.2 by 115.9 um, core 80.6 by 80.6 um
+     - 13,354 um2
+     - layout
+   * - channel macro
+     - 332.4 by 767.5 um
+     - 255,165 um2
+     - layout
 
-The blocks take BLOCKS_SHARE of the macro. The OTA's input pair is drawn in
+The blocks take 56 % of the macro, and the rest is channels and space that
+the floor plan does not use (``doc/layout.rst``). The OTA's input pair is drawn in
 common centroid with dummies and a guard ring, each Miller capacitor in two
 halves placed crosswise, and the gain network's two strings interleaved unit
 by unit with dummies at both ends (``doc/layout.rst``).

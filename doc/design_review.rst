@@ -97,7 +97,7 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
      - Switches of 100 um by 0.5 um.
      - Switch testbench on the drawn gain network alone
        (``bench/switch_on.sp``), with the summing node at 0.40 V, more than
-       the channel gives that switch: ``ron_sw0_ohm`` RON_RANGE ohm, held by
+       the channel gives that switch: ``ron_sw0_ohm`` 15.5 to 53.0 ohm, held by
        the project's row ``switch_resistance`` of
        ``signoff/gain_network.toml`` (at most 60 ohm, the noise budget's
        figure).
@@ -392,9 +392,11 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
        in, a development run), which the
        datasheet states.
      - cmrr testbench: ``cmrr`` (at least 60 dB at 100 kHz and 1 MHz, least
-       of 10 samples at tt). Met: 70.5 dB; the first hold read 33.2 dB in
-       the same testbench (a development run). Differential PSRR at least 84.1 dB at 100 kHz and
-       77.9 dB at 1 MHz over the same samples (printed). With the sine made
+       of 10 samples at tt). Met: 67.3 dB with every block drawn (70.5 dB
+       before the hold, bias, gain network and decoder were drawn); the first
+       hold read 33.2 dB in the same testbench (a development run).
+       Differential PSRR at least 92.9 dB at 100 kHz and 83.8 dB at 1 MHz
+       over the same samples (printed). With the sine made
        differential in a scratch copy the testbench read -119.8 dB. The hold
        stability testbench now steps the input common mode down until the
        hold is active: ``hold_phase_margin`` at least 100.1 degrees (ss_hot,

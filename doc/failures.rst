@@ -395,7 +395,7 @@ Hold that turned common mode into differential output
    samples at tt, against 60 dB. The hold's error amplifier now runs on
    about 70 nA into 10 pF, so the loop crosses over near 1 kHz and answers
    a 100 kHz sine with about 1 % of the current. The same 10 samples read
-   70.5 to 92.1 dB. The price is the hold's settling after power-up or
+   70.5 to 92.1 dB, and 67.3 to 92.4 dB once every block was drawn. The price is the hold's settling after power-up or
    wake, about 0.4 ms (392 us until the summing nodes are within 2 mV, at
    ss_hot with 0.25 V in).
 
@@ -475,7 +475,7 @@ Decoder fill slowed every testbench
    function testbench of the whole channel took 131 to 139 s a run with the
    decoder extracted against 71 to 75 s with its schematic (development runs
    at tt, on a loaded machine), and the first CI run of the drawn channel
-   took CI_FIRST minutes. The flow now fills with the widest fill cell
+   took 55 minutes. The flow now fills with the widest fill cell
    first, which leaves 428 cells and as many floating nets, and the same
    runs took 68 to 82 s.
 
@@ -512,12 +512,21 @@ Stability testbench on the macro
    The stability testbench breaks the loops inside the channel, so it places
    the blocks one by one and has no place for the macro. In the macro's
    configuration signoff refused its rows for holding only kit cells. The
-   macro runs the closed-loop testbench instead, whose 12 dB bandwidth fell
-   from BW_BLOCKS MHz with the blocks alone to BW_MACRO MHz at ss_hot with
-   the wires between them.
+   macro runs the closed-loop testbench instead, whose 12 dB bandwidth at
+   ss_hot is 7.15 MHz with the wires between the blocks and without them
+   (the run named in the README).
 
 Summing nodes loaded unequally in the macro
    The vgp riser passes under the hold's 10 pF capacitor, whose bottom plate
    is vss, and the vgn riser over the hold's devices. The two summing nodes
-   differ by DIFF_VG fF in the macro against about 1 fF in the blocks alone.
+   differ by 7.2 fF in the macro against 0.9 fF in the blocks alone.
    That is too small to matter (``doc/layout.rst``), so it was left.
+
+Decoder flow failed under the parallel sign-off
+   To bring CI nearer its 30 minutes, the sign-off runs two configurations
+   at a time under ``make -j 2``. The flow testbench of
+   ``signoff/hayslew.toml`` then inherited make's jobserver, the flow's own
+   make ran its steps in parallel, and one step found no floorplan to read,
+   so that run of CI failed at the flow rows after 31 minutes.
+   ``flow/run.sh`` now clears make's inherited flags before it starts the
+   flow.

@@ -175,12 +175,12 @@ inverted. The limit of 60 dB was set 6 dB under the first drawn OTA's worst
 corner, 65.9 dB at ff_hot. With stage 2 re-centred the extraction reads
 69.1 dB there.
 
-In the run named in the README the whole circuit is simulated with the
-extracted OTA and CMFB (``signoff/hayslew.toml``). The main loop's phase
-margin at 0 dB is 60.0 degrees at ff_hot (stability testbench, limit 55), and
-the OTA input capacitance is 2.86 pF there. At the typical corner the gains
-at the pins are -0.02, 6.00 and 11.98 dB (function testbench), the largest
-step error is 0.023 dB and the output common mode is 0.7 mV from 0.5 V.
+In the run named in the README the whole circuit is simulated with every
+block extracted (``signoff/hayslew.toml``). The main loop's phase margin at
+0 dB is 60.3 degrees at ff_hot (stability testbench, limit 55), and the OTA
+input capacitance is 2.86 pF there. At the typical corner the gains at the
+pins are -0.02, 5.99 and 11.97 dB (function testbench), the largest step
+error is 0.030 dB and the output common mode is 0.8 mV from 0.5 V.
 
 CMFB
 ----
@@ -235,9 +235,9 @@ configuration ended SIGNOFF PASS.
    * - Figure
      - Value
    * - Bounding box
-     - 6,463 um2
+     - 6,566 um2
    * - Wiring capacitance, all nets
-     - 357 fF
+     - 297 fF
    * - Gain from the output common mode to cmc, extracted
      - 33.8 dB (ss_hot) to 36.6 dB, limit at least 30 dB
    * - N+ Activ farthest from a substrate tie
@@ -422,18 +422,20 @@ stacks, and the trunks meet the decoder's rings on the rings' south side.
    * - Figure
      - Value
    * - Size
-     - 332.4 by 767.5 um (255,170 um2), of which the blocks take 142,960 um2
+     - 332.4 by 767.5 um (255,165 um2), of which the blocks take 143,463 um2
    * - Capacitance on vgp and vgn, blocks and wires between them
-     - MACRO_VG
+     - 184.5 and 177.3 fF
    * - Capacitance on vgp and vgn, blocks' own wiring
-     - BLOCK_VG
+     - 160.1 and 161.0 fF
    * - Capacitance on outp and outn, blocks and wires between them
-     - MACRO_OUT
+     - 197.6 and 206.7 fF
    * - Capacitance on outp and outn, blocks' own wiring
-     - BLOCK_OUT
+     - 127.8 and 129.6 fF
 
-The summing nodes' two figures differ by DIFF_VG fF in the macro against
-about 1 fF in the blocks alone, because the vgp riser passes under the
+The wires between the blocks add 24.4 fF to vgp and 16.3 fF to vgn, and
+69.8 and 77.1 fF to outp and outn, whose columns run the macro's height. The
+summing nodes' two figures differ by 7.2 fF in the macro against 0.9 fF in
+the blocks alone, because the vgp riser passes under the
 hold's 10 pF capacitor, whose bottom plate is vss, and the vgn riser over the
 hold's devices. With about 1 kohm at each summing node that difference is a
 time constant of 7 ps, which turns an input common mode at 1 MHz into a
@@ -486,7 +488,31 @@ because it breaks the loops inside the channel and so instantiates the
 blocks one by one; in ``signoff/hayslew.toml`` it simulates the extracted
 blocks without the wires between them.
 
-MACRO_TABLE
+The figures are those of the run named in the README, whose
+``signoff/macro.toml`` ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+   * - Gain error of the 0, 6 and 12 dB steps at 1 MHz
+     - at most 0.5 dB
+     - 0.070 dB (ss_hot)
+   * - Closed-loop bandwidth at 12 dB
+     - at least 5 MHz
+     - 7.15 MHz (ss_hot)
+   * - LU.b and wide-line spacing violations
+     - none
+     - none (farthest N+ Activ 15.9 um from a tie)
+
+With the blocks alone (``signoff/hayslew.toml``, same run) the 12 dB
+bandwidth is 7.15 MHz at ss_hot as well, so the wires between the blocks
+cost it nothing that shows. Drawing the blocks lowered it from the 7.47 MHz
+that the channel gave with the bias, gain network, hold and decoder on their
+schematics (the run of ``.ci/run`` on commit a63383c), mostly through the
+gain network's extracted capacitance on the taps and summing nodes.
 
 xschem symbol
 -------------
@@ -503,8 +529,8 @@ Rules measured by the project
 -----------------------------
 
 ``layout/rules.py`` measures two of the kit's rules on a GDS with KLayout's
-region operations, and runs as the ``layout_rules`` testbench of both drawn
-blocks, whose rows allow no violation:
+region operations, and runs as the ``layout_rules`` testbench of every drawn
+block and of the macro, whose rows allow no violation:
 
 * LU.b: every part of an N+ Activ area outside an n-well lies within 20 um of
   a substrate tie. The script prints the farthest distance and each area

@@ -40,7 +40,9 @@ done
 rm -rf "$work" "$flow" "$gds"
 mkdir -p "$work" "$flow" "$out/gds" "$out/tmp/gain_decode"
 
-# run the stock flow
+# Run the stock flow alone. Under a parallel make, such as the sign-off's, the
+# inherited jobserver made the flow's own steps race for their inputs.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 say "stock flow in $work"
 start=$SECONDS
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \

@@ -93,9 +93,21 @@ From the run of .ci/run on a fresh clone of commit a63383c (2026-12-25, 16.0 min
 
 <!-- end of results -->
 
-CONFIG_PARAGRAPH
+Every block of `signoff/hayslew.toml` is simulated from its extracted layout, so signoff labels its rows as met on the extraction. That configuration's top level joins the blocks' extracted netlists without the wires between the blocks, which only the macro's configuration has. Each drawn block has a configuration of its own that checks DRC, LVS and extraction, runs a row on the block alone at the five corners, and measures the project's layout rules; in the run named above each ended SIGNOFF PASS:
 
-The rows of the project's own design review are in the same table: the headroom of both stages' pairs and tails at every gain code, also at the ends of the input common-mode range (0.25 and 0.35 V) and of the vocm range (0.45 and 0.55 V), the gain error, offset, noise and both loops' phase margins at the ends of the input range, the output common mode at the ends of the vocm range, the rejection of input common mode over 10 mismatch samples, the summing-node hold's phase margin, the power-down supply current (also at the ends of the input range), wake time and rest level, the overload recovery, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The model's row compares the Verilog-A model with the transistors, the logic row runs the decoder's RTL, and the three flow rows judge the decoder's routed layout. A small configuration of kind models, `signoff/skew.toml`, holds the four headroom figures to 25 mV at the skewed process corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at -40 C, each at 1.08 and 1.32 V) and at 0.25, 0.3 and 0.35 V in; it ended SIGNOFF PASS in the run named above. The missed noise stretch row and a gap in the kit's DRC deck as signoff runs it are listed in `signoff/pending`, which CI prints.
+| Configuration | Own rows over the five corners (the worst, or the range) | Area (um2) |
+|---|---|---|
+| signoff/ota.toml | open-loop DC gain 69.1 dB (at least 60) | 48,094 |
+| signoff/cmfb.toml | gain from output common mode to `cmc` 33.8 dB (at least 30) | 6,566 |
+| signoff/bias.toml | stage-1 tail finger 9.76 to 11.55 uA (9 to 12.5), sink unit 18.5 to 19.6 uA (17 to 21), lines in power-down 0.033 uA (at most 0.1) | 7,370 |
+| signoff/vg_hold.toml | current at 0.40 V 0.69 uA (at most 2), at 0.25 V 63.3 uA (at least 40), side difference 5.9 % over 30 samples (at most 8) | 25,450 |
+| signoff/gain_network.toml | tap ratio error 0.0018 dB (at most 0.02), 0 dB switch 53.0 ohm at a 0.40 V summing node (at most 60) | 42,630 |
+| signoff/gain_decode.toml | high select 0.24 mV under vdd, low select 0.005 mV (each at most 10), no wrong select | 13,354 |
+| signoff/macro.toml | gain error 0.070 dB (at most 0.5), 12 dB bandwidth 7.15 MHz (at least 5), on the whole extracted macro | 255,165 |
+
+The planted layout faults of the OTA (a Miller capacitor half with its plates reversed) and of the gain network (two string units wired to the other side's tap) are caught by LVS. The bias's two planted faults now change its layout with its schematic, and the start-up and slew-rate rows of `signoff/hayslew.toml` catch them on the extraction.
+
+The rows of the project's own design review are in the same table: the headroom of both stages' pairs and tails at every gain code, also at the ends of the input common-mode range (0.25 and 0.35 V) and of the vocm range (0.45 and 0.55 V), the gain error, offset, noise and both loops' phase margins at the ends of the input range, the output common mode at the ends of the vocm range, the rejection of input common mode over 10 mismatch samples, the summing-node hold's phase margin, the power-down supply current (also at the ends of the input range), wake time and rest level, the overload recovery, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The model's row compares the Verilog-A model with the transistors, the logic row runs the decoder's RTL, and the three flow rows judge the decoder's routed layout. A small configuration of kind models, `signoff/skew.toml`, holds the four headroom figures to 25 mV at the skewed process corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at -40 C, each at 1.08 and 1.32 V) and at 0.25, 0.3 and 0.35 V in; it ended SIGNOFF PASS in the run named above. The missed noise stretch row, a gap in the kit's DRC deck as signoff runs it, and a fault in signoff's naming of extracted nets that the decoder's netlist works round are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -141,7 +153,7 @@ Each analog block is drawn by a short KLayout script under `layout/` on the kit'
 
 `bench/slew_bound.sh` writes the whole circuit's operating point at code 00 for each corner, and `design/slew_bound.py` takes from it each node's least available current and its equivalent shunt, feedback and nested capacitance ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Section II, equations 3 to 11). Node 1's current is the pair's real split for the step's differential input, taken from a spare OTA whose gates see the step through a spare gain network, the network's current is taken at mid-edge, and the stage-3 driver's peak current comes from spare OTAs with stage 2 fully steered. The script prints the three node rates, the lower bound and the slowest node, and with `--target` the stage currents that reach a target rate. The testbench also runs the step itself and names the node whose devices run out of current, which must be the script's slowest node (row `slowest_node_agreement`). Node 1 is the slowest at every corner.
 
-The bound is compared with the 10-90 % rate of the step, as the paper's Table IX does, and stays 10 to 19 % under it (row `slew_bound_ratio`, 0.81 to 0.90 in the run named under Results). The 10-90 % rate is at least 27.7 V/us (ss_hot). The tail is set at twelve bias units for that transient rate with the headroom rows met. For a bound of 25 V/us the script asks for a tail of 500 uA at ss_hot, where the tail carries 479 uA (`make slew-currents`, same run), and the trial of thirteen units in `doc/failures.rst` shows what more tail current costs in headroom. Stage 3 carries 394 to 471 uA a side against the 259 to 305 uA the script asks for, and stage 2 is set by the main loop's phase margin, far above the 19 to 21 uA that its node needs.
+The bound is compared with the 10-90 % rate of the step, as the paper's Table IX does, and stays 10 to 20 % under it (row `slew_bound_ratio`, 0.80 to 0.90 in the run named under Results). The 10-90 % rate is at least 28.0 V/us (ss_hot). The tail is set at twelve bias units for that transient rate with the headroom rows met. For a bound of 25 V/us the script asks for a tail of 500 uA at ss_hot, where the tail carries 479 uA (`make slew-currents`, same run), and the trial of thirteen units in `doc/failures.rst` shows what more tail current costs in headroom. Stage 3 carries 394 to 471 uA a side against the 259 to 305 uA the script asks for, and stage 2 is set by the main loop's phase margin, far above the 19 to 21 uA that its node needs.
 
 The specification's slew row takes the peak of d(outp - outn)/dt, which includes the recovery from the step that the gain network feeds straight through to the outputs. The testbench prints the 10-90 % rate beside it, and the project's row `slew_rate_1090` holds it to 25 V/us at every corner.
 

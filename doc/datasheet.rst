@@ -369,7 +369,7 @@ decoder" the decoder's layout from the stock OpenROAD flow.
 
 .. results: written by doc/update_results.py
 
-From the run of .ci/run on a fresh clone of commit a63383c (2026-12-25), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The last column names each figure's source.
+From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 minutes), whose sign-off of every configuration (bias, cmfb, gain_decode, gain_network, hayslew, macro, ota, skew, vg_hold) ended SIGNOFF PASS. The last column names each figure's source.
 
 .. list-table::
    :header-rows: 1
@@ -383,121 +383,121 @@ From the run of .ci/run on a fresh clone of commit a63383c (2026-12-25), whose s
      - Source
    * - closed-loop -3 dB bandwidth at 12 dB
      - at least 5
-     - 7.466
+     - 7.149
      - MHz
      - ss_hot
      - met
-     - extracted core
+     - extracted blocks
    * - phase margin of the differential loop at 0 dB
      - at least 55
-     - 59.99
+     - 60.33
      - deg
      - ff_hot
      - met
-     - extracted core
+     - extracted blocks
    * - phase margin of the common-mode feedback loop
      - at least 50
-     - 64.54
+     - 64.59
      - deg
      - ff_cold
      - met
-     - extracted core
+     - extracted blocks
    * - peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges
      - at least 25
-     - 56.9
+     - 59.14
      - V/us
      - ss_hot
      - met
-     - extracted core
+     - extracted blocks
    * - input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded
      - at most 12
      - 11.05
      - nV/rtHz
      - ss_hot
      - met
-     - extracted core
+     - extracted blocks
    * - stretch: input-referred noise at 1 MHz and 12 dB
      - at most 9
      - 11.05
      - nV/rtHz
      - ss_hot
      - missed (stretch)
-     - extracted core
+     - extracted blocks
    * - HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient
      - at most -45
-     - -80.33
+     - -80.23
      - dBc
      - ss_cold
      - met
-     - extracted core
+     - extracted blocks
    * - stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB
      - at most -55
-     - -80.33
+     - -80.23
      - dBc
      - ss_cold
      - met (stretch)
-     - extracted core
+     - extracted blocks
    * - input offset sigma, untrimmed, from a schematic mismatch run
      - at most 3
-     - 0.7994
+     - 0.7506
      - mV
      - tt, sigma of 30 samples
      - met
-     - extracted core
+     - extracted blocks
    * - power from the supply at the typical corner
      - at most 2.4
      - 2.137
      - mW
      - tt
      - met
-     - extracted core
+     - extracted blocks
    * - largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner
      - at most 0.2
-     - 0.02316
+     - 0.0296
      - dB
      - tt
      - met
-     - extracted core
+     - extracted blocks
    * - largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit
      - at most 0.5
-     - 0.05882
+     - 0.07014
      - dB
      - ss_hot
      - met
-     - extracted core
+     - extracted blocks
    * - distance of the output common mode from 0.5 V, whole circuit
      - at most 20
-     - 3.366
+     - 3.369
      - mV
      - ff_hot
      - met
-     - extracted core
+     - extracted blocks
    * - time from the end of the supply ramp until both outputs stay within 10 mV of their final values
      - at most 10
-     - 0.4875
+     - 0.4892
      - us
      - ss_cold
      - met
-     - extracted core
+     - extracted blocks
    * - the design script's lower-bound slew rate over the transient slew rate
      - at most 1
-     - 0.8985
+     - 0.8997
      - 
      - ss_cold
      - met
-     - extracted core
+     - extracted blocks
    * - the node that limits the slew rate, 1 to 3, as the design script names it
      - no limit
      - 1
      - 
      - tt
      - measured
-     - extracted core
+     - extracted blocks
    * - the model's slew rate against the transistors' at the same corner
      - at most 15
-     - 7.267
+     - 4.846
      - %
-     - ff_hot
+     - ss_cold
      - met
      - model against transistors
    * - failures of the self-checking bench and of the reset test, where an unknown output counts
@@ -534,245 +534,315 @@ From the run of .ci/run on a fresh clone of commit a63383c (2026-12-25), whose s
      - mV
      - ss_hot
      - met
-     - extracted core
+     - extracted blocks
    * - input-pair VSD - VDsat, every gain code
      - at least 50
-     - 67.32
+     - 67.31
      - mV
      - ff_hot
      - met
-     - extracted core
+     - extracted blocks
    * - differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges
      - at least 25
-     - 27.68
+     - 28.05
      - V/us
      - ss_hot
      - met
-     - extracted core
+     - extracted blocks
    * - 1 where the design script's slowest node is not the one that runs out of current in the transient
      - at most 0
      - 0
      - 
      - tt
      - met
-     - extracted core
+     - extracted blocks
    * - current that the vocm pin sinks from the CMFB dividers
      - at most 5
      - 2.052
      - uA
      - ff_hot
      - met
-     - extracted core
-   * - on-resistance of the 0 dB switch
-     - at most 60
-     - 45.85
-     - ohm
-     - ss_hot
-     - met
-     - extracted core
+     - extracted blocks
    * - peak positive common-mode loop gain of the Miller paths with the CMFB held
      - at most 0.5
-     - 0.2146
+     - 0.2141
      - 
      - ss_cold
      - met
-     - extracted core
+     - extracted blocks
    * - DC gain of the common-mode loop
      - at least 40
-     - 42.72
+     - 42.71
      - dB
      - ss_hot
      - met
-     - extracted core
+     - extracted blocks
    * - 1 where a common-mode current kick does not die away
      - at most 0
      - 0
      - 
      - tt
      - met
-     - extracted core
+     - extracted blocks
    * - stage-2 pair VDS - VDsat, every gain code
      - at least 25
      - 90.97
      - mV
      - ss_hot
      - met
-     - extracted core
+     - extracted blocks
    * - stage-2 tail VDS - VDsat, every gain code
      - at least 25
      - 42.83
      - mV
      - ss_cold
      - met
-     - extracted core
+     - extracted blocks
    * - stage-1 tail VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V
      - at least 25
      - 38.54
      - mV
      - ss_hot vcm_in=0.35
      - met
-     - extracted core
+     - extracted blocks
    * - input-pair VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V
      - at least 25
      - 56.71
      - mV
      - ff_hot vcm_in=0.25
      - met
-     - extracted core
+     - extracted blocks
    * - stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V
      - at least 25
      - 40.63
      - mV
      - ss_cold vcm_in=0.35
      - met
-     - extracted core
+     - extracted blocks
    * - stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V
      - at least 25
      - 90.57
      - mV
      - ss_hot vcm_in=0.25
      - met
-     - extracted core
+     - extracted blocks
    * - largest error of the 0, 6 and 12 dB steps, input common mode 0.25 and 0.35 V
      - at most 0.5
-     - 0.05904
+     - 0.07039
      - dB
      - ss_hot vcm_in=0.35
      - met
-     - extracted core
+     - extracted blocks
    * - input offset sigma, untrimmed, from a schematic mismatch run, input common mode 0.25 and 0.35 V
      - at most 3
-     - 0.8033
+     - 0.7565
      - mV
      - tt vcm_in=0.25, sigma of 30 samples
      - met
-     - extracted core
+     - extracted blocks
    * - phase margin of the differential loop at 0 dB, input common mode 0.25 and 0.35 V
      - at least 55
-     - 59.99
+     - 60.33
      - deg
      - ff_hot vcm_in=0.25
      - met
-     - extracted core
+     - extracted blocks
    * - phase margin of the common-mode feedback loop, input common mode 0.25 and 0.35 V
      - at least 50
-     - 62.54
+     - 62.59
      - deg
      - ff_cold vcm_in=0.25
      - met
-     - extracted core
+     - extracted blocks
    * - input-referred differential noise at 1 MHz and 12 dB, input common mode 0.25 and 0.35 V
      - at most 12
      - 11.32
      - nV/rtHz
      - ss_hot vcm_in=0.25
      - met
-     - extracted core
+     - extracted blocks
    * - phase margin of the summing-node hold with the main loop closed, every gain code, zero where a kick into the summing nodes does not die away
      - at least 50
      - 100.1
      - deg
      - ss_hot vcm_in=0.25
      - met
-     - extracted core
+     - extracted blocks
    * - stage-1 tail VSD - VDsat, every gain code, vocm 0.45 and 0.55 V
      - at least 25
-     - 51.65
+     - 51.7
      - mV
      - ss_hot vocm=0.55
      - met
-     - extracted core
+     - extracted blocks
    * - input-pair VSD - VDsat, every gain code, vocm 0.45 and 0.55 V
      - at least 25
-     - 61.38
+     - 61.39
      - mV
      - ff_hot vocm=0.45
      - met
-     - extracted core
+     - extracted blocks
    * - stage-2 tail VDS - VDsat, every gain code, vocm 0.45 and 0.55 V
      - at least 25
      - 41.61
      - mV
      - ss_cold vocm=0.55
      - met
-     - extracted core
+     - extracted blocks
    * - stage-2 pair VDS - VDsat, every gain code, vocm 0.45 and 0.55 V
      - at least 25
      - 90.82
      - mV
      - ss_hot vocm=0.45
      - met
-     - extracted core
+     - extracted blocks
    * - distance of the output common mode from vocm, whole circuit, vocm 0.45 and 0.55 V
      - at most 20
-     - 4.401
+     - 4.394
      - mV
      - ss_hot vocm=0.55
      - met
-     - extracted core
+     - extracted blocks
    * - largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C
      - at most 0.5
-     - 0.04174
+     - 0.05246
      - dB
      - ss_hot vdd=1.32
      - met
-     - extracted core
+     - extracted blocks
    * - largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples
      - at most 0.5
-     - 0.02933
+     - 0.04114
      - dB
-     - tt sample 5
+     - tt sample 9
      - met
-     - extracted core
+     - extracted blocks
    * - distance of the output common mode from 0.5 V, every one of 30 mismatch samples
      - at most 20
-     - 9.264
+     - 10.97
      - mV
-     - tt sample 25
+     - tt sample 13
      - met
-     - extracted core
+     - extracted blocks
    * - supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down
      - at most 1
-     - 0.7263
+     - 0.7253
      - uA
      - ff_hot
      - met
-     - extracted core
+     - extracted blocks
    * - supply current with pd high and with pd open, every gain code, input common mode 0.25 and 0.35 V
      - at most 1
-     - 0.7378
+     - 0.7368
      - uA
      - ff_hot vcm_in=0.25
      - met
-     - extracted core
+     - extracted blocks
    * - time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code
      - at most 2
-     - 0.8256
+     - 0.8311
      - us
      - ss_cold
      - met
-     - extracted core
+     - extracted blocks
    * - distance of the outputs' common mode from the input pins' in power-down, every gain code
      - at most 10
      - 1.891
      - mV
      - ff_hot
      - met
-     - extracted core
+     - extracted blocks
+   * - capacitance on vgp inside the drawn blocks, the wires between them left out
+     - no limit
+     - 160.1
+     - fF
+     - tt
+     - measured
+     - extracted blocks
+   * - capacitance on outp inside the drawn blocks, the wires between them left out
+     - no limit
+     - 127.8
+     - fF
+     - tt
+     - measured
+     - extracted blocks
    * - time after a 2 us burst at six times full scale until the differential output is within 1 % of full scale of its linear value and the output common mode within 10 mV of 0.5 V
      - at most 1
-     - 0.269
+     - 0.268
      - us
      - ss_hot
      - met
-     - extracted core
+     - extracted blocks
    * - rejection of a common-mode sine on both mixer outputs at 100 kHz and 1 MHz, referred to the gain at the pins, 12 dB, least of 10 mismatch samples
      - at least 60
-     - 70.51
+     - 67.32
      - dB
-     - tt sample 9
+     - tt sample 2
      - met
-     - extracted core
+     - extracted blocks
+   * - macro: largest error of the 0, 6 and 12 dB steps at 1 MHz, the extracted macro
+     - at most 0.5
+     - 0.06998
+     - dB
+     - ss_hot
+     - met
+     - extracted macro
+   * - macro: area of the channel macro
+     - no limit
+     - 255,165
+     - um2
+     - the bounding box of hayslew
+     - measured
+     - layout
+   * - macro: closed-loop -3 dB bandwidth at 12 dB, the extracted macro
+     - at least 5
+     - 7.154
+     - MHz
+     - ss_hot
+     - met
+     - extracted macro
+   * - macro: capacitance on vgp in the extracted macro, wiring inside the blocks included
+     - no limit
+     - 184.5
+     - fF
+     - tt
+     - measured
+     - extracted macro
+   * - macro: difference of the extracted capacitance on vgp and on vgn
+     - no limit
+     - 7.154
+     - fF
+     - tt
+     - measured
+     - extracted macro
+   * - macro: capacitance on outp in the extracted macro, wiring inside the blocks included
+     - no limit
+     - 197.6
+     - fF
+     - tt
+     - measured
+     - extracted macro
+   * - macro: difference of the extracted capacitance on outp and on outn
+     - no limit
+     - 9.189
+     - fF
+     - tt
+     - measured
+     - extracted macro
+   * - macro: N+ Activ areas outside a well beyond 20 um of a substrate tie (LU.b)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - extracted macro
+   * - macro: wide-line spacing violations on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - extracted macro
    * - ota: area of the drawn OTA
      - no limit
      - 48,094
@@ -810,7 +880,7 @@ From the run of .ci/run on a fresh clone of commit a63383c (2026-12-25), whose s
      - drawn block
    * - cmfb: area of the drawn CMFB
      - no limit
-     - 6463
+     - 6566
      - um2
      - the bounding box of cmfb
      - measured
@@ -829,34 +899,202 @@ From the run of .ci/run on a fresh clone of commit a63383c (2026-12-25), whose s
      - tt
      - met
      - drawn block
+   * - bias: current of one stage-1 tail finger (20u/0.5u) on vbp, drain 0.3 V below vdd, 20 uA into iref; XMB3 carries 40 uA in four such fingers, and the band is the schematic's 9.76 to 11.55 uA widened by about 8 %
+     - at least 9, at most 12.5
+     - 9.759
+     - uA
+     - ss_cold
+     - met
+     - drawn block
+   * - bias: current of one 4u/1u NMOS unit on vbn, drain at 0.3 V, 20 uA into iref; the band is the schematic's 18.5 to 19.6 uA widened by about 8 %
+     - at least 17, at most 21
+     - 18.51
+     - uA
+     - ss_cold
+     - met
+     - drawn block
+   * - bias: larger of the two test devices' currents with pd high and iref still driven, 33 nA at ff_hot in the schematic, most of it the test NMOS's own leakage
+     - at most 0.1
+     - 0.03296
+     - uA
+     - ff_hot
+     - met
+     - drawn block
+   * - bias: area of the drawn bias
+     - no limit
+     - 7370
+     - um2
+     - the bounding box of bias
+     - measured
+     - layout
+   * - bias: N+ Activ areas outside a well beyond 20 um of a substrate tie (LU.b)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - bias: wide-line spacing violations on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - vg_hold: larger source current into a summing node held at 0.40 V, 0.69 uA at ff_hot in the schematic
+     - at most 2
+     - 0.6949
+     - uA
+     - ff_hot
+     - met
+     - drawn block
+   * - vg_hold: lesser source current into a summing node held at 0.25 V, below the onset at every corner; the schematic gives 63 uA at ss_cold and up to 171 uA at ff_hot
+     - at least 40
+     - 63.31
+     - uA
+     - ss_cold
+     - met
+     - drawn block
+   * - vg_hold: difference of the two sides' currents at 0.25 V over their lesser; 30 samples gave a sigma near 2 % for the signed difference, and the limit is four sigma
+     - at most 8
+     - 5.926
+     - %
+     - tt sample 21
+     - met
+     - drawn block
+   * - vg_hold: largest change of a side's current over the last 200 us of each 1 ms window, and against the operating point at 0.25 V
+     - at most 0.5
+     - 0.0043
+     - uA
+     - ff_hot
+     - met
+     - drawn block
+   * - vg_hold: area of the drawn hold
+     - no limit
+     - 25,450
+     - um2
+     - the bounding box of vg_hold
+     - measured
+     - layout
+   * - vg_hold: N+ Activ areas outside a well beyond 20 um of a substrate tie (LU.b)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - vg_hold: wide-line spacing violations on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - gain_network: worst error of the 12 and 6 dB taps' closed-loop gain from 4 and 2, read at vgp and vgn
+     - at most 0.02
+     - 0.001842
+     - dB
+     - ff_hot
+     - met
+     - drawn block
+   * - gain_network: on-resistance of the 0 dB switch at code 00, the worse side, with the summing node held at 0.40 V, above every level the channel gives it, so at the least gate drive
+     - at most 60
+     - 53
+     - ohm
+     - ss_hot
+     - met
+     - drawn block
+   * - gain_network: area of the drawn gain network
+     - no limit
+     - 42,630
+     - um2
+     - the bounding box of gain_network
+     - measured
+     - layout
+   * - gain_network: N+ Activ areas outside a well beyond 20 um of a substrate tie (LU.b)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - gain_network: wide-line spacing violations on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - gain_decode: area of the gain decoder as the flow placed and routed it
+     - no limit
+     - 13,354
+     - um2
+     - the bounding box of gain_decode
+     - measured
+     - layout
+   * - gain_decode: worst distance of a high select from vdd, every code and power-down
+     - at most 10
+     - 0.2427
+     - mV
+     - ff_hot
+     - met
+     - drawn block
+   * - gain_decode: worst level of a low select, every code and power-down
+     - at most 10
+     - 0.004603
+     - mV
+     - ff_hot
+     - met
+     - drawn block
+   * - gain_decode: selects on the wrong side of vdd/2, with exactly sel0, sel6, sel12, sel12 and sel12 high at codes 00, 01, 10, 11 and power-down
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - gain_decode: N+ Activ areas outside a well beyond 20 um of a substrate tie (LU.b)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
+   * - gain_decode: wide-line spacing violations on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - drawn block
    * - skew: stage-1 tail VSD - VDsat, every gain code, input common mode 0.25 to 0.35 V
      - at least 25
      - 60.78
      - mV
      - fs_cold_lv vcm_in=0.35
      - met
-     - extracted core
+     - extracted blocks
    * - skew: input-pair VSD - VDsat, every gain code, input common mode 0.25 to 0.35 V
      - at least 25
      - 83.5
      - mV
      - sf_hot_lv vcm_in=0.25
      - met
-     - extracted core
+     - extracted blocks
    * - skew: stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 to 0.35 V
      - at least 25
      - 47.11
      - mV
      - fs_cold_lv vcm_in=0.35
      - met
-     - extracted core
+     - extracted blocks
    * - skew: stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 to 0.35 V
      - at least 25
      - 152.8
      - mV
      - sf_hot_lv vcm_in=0.25
      - met
-     - extracted core
+     - extracted blocks
 
 .. end of results
 

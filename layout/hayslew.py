@@ -222,7 +222,6 @@ TRUNK_WIDTH = 3.0
 # macro edges beyond the blocks
 X_WEST = -210.2
 X_PD_RISER = -209.0
-X_EAST = 124.0
 Y_SOUTH = -310.0
 
 
@@ -239,8 +238,6 @@ def stub_via(top, box, upper="metal4"):
 
 def route_bottom(top, ota, cmfb, columns):
     """The OTA's lower ports, the CMFB and the outputs' columns."""
-    report = []
-
     # outputs: the OTA's rails out to the columns
     for net, x_column in (("outp", X_OUTP), ("outn", X_OUTN)):
         rail = ota.pin(net, "metal4")
@@ -309,7 +306,6 @@ def route_bottom(top, ota, cmfb, columns):
             kit.wire(top, "metal3", [(x, y), (x, y_track)], WIRE)
         kit.wire(top, "metal3", [(x, y_track), (x_trunk, y_track)], WIRE)
         kit.via(top, "metal3", "topmetal2", x_trunk, y_track, 2, 1)
-    return report
 
 
 def hop(top, x, y_start, y_track):
@@ -567,7 +563,7 @@ def build():
     bias = Block(layout, top, "bias", *BIAS_AT)
     decode = Block(layout, top, "gain_decode", *DECODE_AT, mirror=True)
     columns = {"outp": [], "outn": [], "vocm": []}
-    report = route_bottom(top, ota, cmfb, columns)
+    route_bottom(top, ota, cmfb, columns)
     ends = route_channel_a(top, ota, hold)
     lengths = route_summing_nodes(top, ota, network)
     route_gap(top, bias, decode, network, ends)
@@ -576,7 +572,7 @@ def build():
     draw_columns(top, columns)
     route_supplies(top, ota, hold, bias, network, decode)
     route_ports(top, bias, decode, network)
-    report.append("summing-node risers {:.1f} and {:.1f} um".format(lengths["vgp"], lengths["vgn"]))
+    report = ["summing-node risers {:.1f} and {:.1f} um".format(lengths["vgp"], lengths["vgn"])]
 
     # put the macro's lower left corner at the origin, as its abstract has it
     frame = top.bbox()

@@ -30,66 +30,67 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain
 
 <!-- results: written by doc/update_results.py -->
 
-From the run of .ci/run on a fresh clone of commit a63383c (2026-12-25, 16.0 minutes), whose sign-off of hayslew, ota, cmfb and skew ended SIGNOFF PASS. The OTA and the CMFB are simulated from their extracted layouts, and the bias, the gain network, the summing-node hold and the decoder (the flow's netlist) from their schematics. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, and the flow rows come from the decoder's routed layout.
+From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 minutes), whose sign-off of every configuration (bias, cmfb, gain_decode, gain_network, hayslew, macro, ota, skew, vg_hold) ended SIGNOFF PASS. Every block, the bias, gain network, summing-node hold and decoder among them, is simulated from its extracted layout, and the top level joins the blocks' extractions without the wires between them, which the macro's own configuration adds. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, and the flow rows come from the decoder's routed layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 7.466 | MHz | ss_hot | 7.466 | 13.635 | met on the schematic |
-| phase margin of the differential loop at 0 dB | at least 55 | 59.993 | deg | ff_hot | 59.993 | 65.711 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 50 | 64.545 | deg | ff_cold | 64.545 | 97.358 | met on the schematic |
-| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 56.899 | V/us | ss_hot | 56.899 | 113.26 | met on the schematic |
-| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 11.052 | nV/rtHz | ss_hot | 6.8698 | 11.052 | met on the schematic |
-| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 11.052 | nV/rtHz | ss_hot | 6.8698 | 11.052 | missed on the schematic (stretch) |
-| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -80.329 | dBc | ss_cold | -92.742 | -80.329 | met on the schematic |
-| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -80.329 | dBc | ss_cold | -92.742 | -80.329 | met on the schematic (stretch) |
-| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 0.79945 | mV | tt, sigma of 30 samples | 0.79945 | 0.79945 | met on the schematic |
-| power from the supply at the typical corner | at most 2.4 | 2.1366 | mW | tt | 2.1366 | 2.1366 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.023156 | dB | tt | 0.023156 | 0.023156 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.05882 | dB | ss_hot | 0.013298 | 0.05882 | met on the schematic |
-| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 3.3657 | mV | ff_hot | 0.5114 | 3.3657 | met on the schematic |
-| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.48748 | us | ss_cold | 0 | 0.48748 | met on the schematic |
-| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.8985 |  | ss_cold | 0.8127 | 0.8985 | met on the schematic |
-| the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 1 |  | tt | 1 | 1 | measured on the schematic (stretch) |
-| the model's slew rate against the transistors' at the same corner | at most 15 | 7.267 | % | ff_hot | 1.752 | 7.267 | met on the schematic |
+| closed-loop -3 dB bandwidth at 12 dB | at least 5 | 7.1493 | MHz | ss_hot | 7.1493 | 13.079 | met |
+| phase margin of the differential loop at 0 dB | at least 55 | 60.331 | deg | ff_hot | 60.331 | 66.297 | met |
+| phase margin of the common-mode feedback loop | at least 50 | 64.591 | deg | ff_cold | 64.591 | 97.375 | met |
+| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 59.142 | V/us | ss_hot | 59.142 | 116.63 | met |
+| input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 11.05 | nV/rtHz | ss_hot | 6.8695 | 11.05 | met |
+| stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 11.05 | nV/rtHz | ss_hot | 6.8695 | 11.05 | missed (stretch) |
+| HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -80.225 | dBc | ss_cold | -92.637 | -80.225 | met |
+| stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -80.225 | dBc | ss_cold | -92.637 | -80.225 | met (stretch) |
+| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 0.75065 | mV | tt, sigma of 30 samples | 0.75065 | 0.75065 | met |
+| power from the supply at the typical corner | at most 2.4 | 2.1366 | mW | tt | 2.1366 | 2.1366 | met |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.0296 | dB | tt | 0.0296 | 0.0296 | met |
+| largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.070139 | dB | ss_hot | 0.013501 | 0.070139 | met |
+| distance of the output common mode from 0.5 V, whole circuit | at most 20 | 3.3685 | mV | ff_hot | 0.5097 | 3.3685 | met |
+| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.48921 | us | ss_cold | 0 | 0.48921 | met |
+| the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.8997 |  | ss_cold | 0.7961 | 0.8997 | met |
+| the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 1 |  | tt | 1 | 1 | measured (stretch) |
+| the model's slew rate against the transistors' at the same corner | at most 15 | 4.846 | % | ss_cold | 1.869 | 4.846 | met |
 | failures of the self-checking bench and of the reset test, where an unknown output counts | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 5.2327 | ns | tt | 5.2327 | 5.2327 | met |
 | worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 4.0203 | ns | tt | 4.0203 | 4.0203 | met |
 | routing and antenna violations of the gain decoder's layout | at most 0 | 0 |  | tt | 0 | 0 | met |
-| stage-1 tail VSD - VDsat, every gain code | at least 50 | 64.175 | mV | ss_hot | 64.175 | 389.72 | met on the schematic |
-| input-pair VSD - VDsat, every gain code | at least 50 | 67.318 | mV | ff_hot | 67.318 | 228.84 | met on the schematic |
-| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 27.68 | V/us | ss_hot | 27.68 | 46.551 | met on the schematic |
-| 1 where the design script's slowest node is not the one that runs out of current in the transient | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| current that the vocm pin sinks from the CMFB dividers | at most 5 | 2.0516 | uA | ff_hot | 0.66192 | 2.0516 | met on the schematic |
-| on-resistance of the 0 dB switch | at most 60 | 45.845 | ohm | ss_hot | 14.405 | 45.845 | met on the schematic |
-| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.21461 |  | ss_cold | 0.020184 | 0.21461 | met on the schematic |
-| DC gain of the common-mode loop | at least 40 | 42.716 | dB | ss_hot | 42.716 | 45.032 | met on the schematic |
-| 1 where a common-mode current kick does not die away | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| stage-2 pair VDS - VDsat, every gain code | at least 25 | 90.968 | mV | ss_hot | 90.968 | 501.7 | met on the schematic |
-| stage-2 tail VDS - VDsat, every gain code | at least 25 | 42.831 | mV | ss_cold | 42.831 | 117.18 | met on the schematic |
-| stage-1 tail VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 38.536 | mV | ss_hot vcm_in=0.35 | 38.536 | 411.09 | met on the schematic |
-| input-pair VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 56.707 | mV | ff_hot vcm_in=0.25 | 56.707 | 253.08 | met on the schematic |
-| stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 40.633 | mV | ss_cold vcm_in=0.35 | 40.633 | 117.34 | met on the schematic |
-| stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 90.569 | mV | ss_hot vcm_in=0.25 | 90.569 | 502.2 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps, input common mode 0.25 and 0.35 V | at most 0.5 | 0.059038 | dB | ss_hot vcm_in=0.35 | 0.013134 | 0.059038 | met on the schematic |
-| input offset sigma, untrimmed, from a schematic mismatch run, input common mode 0.25 and 0.35 V | at most 3 | 0.80333 | mV | tt vcm_in=0.25, sigma of 30 samples | 0.79671 | 0.80333 | met on the schematic |
-| phase margin of the differential loop at 0 dB, input common mode 0.25 and 0.35 V | at least 55 | 59.985 | deg | ff_hot vcm_in=0.25 | 59.985 | 65.829 | met on the schematic |
-| phase margin of the common-mode feedback loop, input common mode 0.25 and 0.35 V | at least 50 | 62.541 | deg | ff_cold vcm_in=0.25 | 62.541 | 98.445 | met on the schematic |
-| input-referred differential noise at 1 MHz and 12 dB, input common mode 0.25 and 0.35 V | at most 12 | 11.318 | nV/rtHz | ss_hot vcm_in=0.25 | 6.8701 | 11.318 | met on the schematic |
-| phase margin of the summing-node hold with the main loop closed, every gain code, zero where a kick into the summing nodes does not die away | at least 50 | 100.11 | deg | ss_hot vcm_in=0.25 | 100.11 | 110.27 | met on the schematic |
-| stage-1 tail VSD - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 51.646 | mV | ss_hot vocm=0.55 | 51.646 | 403.05 | met on the schematic |
-| input-pair VSD - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 61.385 | mV | ff_hot vocm=0.45 | 61.385 | 240.3 | met on the schematic |
-| stage-2 tail VDS - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 41.608 | mV | ss_cold vocm=0.55 | 41.608 | 117.32 | met on the schematic |
-| stage-2 pair VDS - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 90.816 | mV | ss_hot vocm=0.45 | 90.816 | 501.96 | met on the schematic |
-| distance of the output common mode from vocm, whole circuit, vocm 0.45 and 0.55 V | at most 20 | 4.401 | mV | ss_hot vocm=0.55 | 0.244 | 4.401 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C | at most 0.5 | 0.041737 | dB | ss_hot vdd=1.32 | 0.041737 | 0.041737 | met on the schematic |
-| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.029335 | dB | tt sample 5 | 0.015156 | 0.029335 | met on the schematic |
-| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 9.2635 | mV | tt sample 25 | 0.7211 | 9.2635 | met on the schematic |
-| supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down | at most 1 | 0.72627 | uA | ff_hot | 0.0017829 | 0.72627 | met on the schematic |
-| supply current with pd high and with pd open, every gain code, input common mode 0.25 and 0.35 V | at most 1 | 0.73782 | uA | ff_hot vcm_in=0.25 | 0.0017222 | 0.73782 | met on the schematic |
-| time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code | at most 2 | 0.82564 | us | ss_cold | 0.50458 | 0.82564 | met on the schematic |
-| distance of the outputs' common mode from the input pins' in power-down, every gain code | at most 10 | 1.8908 | mV | ff_hot | 0.3921 | 1.8908 | met on the schematic |
-| time after a 2 us burst at six times full scale until the differential output is within 1 % of full scale of its linear value and the output common mode within 10 mV of 0.5 V | at most 1 | 0.269 | us | ss_hot | 0.169 | 0.269 | met on the schematic |
-| rejection of a common-mode sine on both mixer outputs at 100 kHz and 1 MHz, referred to the gain at the pins, 12 dB, least of 10 mismatch samples | at least 60 | 70.509 | dB | tt sample 9 | 70.509 | 92.073 | met on the schematic |
+| stage-1 tail VSD - VDsat, every gain code | at least 50 | 64.178 | mV | ss_hot | 64.178 | 389.71 | met |
+| input-pair VSD - VDsat, every gain code | at least 50 | 67.313 | mV | ff_hot | 67.313 | 228.84 | met |
+| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 28.048 | V/us | ss_hot | 28.048 | 46.943 | met |
+| 1 where the design script's slowest node is not the one that runs out of current in the transient | at most 0 | 0 |  | tt | 0 | 0 | met |
+| current that the vocm pin sinks from the CMFB dividers | at most 5 | 2.0516 | uA | ff_hot | 0.66192 | 2.0516 | met |
+| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.21412 |  | ss_cold | 0.020165 | 0.21412 | met |
+| DC gain of the common-mode loop | at least 40 | 42.714 | dB | ss_hot | 42.714 | 45.031 | met |
+| 1 where a common-mode current kick does not die away | at most 0 | 0 |  | tt | 0 | 0 | met |
+| stage-2 pair VDS - VDsat, every gain code | at least 25 | 90.968 | mV | ss_hot | 90.968 | 501.7 | met |
+| stage-2 tail VDS - VDsat, every gain code | at least 25 | 42.832 | mV | ss_cold | 42.832 | 117.18 | met |
+| stage-1 tail VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 38.535 | mV | ss_hot vcm_in=0.35 | 38.535 | 411.05 | met |
+| input-pair VSD - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 56.706 | mV | ff_hot vcm_in=0.25 | 56.706 | 253.01 | met |
+| stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 40.634 | mV | ss_cold vcm_in=0.35 | 40.634 | 117.34 | met |
+| stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 90.568 | mV | ss_hot vcm_in=0.25 | 90.568 | 502.2 | met |
+| largest error of the 0, 6 and 12 dB steps, input common mode 0.25 and 0.35 V | at most 0.5 | 0.07039 | dB | ss_hot vcm_in=0.35 | 0.013337 | 0.07039 | met |
+| input offset sigma, untrimmed, from a schematic mismatch run, input common mode 0.25 and 0.35 V | at most 3 | 0.75647 | mV | tt vcm_in=0.25, sigma of 30 samples | 0.75142 | 0.75647 | met |
+| phase margin of the differential loop at 0 dB, input common mode 0.25 and 0.35 V | at least 55 | 60.326 | deg | ff_hot vcm_in=0.25 | 60.326 | 66.417 | met |
+| phase margin of the common-mode feedback loop, input common mode 0.25 and 0.35 V | at least 50 | 62.588 | deg | ff_cold vcm_in=0.25 | 62.588 | 98.454 | met |
+| input-referred differential noise at 1 MHz and 12 dB, input common mode 0.25 and 0.35 V | at most 12 | 11.317 | nV/rtHz | ss_hot vcm_in=0.25 | 6.8698 | 11.317 | met |
+| phase margin of the summing-node hold with the main loop closed, every gain code, zero where a kick into the summing nodes does not die away | at least 50 | 100.1 | deg | ss_hot vcm_in=0.25 | 100.1 | 110.26 | met |
+| stage-1 tail VSD - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 51.701 | mV | ss_hot vocm=0.55 | 51.701 | 403.04 | met |
+| input-pair VSD - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 61.389 | mV | ff_hot vocm=0.45 | 61.389 | 240.3 | met |
+| stage-2 tail VDS - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 41.612 | mV | ss_cold vocm=0.55 | 41.612 | 117.32 | met |
+| stage-2 pair VDS - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 90.815 | mV | ss_hot vocm=0.45 | 90.815 | 501.96 | met |
+| distance of the output common mode from vocm, whole circuit, vocm 0.45 and 0.55 V | at most 20 | 4.3945 | mV | ss_hot vocm=0.55 | 0.2488 | 4.3945 | met |
+| largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C | at most 0.5 | 0.052459 | dB | ss_hot vdd=1.32 | 0.052459 | 0.052459 | met |
+| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.041145 | dB | tt sample 9 | 0.02219 | 0.041145 | met |
+| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 10.972 | mV | tt sample 13 | 0.2135 | 10.972 | met |
+| supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down | at most 1 | 0.72529 | uA | ff_hot | 0.0018157 | 0.72529 | met |
+| supply current with pd high and with pd open, every gain code, input common mode 0.25 and 0.35 V | at most 1 | 0.73675 | uA | ff_hot vcm_in=0.25 | 0.0017529 | 0.73675 | met |
+| time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code | at most 2 | 0.83112 | us | ss_cold | 0.50714 | 0.83112 | met |
+| distance of the outputs' common mode from the input pins' in power-down, every gain code | at most 10 | 1.891 | mV | ff_hot | 0.3921 | 1.891 | met |
+| capacitance on vgp inside the drawn blocks, the wires between them left out | no limit | 160.1 | fF | tt | 160.1 | 160.1 | measured (stretch) |
+| capacitance on outp inside the drawn blocks, the wires between them left out | no limit | 127.8 | fF | tt | 127.8 | 127.8 | measured (stretch) |
+| time after a 2 us burst at six times full scale until the differential output is within 1 % of full scale of its linear value and the output common mode within 10 mV of 0.5 V | at most 1 | 0.268 | us | ss_hot | 0.169 | 0.268 | met |
+| rejection of a common-mode sine on both mixer outputs at 100 kHz and 1 MHz, referred to the gain at the pins, 12 dB, least of 10 mismatch samples | at least 60 | 67.324 | dB | tt sample 2 | 67.324 | 92.43 | met |
 
 <!-- end of results -->
 
@@ -181,7 +182,7 @@ With pd high or open, the decoder selects the 12 dB tap alone, the bias lines go
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its `d_cosim` Icarus bridge, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), xschem for the symbol's test (CI installs Debian's where the machine has none) and the sign-off command `signoff`, which the project uses to check the drawn blocks and to run every testbench at every corner and judge the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-On a fresh machine, run the whole circuit's function testbench at the typical corner (the three gains at the pins and the output common mode); it builds the layouts first and took 32 s on a fresh clone:
+On a fresh machine, run the whole circuit's function testbench at the typical corner (the three gains at the pins and the output common mode); it builds the layouts, the decoder's flow and the macro first, and took 98 s on a fresh clone of commit e5ae6fb:
 
     make function
 

@@ -392,12 +392,12 @@ def route_summing_nodes(top, ota, network):
 def route_gap(top, bias, decode, network, ends):
     """Bias lines, power-down lines and selects on risers beside the hold."""
     # bias pins east to their risers
+    y_bias = {}
     for net, x in GAP_X.items():
         box = bias.pin(net, "metal3")
-        y = centre(box)[1]
-        kit.wire(top, "metal3", [(box.left, y), (x, y)], WIRE)
+        y_bias[net] = centre(box)[1]
+        kit.wire(top, "metal3", [(box.left, y_bias[net]), (x, y_bias[net])], WIRE)
         ends[net].append(x)
-    y_bias = {net: centre(bias.pin(net, "metal3"))[1] for net in GAP_X}
 
     # the decoder's pdo from its east edge, pdb from its south edge on Metal5
     box = decode.pin("pdo", "metal3")
@@ -490,10 +490,9 @@ def route_supplies(top, ota, hold, bias, network, decode):
         kit.pin(top, "topmetal2", net, x - TRUNK_WIDTH / 2, Y_SOUTH, x + TRUNK_WIDTH / 2, Y_SOUTH + PIN_DEPTH)
 
     # straps above the OTA and under the gain network
-    straps = {"vss": [Y_VSS_STRAP], "vdd": [Y_VDD_STRAP]}
+    straps = {"vss": Y_VSS_STRAP, "vdd": Y_VDD_STRAP}
     points = {"vss": [], "vdd": []}
-    for net in ("vss", "vdd"):
-        y = straps[net][0]
+    for net, y in straps.items():
         box = ota.pin(net, "metal3")
         x = centre(box)[0]
         y_pin = snap(box.top - 0.3)
@@ -505,7 +504,7 @@ def route_supplies(top, ota, hold, bias, network, decode):
             riser(top, x_pin, y_pin, y)
             points[net].append(x_pin)
     for net, x_trunk in (("vss", X_VSS_TRUNK), ("vdd", X_VDD_TRUNK)):
-        y = straps[net][0]
+        y = straps[net]
         xs = points[net] + [x_trunk]
         kit.box(top, "topmetal1", min(xs) - 1.0, y - STRAP_WIDTH / 2, max(xs) + 1.0, y + STRAP_WIDTH / 2)
         for x in points[net]:

@@ -364,8 +364,10 @@ without the wires between the blocks, "extracted macro" the whole channel
 macro extracted with those wires, "drawn block" a drawn block alone, from
 its extracted netlist or its layout, "layout" an area, "model
 against transistors" the Verilog-A model beside the same transistor netlist,
-"RTL and model" the decoder's RTL under Icarus driving the model, and "routed
-decoder" the decoder's layout from the stock OpenROAD flow.
+"RTL and model" the decoder's RTL under Icarus driving the model, "routed
+decoder" the decoder's layout from the stock OpenROAD flow, and "routed
+decoder, extracted load" that layout timed with the capacitance that the
+extracted blocks hang on its outputs.
 
 .. results: written by doc/update_results.py
 

@@ -18,6 +18,7 @@ SOURCES = {
     "model": "model against transistors",
     "logic": "RTL and model",
     "flow": "routed decoder",
+    "decode_timing": "routed decoder, extracted load",
 }
 
 

@@ -6,7 +6,7 @@ receive path of a radio on IHP SG13G2. You place it between the
 downconversion mixer and the ADC. It takes the mixer's output at a 0.3 V
 common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF
 sampling capacitors at a 0.5 V common mode. It runs on sg13_lv devices alone,
-from 1.08 to 1.32 V over -40 to 85 C, draws about 1.8 mA, and under 0.8 uA
+from 1.08 to 1.32 V over -40 to 85 C, draws about 1.8 mA, and under 0.9 uA
 when powered down.
 
 The amplifier is a three-stage nested-Miller OTA with a differential-difference
@@ -1265,22 +1265,36 @@ whole circuit simulates that layout's extraction.
      - Slow corner
      - Fast corner
    * - setup slack against a 10 ns virtual clock, 5 % derate
-     - 5.23 ns
-     - 5.63 ns
+     - 4.21 ns
+     - 5.17 ns
    * - hold slack, 5 % derate
-     - 4.19 ns
-     - 4.02 ns
+     - 4.37 ns
+     - 4.09 ns
    * - routing and antenna violations
      - 0
      - 0
 
-The flow places 13 cells (eight sg13g2_buf_1, two sg13g2_inv_1, two
-sg13g2_nor2_2 and one sg13g2_or2_2) in a core that the flow reports as
-6,401 um2, on a die of 115.2 by 115.9 um that the stock power grid needs. The
-path from the inputs to the outputs takes about 0.67 ns at the slow corner
-with the derate (the 10 ns period less the 2 ns input and output budgets, the
-0.1 ns uncertainty and the setup slack). The logic testbench runs the RTL
-under Icarus around the model and reads -0.02, 5.99, 11.96 and 11.96 dB at
+The constraint file, ``flow/constraint.sdc``, loads each output with what the
+channel hangs on it, so that the flow sizes the drivers for it: 1.7 pF on
+sel0 and sel6, whose tap switches' gates make them the heaviest, 0.5 pF on
+sel12, 0.4 pF on pdo and 0.3 pF on pdb. These are the largest capacitances
+of the ``decode_timing`` testbench over the five corners and the four
+states, on the extracted blocks, with the macro's wires added and rounded up
+to 0.1 pF. The flow places 13 cells (three sg13g2_buf_8 on sel0, sel6 and
+pdb, two sg13g2_buf_4 on sel12 and pdo, three sg13g2_buf_1 on the inputs,
+two sg13g2_inv_1, two sg13g2_nor2_2 and one sg13g2_or2_2) in a core that the
+flow reports as 6,401 um2, on a die of 115.2 by 115.9 um that the stock power
+grid needs, and keeps off sg13g2_buf_2, whose own Metal1 breaks rule M1.e as
+``layout/rules.py`` measures it. The pins are fixed by ``flow/pins.tcl``
+where the macro's wires meet them. The path from the inputs to the outputs
+takes about 1.69 ns at the slow corner with the derate (the 10 ns period
+less the 2 ns input and output budgets, the 0.1 ns uncertainty and the setup
+slack). The ``decode_timing`` testbench times the same routed layout with
+the capacitance that it measured at each corner in place of the
+constraint's, at both Liberty corners, and finds at least 4.28 ns of setup
+slack and no cell loaded beyond its Liberty tables (rows
+``decode_loaded_setup_slack`` and ``decode_drive_violations``). The logic
+testbench runs the RTL under Icarus around the model and reads -0.02, 5.99, 11.96 and 11.96 dB at
 codes 00, 01, 10 and 11 with exactly one select high. With pd high it reads
 sel12 alone and the model's outputs at the input common mode through the
 strings (-1.56 dB, inverted), and after pd falls code 00 reads -0.02 dB

@@ -423,3 +423,9 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
        (``cm_loop_dc_gain``, at least 40 dB), and the output common mode over
        30 mismatch samples reads 9.3 mV against 7.1 mV before
        (``output_common_mode_mismatch``, at most 20 mV).
+   * - R17
+     - The decoder was constrained for 20 fF outputs. The switches load sel0
+       and sel6 with 1.59 pF, leaving -2.01 ns of setup slack.
+     - low
+     - Constraint loads from the measured capacitance.
+     - ``decode_timing``: setup slack 4.28 ns, no drive violation.

@@ -530,3 +530,44 @@ Decoder flow failed under the parallel sign-off
    so that run of CI failed at the flow rows after 31 minutes.
    ``flow/run.sh`` now clears make's inherited flags before it starts the
    flow.
+
+Decoder under its load
+----------------------
+
+Figures of this section come from ``signoff sim`` of the ``decode_timing``
+testbench at the five corners on the extracted blocks, and from the flow's
+own timing, during the repair.
+
+Decoder drivers sized for 20 fF
+   The constraint file loaded each decoder output with 20 fF, while the tap
+   switches' gates put up to 1.594 pF on sel0 and 1.586 pF on sel6 at
+   ff_cold, 0.447 pF on sel12, 0.306 pF on pdo and 0.256 pF on pdb. The flow
+   kept sg13g2_buf_1, rated for 0.3 pF, on every output, and with the
+   measured loads the routed decoder had -2.014 ns of setup slack at its slow
+   corner and 5 to 7 cells loaded beyond their Liberty tables. The flow's own
+   rows passed because the constraint was their only load, and the
+   whole-circuit testbenches hold the code static. The constraint now takes
+   each output's load from the testbench's largest figure with the macro's
+   wires added, the flow puts sg13g2_buf_8 on sel0, sel6 and pdb and
+   sg13g2_buf_4 on sel12 and pdo, and the measured loads leave 4.28 ns. A
+   development deck of the extracted channel at ss_hot puts the selects 0.76
+   to 1.00 ns after an edge on gain0 through an sg13g2_buf_1. The larger
+   drivers leak more: the decoder's cells draw 197 nA at ff_hot with pd
+   high (``pd_leakage``), and the power-down current at ff_hot with 0.25 V
+   in rose from 0.737 uA (the run of .ci/run on commit e5ae6fb) to 0.863 uA,
+   against 1 uA.
+
+Decoder pins moved with its cells
+   With the new loads the flow's pin placer put sel0, sel12, gain0 and gain1
+   on other edges, and the macro script stopped because the decoder had no
+   sel12 on Metal3 at its east edge. ``flow/pins.tcl`` now fixes every pin
+   where it stood, so the macro's wires and its LEF are unchanged.
+
+Wide-line spacing inside sg13g2_buf_2
+   The resizer first drove sel12 and pdo with sg13g2_buf_2. Its output line
+   is 0.565 um wide and runs 1.23 um at 0.18 um from the cell's own Metal1,
+   which the decoder's ``wide_spacing`` row (``layout/rules.py``, M1.e,
+   0.22 um) counted twice. The kit's deck as signoff runs it does not flag
+   such spacing (``signoff/pending``). The flow now keeps off sg13g2_buf_2.
+   Of 23 of the kit's cells measured alone (buffers, inverters and two- and
+   three-input gates), it was the only one that broke the rule.

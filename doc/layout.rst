@@ -352,9 +352,10 @@ Gain decoder
 The decoder's layout is the stock flow's GDS (``make flow`` copies
 ``6_final.gds`` to ``build/gds/gain_decode.gds``), 115.2 by 115.9 um with a
 core of 80 by 81 um, the smallest that the flow's power grid accepts. Its
-pins are the flow's: gain0 and pd on Metal3 at the west edge, pdo and the
-three selects on Metal3 at the east edge, and gain1 and pdb on Metal2 at the
-north edge. vdd and vss are rings round the core on TopMetal1 and TopMetal2,
+pins are fixed by ``flow/pins.tcl``, so that they stay where the macro's
+wires meet them when the flow changes the cells: gain0 and pd on Metal3 at
+the west edge, pdo and the three selects on Metal3 at the east edge, and
+gain1 and pdb on Metal2 at the north edge. vdd and vss are rings round the core on TopMetal1 and TopMetal2,
 vdd outside vss.
 
 ``circuit/gain_decode.spice``, the flow's cells as a transistor view, no

@@ -1,6 +1,6 @@
 # Hayslew
 
-Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C. It takes an input common mode from 0.25 to 0.35 V and a vocm from 0.45 to 0.55 V, rejects a common-mode sine on its inputs by at least 60 dB, recovers from a six-fold overload within 0.3 us, and powers down to under 0.8 uA from one pin.
+Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C. It takes an input common mode from 0.25 to 0.35 V and a vocm from 0.45 to 0.55 V, rejects a common-mode sine on its inputs by at least 60 dB, recovers from a six-fold overload within 0.3 us, and powers down to under 0.9 uA from one pin.
 
 The amplifier is a three-stage nested-Miller OTA whose stage currents are sized with the lower-bound slew-rate method ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Sections II and III), applied by `design/slew_bound.py` to the circuit's own operating point at each corner. Every block is drawn: the analog ones in KLayout from the kit's PCells, the gain decoder by the stock OpenROAD flow. Every row of the specification is judged with each block simulated from its extracted layout, and the whole channel is assembled as one macro, 332 by 768 um, with a LEF abstract and an xschem symbol, whose own configuration runs the function and bandwidth rows on its extraction with the wires between the blocks.
 
@@ -108,7 +108,7 @@ Every block of `signoff/hayslew.toml` is simulated from its extracted layout, so
 
 The planted layout faults of the OTA (a Miller capacitor half with its plates reversed) and of the gain network (two string units wired to the other side's tap) are caught by LVS. The bias's two planted faults now change its layout with its schematic, and the start-up and slew-rate rows of `signoff/hayslew.toml` catch them on the extraction.
 
-The rows of the project's own design review are in the same table: the headroom of both stages' pairs and tails at every gain code, also at the ends of the input common-mode range (0.25 and 0.35 V) and of the vocm range (0.45 and 0.55 V), the gain error, offset, noise and both loops' phase margins at the ends of the input range, the output common mode at the ends of the vocm range, the rejection of input common mode over 10 mismatch samples, the summing-node hold's phase margin, the power-down supply current (also at the ends of the input range), wake time and rest level, the overload recovery, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The model's row compares the Verilog-A model with the transistors, the logic row runs the decoder's RTL, and the three flow rows judge the decoder's routed layout. A small configuration of kind models, `signoff/skew.toml`, holds the four headroom figures to 25 mV at the skewed process corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at -40 C, each at 1.08 and 1.32 V) and at 0.25, 0.3 and 0.35 V in; it ended SIGNOFF PASS in the run named above. The missed noise stretch row, a gap in the kit's DRC deck as signoff runs it, and a fault in signoff's naming of extracted nets that the decoder's netlist works round are listed in `signoff/pending`, which CI prints.
+The rows of the project's own design review are in the same table: the headroom of both stages' pairs and tails at every gain code, also at the ends of the input common-mode range (0.25 and 0.35 V) and of the vocm range (0.45 and 0.55 V), the gain error, offset, noise and both loops' phase margins at the ends of the input range, the output common mode at the ends of the vocm range, the rejection of input common mode over 10 mismatch samples, the summing-node hold's phase margin, the power-down supply current (also at the ends of the input range), wake time and rest level, the overload recovery, the 10-90 % slew rate, the agreement of the design script's slowest node with the transient's, the common-mode loop, the crossing of slow devices with the highest supply, and the function over 30 mismatch samples. The model's row compares the Verilog-A model with the transistors, the logic row runs the decoder's RTL, the three flow rows judge the decoder's routed layout, and the decode_timing rows time that layout with the capacitance that the extracted blocks hang on its outputs (up to 1.59 pF on sel0 and sel6), which `flow/constraint.sdc` also gives the flow. A small configuration of kind models, `signoff/skew.toml`, holds the four headroom figures to 25 mV at the skewed process corners (slow NMOS with fast PMOS at 85 C, fast NMOS with slow PMOS at -40 C, each at 1.08 and 1.32 V) and at 0.25, 0.3 and 0.35 V in; it ended SIGNOFF PASS in the run named above. The missed noise stretch row, a gap in the kit's DRC deck as signoff runs it, and a fault in signoff's naming of extracted nets that the decoder's netlist works round are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 

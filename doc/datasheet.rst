@@ -157,12 +157,14 @@ Performance.
 The hold's loop crosses over at 0.4 to 2.6 kHz wherever it is active (hold
 stability testbench, ``fc_hold_mhz_*``), far below the band. Its two sources
 differ by about 2 % over mismatch, so a loop that answered an input
-common-mode sine with current would turn it into differential output. The
-rejection of a common-mode sine on both inputs, referred to the gain at the
-pins at 12 dB, is at least 67.3 dB at 100 kHz and 1 MHz over 10 mismatch
-samples at tt, and the differential PSRR at least 92.9 dB at 100 kHz and
-83.8 dB at 1 MHz over the same samples (cmrr testbench). The slow loop has a
-cost you should plan for. After power-up or wake the hold reaches its level
+common-mode sine with current would turn it into differential output.
+Below about 100 kHz, where the hold's loop answers, a common-mode sine is
+rejected by less than 60 dB at the hot corners. The rejection of a
+common-mode sine on both inputs, referred to the gain at the pins at 12 dB,
+is at least 67.3 dB at 100 kHz and 1 MHz over 10 mismatch samples at tt
+(cmrr testbench). The differential PSRR is set by mismatch, spreads widely
+between samples and is not specified. The slow loop has a cost you should
+plan for. After power-up or wake the hold reaches its level
 about 0.4 ms later. In a development run of the whole channel's schematic at
 ss_hot with 0.25 V in at code 10, its current came within 10 % of its final
 value 327 us after pd fell, and the summing nodes within 2 mV after 392 us.

@@ -395,8 +395,8 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
        of 10 samples at tt). Met: 67.3 dB with every block drawn (70.5 dB
        before the hold, bias, gain network and decoder were drawn); the first
        hold read 33.2 dB in the same testbench (a development run).
-       Differential PSRR at least 92.9 dB at 100 kHz and 83.8 dB at 1 MHz
-       over the same samples (printed). With the sine made
+       The differential PSRR is set by mismatch, spreads widely between
+       samples and is not specified. With the sine made
        differential in a scratch copy the testbench read -119.8 dB. The hold
        stability testbench now steps the input common mode down until the
        hold is active: ``hold_phase_margin`` at least 100.1 degrees (ss_hot,

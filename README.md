@@ -1,6 +1,6 @@
 # Hayslew
 
-Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C. It takes an input common mode from 0.25 to 0.35 V and a vocm from 0.45 to 0.55 V, rejects a common-mode sine on its inputs by at least 60 dB, recovers from a six-fold overload within 0.3 us, and powers down to under 0.9 uA from one pin.
+Hayslew is a fully differential baseband variable-gain amplifier for the receive path of a radio on IHP SG13G2. It sits between the downconversion mixer and the ADC, takes the mixer's output at a 0.3 V common mode, amplifies it by 0, 6 or 12 dB, and drives the ADC's 2 pF sampling capacitors at a 0.5 V common mode. It has 12 nV/rtHz of input noise at 1 MHz and 5 MHz of bandwidth at 12 dB, and runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 85 C. It takes an input common mode from 0.25 to 0.35 V and a vocm from 0.45 to 0.55 V, rejects a common-mode sine on its inputs by at least 60 dB at 100 kHz and 1 MHz, recovers from a six-fold overload within 0.3 us, and powers down to under 0.9 uA from one pin.
 
 The amplifier is a three-stage nested-Miller OTA whose stage currents are sized with the lower-bound slew-rate method ("Design for Slew-Rate in Multi-Stage CMOS OTAs", Sections II and III), applied by `design/slew_bound.py` to the circuit's own operating point at each corner. Every block is drawn: the analog ones in KLayout from the kit's PCells, the gain decoder by the stock OpenROAD flow. Every row of the specification is judged with each block simulated from its extracted layout, and the whole channel is assembled as one macro, 332 by 768 um, with a LEF abstract and an xschem symbol, whose own configuration runs the function and bandwidth rows on its extraction with the wires between the blocks.
 

@@ -56,7 +56,7 @@ Results
 -------
 
 The figures are from ``make crossings`` on commit 6eb58fb (2026-12-25, 13
-minutes), whose circuits are those of the sign-off run named in the README
+minutes), whose circuits are those of the run of .ci/run on commit 20dff22
 (the headroom testbench ran as committed in ed4699d, which changed how it
 reads its points and no figure),
 with the OTA and the CMFB simulated from their extracted layouts and the

@@ -161,7 +161,7 @@ common-mode sine with current would turn it into differential output.
 Below about 100 kHz, where the hold's loop answers, a common-mode sine is
 rejected by less than 60 dB at the hot corners. The rejection of a
 common-mode sine on both inputs, referred to the gain at the pins at 12 dB,
-is at least 67.3 dB at 100 kHz and 1 MHz over 10 mismatch samples at tt
+is at least 70.3 dB at 100 kHz and 1 MHz over 10 mismatch samples at tt
 (cmrr testbench). The differential PSRR is set by mismatch, spreads widely
 between samples and is not specified. The slow loop has a cost you should
 plan for. After power-up or wake the hold reaches its level
@@ -274,32 +274,32 @@ The wake time runs from pd's falling edge until both outputs stay within
      - Outputs from the input common mode (mV)
      - Pull-up current, pd low (uA)
    * - tt
-     - 0.0204
-     - 0.0215
+     - 0.0224
+     - 0.0235
      - 0.63
      - 0.55
      - 0.58
    * - ss_cold
-     - 0.00182
-     - 0.00189
+     - 0.00193
+     - 0.00201
      - 0.83
      - 0.39
      - 0.45
    * - ss_hot
-     - 0.0591
-     - 0.0596
+     - 0.0609
+     - 0.0614
      - 0.72
      - 0.44
      - 0.30
    * - ff_cold
-     - 0.0241
-     - 0.0286
+     - 0.0272
+     - 0.0317
      - 0.62
      - 0.49
      - 1.06
    * - ff_hot
-     - 0.725
-     - 0.737
+     - 0.852
+     - 0.863
      - 0.51
      - 1.89
      - 0.71
@@ -373,7 +373,7 @@ extracted blocks hang on its outputs.
 
 .. results: written by doc/update_results.py
 
-From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 minutes), whose sign-off of every configuration (bias, cmfb, gain_decode, gain_network, hayslew, macro, ota, skew, vg_hold) ended SIGNOFF PASS. The last column names each figure's source.
+From the run of .ci/run on a fresh clone of commit 6bd55fb (2026-12-26, 52.2 minutes), whose sign-off of every configuration (bias, cmfb, gain_decode, gain_network, hayslew, macro, ota, skew, vg_hold) ended SIGNOFF PASS. The last column names each figure's source.
 
 .. list-table::
    :header-rows: 1
@@ -401,14 +401,14 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - extracted blocks
    * - phase margin of the common-mode feedback loop
      - at least 50
-     - 64.59
+     - 64.58
      - deg
      - ff_cold
      - met
      - extracted blocks
    * - peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges
      - at least 25
-     - 59.14
+     - 59.12
      - V/us
      - ss_hot
      - met
@@ -443,7 +443,7 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - extracted blocks
    * - input offset sigma, untrimmed, from a schematic mismatch run
      - at most 3
-     - 0.7506
+     - 0.9276
      - mV
      - tt, sigma of 30 samples
      - met
@@ -478,7 +478,7 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - extracted blocks
    * - time from the end of the supply ramp until both outputs stay within 10 mV of their final values
      - at most 10
-     - 0.4892
+     - 0.4873
      - us
      - ss_cold
      - met
@@ -499,7 +499,7 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - extracted blocks
    * - the model's slew rate against the transistors' at the same corner
      - at most 15
-     - 4.846
+     - 4.629
      - %
      - ss_cold
      - met
@@ -513,14 +513,14 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - RTL and model
    * - worst setup slack of the gain decoder's routed layout, slow and fast corners
      - at least 0
-     - 5.233
+     - 4.214
      - ns
      - tt
      - met
      - routed decoder
    * - worst hold slack of the gain decoder's routed layout, slow and fast corners
      - at least 0
-     - 4.02
+     - 4.094
      - ns
      - tt
      - met
@@ -569,7 +569,7 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - extracted blocks
    * - peak positive common-mode loop gain of the Miller paths with the CMFB held
      - at most 0.5
-     - 0.2141
+     - 0.2145
      - 
      - ss_cold
      - met
@@ -639,7 +639,7 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - extracted blocks
    * - input offset sigma, untrimmed, from a schematic mismatch run, input common mode 0.25 and 0.35 V
      - at most 3
-     - 0.7565
+     - 0.9328
      - mV
      - tt vcm_in=0.25, sigma of 30 samples
      - met
@@ -653,7 +653,7 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - extracted blocks
    * - phase margin of the common-mode feedback loop, input common mode 0.25 and 0.35 V
      - at least 50
-     - 62.59
+     - 62.58
      - deg
      - ff_cold vcm_in=0.25
      - met
@@ -716,35 +716,35 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - extracted blocks
    * - largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples
      - at most 0.5
-     - 0.04114
+     - 0.03879
      - dB
-     - tt sample 9
+     - tt sample 5
      - met
      - extracted blocks
    * - distance of the output common mode from 0.5 V, every one of 30 mismatch samples
      - at most 20
-     - 10.97
+     - 8.846
      - mV
-     - tt sample 13
+     - tt sample 22
      - met
      - extracted blocks
    * - supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down
      - at most 1
-     - 0.7253
+     - 0.8516
      - uA
      - ff_hot
      - met
      - extracted blocks
    * - supply current with pd high and with pd open, every gain code, input common mode 0.25 and 0.35 V
      - at most 1
-     - 0.7368
+     - 0.8631
      - uA
      - ff_hot vcm_in=0.25
      - met
      - extracted blocks
    * - time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code
      - at most 2
-     - 0.8311
+     - 0.832
      - us
      - ss_cold
      - met
@@ -770,6 +770,34 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - tt
      - measured
      - extracted blocks
+   * - worst setup slack of the gain decoder's routed layout, slow and fast corners, each output loaded by the channel's capacitance on it
+     - at least 0
+     - 4.28
+     - ns
+     - ff_cold
+     - met
+     - routed decoder, extracted load
+   * - worst hold slack of the gain decoder's routed layout, slow and fast corners, each output loaded by the channel's capacitance on it
+     - at least 0
+     - 4.083
+     - ns
+     - ss_hot
+     - met
+     - routed decoder, extracted load
+   * - gain decoder cells loaded beyond their Liberty tables' capacitance or slew, each output loaded by the channel's capacitance on it
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - routed decoder, extracted load
+   * - largest capacitance that the channel hangs on a gain decoder output, codes 00, 01, 10 and power-down, at 1 MHz
+     - no limit
+     - 1.594
+     - pF
+     - ff_cold
+     - measured
+     - routed decoder, extracted load
    * - time after a 2 us burst at six times full scale until the differential output is within 1 % of full scale of its linear value and the output common mode within 10 mV of 0.5 V
      - at most 1
      - 0.268
@@ -779,9 +807,9 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - extracted blocks
    * - rejection of a common-mode sine on both mixer outputs at 100 kHz and 1 MHz, referred to the gain at the pins, 12 dB, least of 10 mismatch samples
      - at least 60
-     - 67.32
+     - 70.29
      - dB
-     - tt sample 2
+     - tt sample 1
      - met
      - extracted blocks
    * - macro: largest error of the 0, 6 and 12 dB steps at 1 MHz, the extracted macro
@@ -1038,14 +1066,14 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
      - layout
    * - gain_decode: worst distance of a high select from vdd, every code and power-down
      - at most 10
-     - 0.2427
+     - 0.03194
      - mV
      - ff_hot
      - met
      - drawn block
    * - gain_decode: worst level of a low select, every code and power-down
      - at most 10
-     - 0.004603
+     - 0.004555
      - mV
      - ff_hot
      - met
@@ -1109,8 +1137,8 @@ The curves are drawn by ``doc/curves.py`` from the tables that ``make curves``
 and ``make records`` write, and ``doc/records.rst`` gives the figures read off
 them. Each plot names its source and its run in its lower right corner. The
 gain, noise, step and distortion curves come from ``make curves`` on commit
-95d8cee, whose circuits and testbenches are those of the run named under
-Performance, with the OTA and the CMFB taken from their extracted layouts and
+95d8cee, whose circuits and testbenches are those of the run of .ci/run on
+commit 20dff22, with the OTA and the CMFB taken from their extracted layouts and
 the other blocks from their schematics, and the figures below are read from
 the same run (``curves.py`` prints them). The slew rate against load comes from the model,
 with the transistors at three loads beside it, from commit 4a51c00, before
@@ -1204,35 +1232,35 @@ each corner.
      - Model gain at 00, 01, 10 (dB)
      - Input noise at 1 MHz, transistors / model (nV/rtHz)
    * - tt
-     - 83.00 / 83.08
-     - 0.1 %
+     - 82.93 / 83.08
+     - 0.2 %
      - 35.44 / 36.10
      - 1.9 %
      - -0.01, 6.01, 12.02
      - 8.775 / 8.765
    * - ss_cold
-     - 86.19 / 82.01
-     - 4.8 %
+     - 85.99 / 82.01
+     - 4.6 %
      - 28.78 / 27.77
      - 3.5 %
      - -0.01, 6.01, 12.03
      - 7.536 / 7.517
    * - ss_hot
-     - 59.14 / 58.09
+     - 59.12 / 58.09
      - 1.8 %
-     - 28.04 / 28.61
+     - 28.05 / 28.61
      - 2.0 %
      - -0.02, 6.00, 12.01
      - 11.05 / 10.65
    * - ff_cold
-     - 116.6 / 113.6
-     - 2.6 %
-     - 46.96 / 45.89
-     - 2.3 %
+     - 116.4 / 113.6
+     - 2.4 %
+     - 46.92 / 45.89
+     - 2.2 %
      - -0.01, 6.01, 12.02
      - 6.869 / 6.862
    * - ff_hot
-     - 76.56 / 78.30
+     - 76.52 / 78.30
      - 2.3 %
      - 41.95 / 43.22
      - 3.0 %

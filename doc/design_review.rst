@@ -14,7 +14,7 @@ review of the plan for power-down and the input range added P1 to P4. A
 review of the robust channel, by reading its netlists and testbenches and
 running single testbenches over mismatch samples and at the ends of the
 conditions of use, added R11 to R16. The table keeps each finding, the fix
-and the run that covers it. The figures of R11 to R16 are from the sign-off
+and the run that covers it. The figures of R11 to R17 are from the sign-off
 run named in the README, those of R6 to P4 from the run of .ci/run on commit
 15dd535, before the hold was redesigned, and those of the rows above them
 from the run of .ci/run on commit bdd15c5, before stage 2 was re-centred and
@@ -345,7 +345,7 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
      - low
      - The step is taken around the input common mode.
      - Offset testbench: ``offset_sigma_input_range`` (at most 3 mV, sigma
-       of 30 samples, 0.25 and 0.35 V). Met: 0.803 mV (0.25 V). With the step
+       of 30 samples, 0.25 and 0.35 V). Met: 0.933 mV (0.25 V). With the step
        made 0.5 V wide in a scratch copy the gain read 47.5 instead of 0.951.
    * - R12
      - The power-down current was met by 0.1 % at the input range's low end:
@@ -357,10 +357,10 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
        goes to the reference diode, the CMFB's load diodes are pulled to vdd,
        and the hold's driver has a series switch.
      - Power-down testbench: ``pd_supply_current_input_range`` (at most
-       1 uA, 0.25 and 0.35 V). Met: 0.738 uA (ff_hot, 0.25 V), and
-       ``pd_supply_current`` 0.726 uA (ff_hot). The split at ff_hot with
+       1 uA, 0.25 and 0.35 V). Met: 0.863 uA (ff_hot, 0.25 V), and
+       ``pd_supply_current`` 0.852 uA (ff_hot). The split at ff_hot with
        0.25 V in, from ``signoff sim`` of ``pd_leakage`` on the same circuit
-       (no row reads it): OTA 550 nA, decoder and its lines 117 to 122 nA, CMFB 40 nA,
+       (no row reads it): OTA 550 nA, decoder and its lines 242 to 248 nA, CMFB 40 nA,
        hold 23 nA, bias 3 nA.
    * - R13
      - The main and CMFB phase margins were judged at 0.3 V in only; the CMFB
@@ -369,7 +369,7 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
      - None needed; the margins are held at both ends.
      - Stability testbench: ``phase_margin_main_input_range`` (at least 55
        degrees) and ``phase_margin_cmfb_input_range`` (at least 50). Met:
-       59.99 degrees (ff_hot, 0.25 V) and 62.54 degrees (ff_cold, 0.25 V).
+       60.33 degrees (ff_hot, 0.25 V) and 62.58 degrees (ff_cold, 0.25 V).
    * - R14
      - The noise was judged at 0.3 V in only, where the first hold sourced
        least: 11.36 nV/rtHz at ss_hot with 0.25 V in, of which the hold gave
@@ -392,8 +392,7 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
        in, a development run), which the
        datasheet states.
      - cmrr testbench: ``cmrr`` (at least 60 dB at 100 kHz and 1 MHz, least
-       of 10 samples at tt). Met: 67.3 dB with every block drawn (70.5 dB
-       before the hold, bias, gain network and decoder were drawn); the first
+       of 10 samples at tt). Met: 70.3 dB with every block drawn; the first
        hold read 33.2 dB in the same testbench (a development run).
        The differential PSRR is set by mismatch, spreads widely between
        samples and is not specified. With the sine made
@@ -411,7 +410,7 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
        node and the load of a copy of one half of stage 1, so it holds the
        input pair's VSD and takes nothing from vocm.
      - Headroom testbench at vocm 0.45 and 0.55 V, every corner
-       (``*_headroom_vocm_range``, at least 25 mV): stage-1 tail 51.6 mV
+       (``*_headroom_vocm_range``, at least 25 mV): stage-1 tail 51.7 mV
        (ss_hot, 0.55 V), input pair 61.4 mV (ff_hot, 0.45 V), stage-2 tail
        41.6 mV, stage-2 pair 90.8 mV. Function testbench:
        ``output_common_mode_vocm_range`` (at most 20 mV from vocm) 4.4 mV.
@@ -421,7 +420,7 @@ ss_hot, ff_cold, ff_hot) unless a corner is named.
        level follows the outputs' common mode through the strings, the
        common-mode loop's DC gain fell from 46.6 to 42.7 dB at ss_hot
        (``cm_loop_dc_gain``, at least 40 dB), and the output common mode over
-       30 mismatch samples reads 9.3 mV against 7.1 mV before
+       30 mismatch samples reads 8.8 mV against 7.1 mV before
        (``output_common_mode_mismatch``, at most 20 mV).
    * - R17
      - The decoder was constrained for 20 fF outputs. The switches load sel0

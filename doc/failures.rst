@@ -534,9 +534,9 @@ Decoder flow failed under the parallel sign-off
 Decoder under its load
 ----------------------
 
-Figures of this section come from ``signoff sim`` of the ``decode_timing``
-testbench at the five corners on the extracted blocks, and from the flow's
-own timing, during the repair.
+Figures of this section come from ``signoff sim`` of the named testbench on
+the extracted blocks during the repair, and from the flow's own timing,
+unless a run of .ci/run is named.
 
 Decoder drivers sized for 20 fF
    The constraint file loaded each decoder output with 20 fF, while the tap
@@ -544,7 +544,7 @@ Decoder drivers sized for 20 fF
    ff_cold, 0.447 pF on sel12, 0.306 pF on pdo and 0.256 pF on pdb. The flow
    kept sg13g2_buf_1, rated for 0.3 pF, on every output, and with the
    measured loads the routed decoder had -2.014 ns of setup slack at its slow
-   corner and 5 to 7 cells loaded beyond their Liberty tables. The flow's own
+   corner and 5 to 7 capacitance and slew violations. The flow's own
    rows passed because the constraint was their only load, and the
    whole-circuit testbenches hold the code static. The constraint now takes
    each output's load from the testbench's largest figure with the macro's
@@ -554,8 +554,11 @@ Decoder drivers sized for 20 fF
    to 1.00 ns after an edge on gain0 through an sg13g2_buf_1. The larger
    drivers leak more: the decoder's cells draw 197 nA at ff_hot with pd
    high (``pd_leakage``), and the power-down current at ff_hot with 0.25 V
-   in rose from 0.737 uA (the run of .ci/run on commit e5ae6fb) to 0.863 uA,
-   against 1 uA.
+   in rose from 0.737 uA in the run of .ci/run on commit e5ae6fb to
+   0.863 uA in the run named in the README, against 1 uA. The decoder's
+   extraction now holds 128 transistors against 60, and one run of the
+   function testbench at tt took 109 s against 91 s with the earlier
+   decoder, one after the other on the same machine.
 
 Decoder pins moved with its cells
    With the new loads the flow's pin placer put sel0, sel12, gain0 and gain1

@@ -30,37 +30,37 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the gain
 
 <!-- results: written by doc/update_results.py -->
 
-From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 minutes), whose sign-off of every configuration (bias, cmfb, gain_decode, gain_network, hayslew, macro, ota, skew, vg_hold) ended SIGNOFF PASS. Every block, the bias, gain network, summing-node hold and decoder among them, is simulated from its extracted layout, and the top level joins the blocks' extractions without the wires between them, which the macro's own configuration adds. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, and the flow rows come from the decoder's routed layout.
+From the run of .ci/run on a fresh clone of commit 6bd55fb (2026-12-26, 52.2 minutes), whose sign-off of every configuration (bias, cmfb, gain_decode, gain_network, hayslew, macro, ota, skew, vg_hold) ended SIGNOFF PASS. Every block, the bias, gain network, summing-node hold and decoder among them, is simulated from its extracted layout, and the top level joins the blocks' extractions without the wires between them, which the macro's own configuration adds. The model's row sets the Verilog-A model beside those transistors, the logic row runs the decoder's RTL, the flow rows come from the decoder's routed layout, and the decode_timing rows time that layout with the load that the extracted blocks hang on its outputs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | closed-loop -3 dB bandwidth at 12 dB | at least 5 | 7.1493 | MHz | ss_hot | 7.1493 | 13.079 | met |
 | phase margin of the differential loop at 0 dB | at least 55 | 60.331 | deg | ff_hot | 60.331 | 66.297 | met |
-| phase margin of the common-mode feedback loop | at least 50 | 64.591 | deg | ff_cold | 64.591 | 97.375 | met |
-| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 59.142 | V/us | ss_hot | 59.142 | 116.63 | met |
+| phase margin of the common-mode feedback loop | at least 50 | 64.584 | deg | ff_cold | 64.584 | 97.365 | met |
+| peak differential dV/dt of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 59.122 | V/us | ss_hot | 59.122 | 116.44 | met |
 | input-referred differential noise at 1 MHz and 12 dB, gain network included, source excluded | at most 12 | 11.05 | nV/rtHz | ss_hot | 6.8695 | 11.05 | met |
 | stretch: input-referred noise at 1 MHz and 12 dB | at most 9 | 11.05 | nV/rtHz | ss_hot | 6.8695 | 11.05 | missed (stretch) |
 | HD3 of a 0.8 Vppd output at 1 MHz and 12 dB, from transient | at most -45 | -80.225 | dBc | ss_cold | -92.637 | -80.225 | met |
 | stretch: HD3 of a 0.8 Vppd output at 1 MHz and 12 dB | at most -55 | -80.225 | dBc | ss_cold | -92.637 | -80.225 | met (stretch) |
-| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 0.75065 | mV | tt, sigma of 30 samples | 0.75065 | 0.75065 | met |
+| input offset sigma, untrimmed, from a schematic mismatch run | at most 3 | 0.9276 | mV | tt, sigma of 30 samples | 0.9276 | 0.9276 | met |
 | power from the supply at the typical corner | at most 2.4 | 2.1366 | mW | tt | 2.1366 | 2.1366 | met |
 | largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit, typical corner | at most 0.2 | 0.0296 | dB | tt | 0.0296 | 0.0296 | met |
 | largest error of the 0, 6 and 12 dB steps at 1 MHz, whole circuit | at most 0.5 | 0.070139 | dB | ss_hot | 0.013501 | 0.070139 | met |
 | distance of the output common mode from 0.5 V, whole circuit | at most 20 | 3.3685 | mV | ff_hot | 0.5097 | 3.3685 | met |
-| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.48921 | us | ss_cold | 0 | 0.48921 | met |
+| time from the end of the supply ramp until both outputs stay within 10 mV of their final values | at most 10 | 0.48725 | us | ss_cold | 0 | 0.48725 | met |
 | the design script's lower-bound slew rate over the transient slew rate | at most 1 | 0.8997 |  | ss_cold | 0.7961 | 0.8997 | met |
 | the node that limits the slew rate, 1 to 3, as the design script names it | no limit | 1 |  | tt | 1 | 1 | measured (stretch) |
-| the model's slew rate against the transistors' at the same corner | at most 15 | 4.846 | % | ss_cold | 1.869 | 4.846 | met |
+| the model's slew rate against the transistors' at the same corner | at most 15 | 4.629 | % | ss_cold | 1.869 | 4.629 | met |
 | failures of the self-checking bench and of the reset test, where an unknown output counts | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 5.2327 | ns | tt | 5.2327 | 5.2327 | met |
-| worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 4.0203 | ns | tt | 4.0203 | 4.0203 | met |
+| worst setup slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 4.2142 | ns | tt | 4.2142 | 4.2142 | met |
+| worst hold slack of the gain decoder's routed layout, slow and fast corners | at least 0 | 4.0936 | ns | tt | 4.0936 | 4.0936 | met |
 | routing and antenna violations of the gain decoder's layout | at most 0 | 0 |  | tt | 0 | 0 | met |
 | stage-1 tail VSD - VDsat, every gain code | at least 50 | 64.178 | mV | ss_hot | 64.178 | 389.71 | met |
 | input-pair VSD - VDsat, every gain code | at least 50 | 67.313 | mV | ff_hot | 67.313 | 228.84 | met |
-| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 28.048 | V/us | ss_hot | 28.048 | 46.943 | met |
+| differential rate from 10 to 90 % of a 0.8 V output step at 0 dB, the lesser of both edges | at least 25 | 28.049 | V/us | ss_hot | 28.049 | 46.939 | met |
 | 1 where the design script's slowest node is not the one that runs out of current in the transient | at most 0 | 0 |  | tt | 0 | 0 | met |
 | current that the vocm pin sinks from the CMFB dividers | at most 5 | 2.0516 | uA | ff_hot | 0.66192 | 2.0516 | met |
-| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.21412 |  | ss_cold | 0.020165 | 0.21412 | met |
+| peak positive common-mode loop gain of the Miller paths with the CMFB held | at most 0.5 | 0.21446 |  | ss_cold | 0.020156 | 0.21446 | met |
 | DC gain of the common-mode loop | at least 40 | 42.714 | dB | ss_hot | 42.714 | 45.031 | met |
 | 1 where a common-mode current kick does not die away | at most 0 | 0 |  | tt | 0 | 0 | met |
 | stage-2 pair VDS - VDsat, every gain code | at least 25 | 90.968 | mV | ss_hot | 90.968 | 501.7 | met |
@@ -70,9 +70,9 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
 | stage-2 tail VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 40.634 | mV | ss_cold vcm_in=0.35 | 40.634 | 117.34 | met |
 | stage-2 pair VDS - VDsat, every gain code, input common mode 0.25 and 0.35 V | at least 25 | 90.568 | mV | ss_hot vcm_in=0.25 | 90.568 | 502.2 | met |
 | largest error of the 0, 6 and 12 dB steps, input common mode 0.25 and 0.35 V | at most 0.5 | 0.07039 | dB | ss_hot vcm_in=0.35 | 0.013337 | 0.07039 | met |
-| input offset sigma, untrimmed, from a schematic mismatch run, input common mode 0.25 and 0.35 V | at most 3 | 0.75647 | mV | tt vcm_in=0.25, sigma of 30 samples | 0.75142 | 0.75647 | met |
+| input offset sigma, untrimmed, from a schematic mismatch run, input common mode 0.25 and 0.35 V | at most 3 | 0.93277 | mV | tt vcm_in=0.25, sigma of 30 samples | 0.92354 | 0.93277 | met |
 | phase margin of the differential loop at 0 dB, input common mode 0.25 and 0.35 V | at least 55 | 60.326 | deg | ff_hot vcm_in=0.25 | 60.326 | 66.417 | met |
-| phase margin of the common-mode feedback loop, input common mode 0.25 and 0.35 V | at least 50 | 62.588 | deg | ff_cold vcm_in=0.25 | 62.588 | 98.454 | met |
+| phase margin of the common-mode feedback loop, input common mode 0.25 and 0.35 V | at least 50 | 62.581 | deg | ff_cold vcm_in=0.25 | 62.581 | 98.444 | met |
 | input-referred differential noise at 1 MHz and 12 dB, input common mode 0.25 and 0.35 V | at most 12 | 11.317 | nV/rtHz | ss_hot vcm_in=0.25 | 6.8698 | 11.317 | met |
 | phase margin of the summing-node hold with the main loop closed, every gain code, zero where a kick into the summing nodes does not die away | at least 50 | 100.1 | deg | ss_hot vcm_in=0.25 | 100.1 | 110.26 | met |
 | stage-1 tail VSD - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 51.701 | mV | ss_hot vocm=0.55 | 51.701 | 403.04 | met |
@@ -81,16 +81,20 @@ From the run of .ci/run on a fresh clone of commit e5ae6fb (2026-12-26, 29.6 min
 | stage-2 pair VDS - VDsat, every gain code, vocm 0.45 and 0.55 V | at least 25 | 90.815 | mV | ss_hot vocm=0.45 | 90.815 | 501.96 | met |
 | distance of the output common mode from vocm, whole circuit, vocm 0.45 and 0.55 V | at most 20 | 4.3945 | mV | ss_hot vocm=0.55 | 0.2488 | 4.3945 | met |
 | largest error of the 0, 6 and 12 dB steps, slow devices at 1.32 V and 85 C | at most 0.5 | 0.052459 | dB | ss_hot vdd=1.32 | 0.052459 | 0.052459 | met |
-| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.041145 | dB | tt sample 9 | 0.02219 | 0.041145 | met |
-| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 10.972 | mV | tt sample 13 | 0.2135 | 10.972 | met |
-| supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down | at most 1 | 0.72529 | uA | ff_hot | 0.0018157 | 0.72529 | met |
-| supply current with pd high and with pd open, every gain code, input common mode 0.25 and 0.35 V | at most 1 | 0.73675 | uA | ff_hot vcm_in=0.25 | 0.0017529 | 0.73675 | met |
-| time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code | at most 2 | 0.83112 | us | ss_cold | 0.50714 | 0.83112 | met |
+| largest error of the 0, 6 and 12 dB steps, every one of 30 mismatch samples | at most 0.5 | 0.038786 | dB | tt sample 5 | 0.020266 | 0.038786 | met |
+| distance of the output common mode from 0.5 V, every one of 30 mismatch samples | at most 20 | 8.8456 | mV | tt sample 22 | 0.3814 | 8.8456 | met |
+| supply current with pd high and with pd open, every gain code, last microsecond of 20 us in power-down | at most 1 | 0.85162 | uA | ff_hot | 0.0019268 | 0.85162 | met |
+| supply current with pd high and with pd open, every gain code, input common mode 0.25 and 0.35 V | at most 1 | 0.86308 | uA | ff_hot vcm_in=0.25 | 0.0018701 | 0.86308 | met |
+| time from the falling edge of pd until both outputs stay within 10 mV of the working state, every gain code | at most 2 | 0.83202 | us | ss_cold | 0.50719 | 0.83202 | met |
 | distance of the outputs' common mode from the input pins' in power-down, every gain code | at most 10 | 1.891 | mV | ff_hot | 0.3921 | 1.891 | met |
 | capacitance on vgp inside the drawn blocks, the wires between them left out | no limit | 160.1 | fF | tt | 160.1 | 160.1 | measured (stretch) |
 | capacitance on outp inside the drawn blocks, the wires between them left out | no limit | 127.8 | fF | tt | 127.8 | 127.8 | measured (stretch) |
+| worst setup slack of the gain decoder's routed layout, slow and fast corners, each output loaded by the channel's capacitance on it | at least 0 | 4.2802 | ns | ff_cold | 4.2802 | 4.3944 | met |
+| worst hold slack of the gain decoder's routed layout, slow and fast corners, each output loaded by the channel's capacitance on it | at least 0 | 4.0833 | ns | ss_hot | 4.0833 | 4.0856 | met |
+| gain decoder cells loaded beyond their Liberty tables' capacitance or slew, each output loaded by the channel's capacitance on it | at most 0 | 0 |  | tt | 0 | 0 | met |
+| largest capacitance that the channel hangs on a gain decoder output, codes 00, 01, 10 and power-down, at 1 MHz | no limit | 1.503 | pF | tt | 1.406 | 1.594 | measured (stretch) |
 | time after a 2 us burst at six times full scale until the differential output is within 1 % of full scale of its linear value and the output common mode within 10 mV of 0.5 V | at most 1 | 0.268 | us | ss_hot | 0.169 | 0.268 | met |
-| rejection of a common-mode sine on both mixer outputs at 100 kHz and 1 MHz, referred to the gain at the pins, 12 dB, least of 10 mismatch samples | at least 60 | 67.324 | dB | tt sample 2 | 67.324 | 92.43 | met |
+| rejection of a common-mode sine on both mixer outputs at 100 kHz and 1 MHz, referred to the gain at the pins, 12 dB, least of 10 mismatch samples | at least 60 | 70.285 | dB | tt sample 1 | 70.285 | 86.832 | met |
 
 <!-- end of results -->
 
@@ -103,7 +107,7 @@ Every block of `signoff/hayslew.toml` is simulated from its extracted layout, so
 | signoff/bias.toml | stage-1 tail finger 9.76 to 11.55 uA (9 to 12.5), sink unit 18.5 to 19.6 uA (17 to 21), lines in power-down 0.033 uA (at most 0.1) | 7,370 |
 | signoff/vg_hold.toml | current at 0.40 V 0.69 uA (at most 2), at 0.25 V 63.3 uA (at least 40), side difference 5.9 % over 30 samples (at most 8) | 25,450 |
 | signoff/gain_network.toml | tap ratio error 0.0018 dB (at most 0.02), 0 dB switch 53.0 ohm at a 0.40 V summing node (at most 60) | 42,630 |
-| signoff/gain_decode.toml | high select 0.24 mV under vdd, low select 0.005 mV (each at most 10), no wrong select | 13,354 |
+| signoff/gain_decode.toml | high select 0.032 mV under vdd, low select 0.005 mV (each at most 10), no wrong select | 13,354 |
 | signoff/macro.toml | gain error 0.070 dB (at most 0.5), 12 dB bandwidth 7.15 MHz (at least 5), on the whole extracted macro | 255,165 |
 
 The planted layout faults of the OTA (a Miller capacitor half with its plates reversed) and of the gain network (two string units wired to the other side's tap) are caught by LVS. The bias's two planted faults now change its layout with its schematic, and the start-up and slew-rate rows of `signoff/hayslew.toml` catch them on the extraction.

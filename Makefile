@@ -33,7 +33,7 @@ build/gds/hayslew.gds: layout/hayslew.py layout/kit.py circuit/hayslew.spice $(B
 	@mkdir -p build/gds build/lef build/tmp/hayslew
 	TMPDIR=$(CURDIR)/build/tmp/hayslew $(PYTHON_EXE) layout/hayslew.py $@ --lef build/lef/hayslew.lef
 
-build/gds/gain_decode.gds: rtl/gain_decode.sv flow/config.mk flow/constraint.sdc flow/pins.tcl flow/finish.tcl flow/run.sh
+build/gds/gain_decode.gds: rtl/gain_decode.sv flow/config.mk flow/constraint.sdc flow/pins.tcl flow/finish.tcl flow/timing.tcl flow/run.sh
 	bash flow/run.sh
 
 # behavioural model, compiled for ngspice
